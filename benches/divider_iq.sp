@@ -1,0 +1,57 @@
+* divider i/q phase
+.include ../circuits/divider.sp
+
+* supply and bias references
+vsup vdd 0 {vdd}
+iref vdd ib 100u
+iref_mix_i vdd ib_mix_i 100u
+iref_mix_q vdd ib_mix_q 100u
+
+* lo source, 0.35 V peak per side from 50 ohm
+* Each sine starts at its offset, so the input coupling capacitors hold none of the swing at the start.
+.param lo_freq=10.38g lo_amp=0.35 lo_bias=0.6
+vlop lo_src_p 0 sin({lo_bias} {lo_amp} {lo_freq} 0 0 0)
+vlon lo_src_n 0 sin({lo_bias} {lo_amp} {lo_freq} 0 0 180)
+rlop lo_src_p lo2_p 50
+rlon lo_src_n lo2_n 50
+
+* divider
+xdiv lo2_p lo2_n lo_i_p lo_i_n lo_q_p lo_q_n ib vdd 0 divider
+
+* wiring to the mixers
+xwip lo_i_p 0 cparasitic c=10f
+xwin lo_i_n 0 cparasitic c=10f
+xwqp lo_q_p 0 cparasitic c=10f
+xwqn lo_q_n 0 cparasitic c=10f
+
+* quiet lna output stand-in, shared like lna_out
+vrf rf_src 0 {vdd}
+rrf rf_src rf 150
+xcrf rf 0 cap_cmim w=26u l=26u
+
+* both mixers with the if amplifier input as load
+xmixi rf lo_i_p lo_i_n if_i_p if_i_n ib_mix_i vdd 0 mixer
+xmixq rf lo_q_p lo_q_n if_q_p if_q_n ib_mix_q vdd 0 mixer
+xcifip if_i_p 0 cap_cmim w=5.8u l=5.8u
+xcifin if_i_n 0 cap_cmim w=5.8u l=5.8u
+xcifqp if_q_p 0 cap_cmim w=5.8u l=5.8u
+xcifqn if_q_n 0 cap_cmim w=5.8u l=5.8u
+
+* Start the loop off its balanced state. Without mismatch both latches would sit at their balance point forever.
+.ic v(xdiv.mi_p)={vdd-0.05} v(xdiv.mi_n)={vdd-0.45}
+
+.options method=gear reltol=1e-4
+.save v(xmixi.gate_p) v(xmixi.gate_n) v(xmixq.gate_p) v(xmixq.gate_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vsup)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 15n 7n 2p
+let lo_i = v(xmixi.gate_p) - v(xmixi.gate_n)
+let lo_q = v(xmixq.gate_p) - v(xmixq.gate_n)
+let supply = -i(vsup)
+let out_i = v(lo_i_p) - v(lo_i_n)
+let out_q = v(lo_q_p) - v(lo_q_n)
+wrdata divider_iq.dat lo_i lo_q supply out_i out_q
+.endc
+.end

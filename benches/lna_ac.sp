@@ -1,0 +1,72 @@
+* lna s-parameters, stability and gain
+.include ../circuits/lna.sp
+
+* supply, sinker code 111, and a separate supply for the bias currents
+vdd vdd 0 {vdd}
+vss vss 0 0
+vsink sink vss {vdd}
+vbias biasvdd 0 {vdd}
+
+* lna on its 50 ohm port, loaded as in the channel
+ilna biasvdd ib_lna 100u
+isink biasvdd ib_sink 100u
+vsource emf 0 dc 0 ac 1
+rsource emf rf_in 50
+xdut rf_in lna_out ib_lna ib_sink sink sink sink vdd vss lna
+
+* load: two mixer gates through their coupling capacitors (60 fF) and 20 fF of wiring
+xcload lna_out vss cap_cmim w=7.3u l=7.3u
+
+* second copy between two 50 ohm ports for the s-parameters, output port dc-blocked
+ilna2 biasvdd ib_lna2 100u
+isink2 biasvdd ib_sink2 100u
+vport1 emf1 0 dc 0 ac 1
+rport1 emf1 port1 50
+xtwoport port1 port2 ib_lna2 ib_sink2 sink sink sink vdd vss lna
+xcload2 port2 vss cap_cmim w=7.3u l=7.3u
+cblock2 port2 port2b 10n
+rport2 port2b emf2 50
+vport2 emf2 0 dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+* supply current of one lna, without its two bias inputs
+let supply_ma = -1e3*i(vdd)/2
+echo "supply_ma = $&supply_ma"
+
+* input match and gain at 5.2 GHz, lna_out over the incident voltage
+ac lin 1 5.2g 5.2g
+let s11_db = db(2*v(rf_in) - 1)
+let gain_db = db(v(lna_out)/0.5)
+echo "s11_db = $&s11_db"
+echo "gain_db = $&gain_db"
+
+* s11 curve for the plot
+ac lin 121 2g 8g
+let s11_db = db(2*v(rf_in) - 1)
+wrdata s11.txt s11_db
+
+* forward drive, then reverse drive
+ac dec 50 0.1g 20g
+let s11 = 2*v(port1) - 1
+let s21 = 2*v(port2)
+alter vport1 acmag=0
+alter vport2 acmag=1
+ac dec 50 0.1g 20g
+let s12 = 2*v(port1)
+let s22 = 2*v(port2) - 1
+
+* Edwards-Sinsky mu from the two sweeps
+let s11 = ac3.s11
+let s21 = ac3.s21
+let delta = s11*s22 - s12*s21
+let s11_conj = real(s11) - j(imag(s11))
+let mu = (1 - mag(s11)^2)/(mag(s22 - delta*s11_conj) + mag(s12*s21))
+let mu_min = vecmin(mu)
+echo "mu_min = $&mu_min"
+wrdata mu.txt mu
+.endc
+.end

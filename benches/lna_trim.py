@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""LNA sinker trim: two-tone IIP3 at every code, best code kept"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+
+from measure.errors import MeasureError, SlopeError  # noqa: E402
+from measure.intercept import best_code, iip3_two_levels  # noqa: E402
+from measure.noise import nf_db  # noqa: E402
+from measure.spectrum import phasor, read_wrdata  # noqa: E402
+
+CODES = range(8)
+LEVELS_DBM = (-42.0, -36.0)
+TONES = (5.15e9, 5.25e9)
+IM3 = (5.05e9, 5.35e9)
+WINDOW = (10e-9, 30e-9)
+CENTRE = 5.2e9
+
+# ngspice output that voids a run
+FAILURE = re.compile(r"error|abort|timestep too small|singular matrix|failed to converge|"
+                     r"transient op failed|no such vector", re.IGNORECASE)
+
+
+def fail(message):
+    print(f"lna_trim: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    """Corner files from signoff, and the cells the netlist lacks."""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        fail(f"{missing} is not set; run this bench through signoff")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            fail(f"{path} does not exist")
+
+    with open(netlist) as handle:
+        cells = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.IGNORECASE | re.MULTILINE))
+    if "lna_core" not in {cell.lower() for cell in cells}:
+        fail(f"{netlist} holds no lna_core")
+    inductor = ""
+    if "inductor" not in {cell.lower() for cell in cells}:
+        inductor = ".include " + os.path.join(ROOT, "circuits", "inductor.sp")
+
+    return {
+        "@header@": header,
+        "@netlist@": netlist,
+        "@inductor@": inductor,
+        "@lna@": os.path.join(ROOT, "circuits", "lna.sp"),
+    }, folder
+
+
+def bits(code):
+    return {"@bit2@": str(code >> 2 & 1), "@bit1@": str(code >> 1 & 1), "@bit0@": str(code & 1)}
+
+
+def run_deck(template, name, values, folder):
+    """Fill a deck template, run ngspice on it and return the log."""
+    with open(os.path.join(ROOT, "benches", template)) as handle:
+        deck = handle.read()
+    values = dict(values, **{"@data@": name + ".txt"})
+    for key, value in values.items():
+        deck = deck.replace(key, value)
+    if "@" in "".join(line for line in deck.splitlines() if not line.startswith("*")):
+        fail(f"{template}: a placeholder is left unfilled")
+
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    lines = [line for line in log.splitlines() if not line.startswith("OSDI(debug)")]
+    bad = [line for line in lines if FAILURE.search(line)]
+    if result.returncode != 0 or bad:
+        fail(f"ngspice failed on {name}.sp: {bad[0] if bad else 'exit code ' + str(result.returncode)}")
+    return log
+
+
+def tone_levels(folder, name):
+    """Output tone amplitudes at 5.05, 5.15, 5.25 and 5.35 GHz."""
+    time, (output,) = read_wrdata(os.path.join(folder, name + ".txt"))
+    return {freq: abs(phasor(time, output, freq, *WINDOW)) for freq in IM3 + TONES}
+
+
+def db(ratio):
+    if not ratio > 0:
+        raise MeasureError(f"tone ratio {ratio} has no level")
+    return 20 * math.log10(ratio)
+
+
+def code_intercept(code, levels):
+    """IIP3 of one code from both IM3 sides, or None where a slope is refused."""
+    sides = []
+    for im3, tone in ((IM3[0], TONES[0]), (IM3[1], TONES[1])):
+        # refer fundamental and IM3 to the input
+        points = [(pin, pin, pin - db(amplitudes[tone] / amplitudes[im3]))
+                  for pin, amplitudes in levels]
+        try:
+            sides.append(iip3_two_levels(points))
+        except SlopeError as error:
+            return None, f"refused, {error}"
+    iip3, slope = min(sides)
+    return iip3, f"{iip3:6.2f} dBm (IM3 slopes {sides[0][1]:.2f} and {sides[1][1]:.2f})"
+
+
+def wrapped(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def main():
+    values, folder = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"lna_trim at {corner}: codes 0 to 7, tones of {LEVELS_DBM[0]:g} and {LEVELS_DBM[1]:g} dBm")
+
+    # two-tone runs at every code and level
+    results = {}
+    for code in CODES:
+        levels = []
+        for pin in LEVELS_DBM:
+            name = f"two_tone_code{code}_{abs(int(pin))}dbm"
+            run_deck("lna_two_tone.sp", name, dict(values, **bits(code), **{"@pin@": f"{pin:g}"}), folder)
+            try:
+                levels.append((pin, tone_levels(folder, name)))
+            except MeasureError as error:
+                fail(f"{name}: {error}")
+        results[code], text = code_intercept(code, levels)
+        print(f"code {code:03b}: IIP3 {text}", flush=True)
+
+    # choose the code
+    if results[0] is None:
+        fail("code 000 gave no valid intercept, so the benefit has no reference")
+    try:
+        chosen = best_code(results)
+    except MeasureError as error:
+        fail(str(error))
+
+    with open(os.path.join(folder, "iip3_vs_code.txt"), "w") as handle:
+        handle.write("# code iip3_dbm (nan where the IM3 slope was refused)\n")
+        for code in CODES:
+            value = results[code] if results[code] is not None else float("nan")
+            handle.write(f"{code} {value:.3f}\n")
+
+    # sinker phase, gain and noise at the chosen code
+    name = f"phase_code{chosen}"
+    log = run_deck("lna_phase.sp", name, dict(values, **bits(chosen)), folder)
+    try:
+        frequency, (phase_x, phase_sink, ratio_x, gain) = read_wrdata(os.path.join(folder, name + ".txt.ac"))
+        noise_frequency, (inoise,) = read_wrdata(os.path.join(folder, name + ".txt.noise"))
+    except (MeasureError, ValueError) as error:
+        fail(f"{name}: {error}")
+    centre = int(np.argmin(np.abs(frequency - CENTRE)))
+    noise_centre = int(np.argmin(np.abs(noise_frequency - CENTRE)))
+    if abs(frequency[centre] - CENTRE) > 1e6 or abs(noise_frequency[noise_centre] - CENTRE) > 1e6:
+        fail(f"{name}: no point at 5.2 GHz")
+    supply = re.search(r"supply current (\S+) A", log)
+    if supply:
+        print(f"supply current at code {chosen:03b}: {float(supply.group(1)) * 1e3:.3f} mA")
+    for index in range(len(frequency)):
+        print(f"sinker path at {frequency[index] / 1e9:.3f} GHz: cascode node {wrapped(phase_x[index] - 180):+6.1f} deg, "
+              f"sinker source {wrapped(phase_sink[index] - 180):+6.1f} deg from the inverted M1 vgs, "
+              f"|vx/vgs| {ratio_x[index]:.3f}")
+
+    print(f"iip3_dbm = {results[chosen]:.2f}")
+    print(f"code = {chosen}")
+    print(f"benefit_db = {results[chosen] - results[0]:.2f}")
+    print(f"gain_db = {gain[centre]:.2f}")
+    print(f"nf_db = {nf_db(float(inoise[noise_centre])):.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,26 @@
+* bias reference and enable
+.subckt bias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div vdd vss
+
+* enable inverter
+xmpi en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmni en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* reference diode, closed through the enable switch
+xmnref ibias nref vss vss sg13_lv_nmos w=4u l=1u ng=2           ; long for mirror accuracy
+xmnsw ibias en nref vss sg13_lv_nmos w=1u l=0.13u ng=1          ; carries no dc current
+xmnoff nref en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; gate to vss when off
+
+* NMOS to PMOS turn
+xmnturn pref nref vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmpref pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4           ; wide to keep vsg near 0.7 v
+xmpoff pref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; gate to vdd when off
+
+* 100 uA into each block's diode
+xmplna ib_lna pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmpsink ib_sink pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmpmixi ib_mix_i pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmpmixq ib_mix_q pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmpifi ib_if_i pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmpifq ib_if_q pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmpdiv ib_div pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+.ends bias

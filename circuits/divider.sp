@@ -1,0 +1,51 @@
+* cml divide-by-2
+.subckt divider lo2_p lo2_n i_p i_n q_p q_n ib vdd vss
+
+* reference diode
+xmref ib ib vss vss sg13_lv_nmos w=8u l=0.26u ng=4            ; 100 uA in, 12.5 uA/um
+
+* clock bias replica
+xmrm pbias ib vss vss sg13_lv_nmos w=8u l=0.26u ng=4          ; 100 uA
+xmpd pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4
+xmps clkbias pbias vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4     ; 100 uA into the replica
+xmrc clkbias clkbias rtail vss sg13_lv_nmos w=2u l=0.13u ng=1 ; one finger of a clock device at its balance current
+xrrt rtail vss vss rppd w=1u l=6.6u b=0                       ; 1.75 kohm, replica tail node at 0.14 to 0.18 V
+xcdec clkbias vss cap_cmim w=15u l=15u
+
+* lo input coupling
+xccp lo2_p clk_p cap_cmim w=14u l=14u                         ; 0.3 pF, passes about 3/4 of the lo to the clock gates
+xccn lo2_n clk_n cap_cmim w=14u l=14u
+xrbp clk_p clkbias vss rppd w=0.5u l=3.6u b=0                 ; 2 kohm, 0.75 ns with the coupling
+xrbn clk_n clkbias vss rppd w=0.5u l=3.6u b=0
+
+* lo wiring
+xwlp lo2_p vss cparasitic c=10f
+xwln lo2_n vss cparasitic c=10f
+xwcp clk_p vss cparasitic c=15f
+xwcn clk_n vss cparasitic c=15f
+
+* latch loop
+xmaster sq_n sq_p clk_p clk_n mi_p mi_n ib vdd vss cml_latch
+xslave mi_p mi_n clk_n clk_p sq_p sq_n ib vdd vss cml_latch
+
+* latch wiring
+xwmp mi_p vss cparasitic c=5f
+xwmn mi_n vss cparasitic c=5f
+xwsp sq_p vss cparasitic c=5f
+xwsn sq_n vss cparasitic c=5f
+
+* I buffer
+* The mixer switch gates load each output with about 75 fF, which the latches cannot swing at ss_cold.
+xmbti btail_i ib vss vss sg13_lv_nmos w=160u l=0.26u ng=80    ; 20 times the reference diode
+xmbip i_n mi_p btail_i vss sg13_lv_nmos w=20u l=0.13u ng=10   ; switches 2 mA on the latch swing
+xmbin i_p mi_n btail_i vss sg13_lv_nmos w=20u l=0.13u ng=10
+xrbip vdd i_p vss rppd w=4u l=6u b=0                          ; 410 ohm, 0.8 V swing at 2 mA
+xrbin vdd i_n vss rppd w=4u l=6u b=0
+
+* Q buffer
+xmbtq btail_q ib vss vss sg13_lv_nmos w=160u l=0.26u ng=80
+xmbqp q_n sq_p btail_q vss sg13_lv_nmos w=20u l=0.13u ng=10
+xmbqn q_p sq_n btail_q vss sg13_lv_nmos w=20u l=0.13u ng=10
+xrbqp vdd q_p vss rppd w=4u l=6u b=0
+xrbqn vdd q_n vss rppd w=4u l=6u b=0
+.ends divider

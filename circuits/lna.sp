@@ -1,0 +1,21 @@
+* lna with off-core inductors
+.subckt lna rf_in lna_out ib_lna ib_sink sink2 sink1 sink0 vdd vss
+
+xcore gate source lna_out sink ib_lna ib_sink sink2 sink1 sink0 vdd vss lna_core
+
+* input match
+xlg rf_in gate inductor l=8.5n q=30                     ; resonates the 89 fF gate loop with Ls
+xls source vss inductor l=0.5n q=15                     ; real part of the input near 38 ohm
+xcprf rf_in vss cparasitic c=20f
+xcpgate gate vss cparasitic c=10f
+xcpsource source vss cparasitic c=10f
+
+* load tank, de-Q'd for gain
+xld vdd lna_out inductor l=5.2n q=8
+xctune lna_out vdd cap_cmim w=7u l=7u                   ; smallest cmim, Ld takes up the rest
+xrdq vdd lna_out vss rppd w=2u l=1.3u b=0               ; 200 ohm, about 17 dB from the incident voltage
+xcpout lna_out vss cparasitic c=10f
+
+* sinker source feed: resonates the cascode node through Cc, near short at 100 MHz
+xlsk vdd sink inductor l=5.5n q=15
+.ends lna
