@@ -40,4 +40,4 @@ g3:
 	$(PYTHON) scripts/g3_sweep.py
 
 mixer-vds:
-	$(PYTHON) scripts/mixer_vds.py
+	$(PYTHON) scripts/record_bench.py mixer_vds

@@ -13,7 +13,7 @@ F_RF = 5.21e9
 F_IF = 20e6
 WINDOW = (100e-9, 200e-9)
 SETTLE_SPAN = 10e-9
-BIAS_NODES = ["ib_lna", "ib_sink", "ib_mix_i", "ib_mix_q", "ib_if_i", "ib_if_q", "ib_div"]
+BIAS_NODES = ["ib_lna", "ib_sink", "ib_mix_i", "ib_mix_q", "ib_if_i", "ib_if_q", "ib_div", "m1_gate", "sinker_gate"]
 
 
 def main():
@@ -40,13 +40,14 @@ def main():
     print(f"power_mw = {power * 1e3:.3f}")
 
     # bias drift between the window's start and its end
-    drift = 0.0
+    drift = {}
     for name, node in zip(BIAS_NODES, bias):
         start = phasor(time, node, 0, t0, t0 + SETTLE_SPAN).real
         end = phasor(time, node, 0, t1 - SETTLE_SPAN, t1).real
         print(f"chain_post: {name} {start:.4f} V at the window, {end:.4f} V at its end")
-        drift = max(drift, abs(start - end))
-    print(f"bias_settle_mv = {drift * 1e3:.3f}")
+        drift[name] = abs(start - end)
+    print(f"gate_bias_error_mv = {drift['m1_gate'] * 1e3:.3f}")
+    print(f"bias_settle_mv = {max(drift.values()) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""LNA noise figure from the .noise run"""
+"""LNA noise figure"""
 
 import os
 import sys

@@ -4,11 +4,12 @@
 @inductor@
 .include @lna@
 
-* supply, bias currents and sinker code
+* supply, sinker code, and a separate supply for the bias currents
 vdd vdd 0 {vdd}
 vss vss 0 0
-ilna vdd ib_lna 100u
-isink vdd ib_sink 100u
+vbias biasvdd 0 {vdd}
+ilna biasvdd ib_lna 100u
+isink biasvdd ib_sink 100u
 vsink2 sink2 vss {@bit2@*vdd}
 vsink1 sink1 vss {@bit1@*vdd}
 vsink0 sink0 vss {@bit0@*vdd}

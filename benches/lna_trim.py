@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""LNA sinker trim: two-tone IIP3 at every code, best code kept"""
+"""LNA sinker trim"""
 
 import math
 import os
@@ -168,7 +168,7 @@ def main():
         fail(f"{name}: no point at 5.2 GHz")
     supply = re.search(r"supply current (\S+) A", log)
     if supply:
-        print(f"supply current at code {chosen:03b}: {float(supply.group(1)) * 1e3:.3f} mA")
+        print(f"supply current at code {chosen:03b}, bias inputs excluded: {float(supply.group(1)) * 1e3:.3f} mA")
     for index in range(len(frequency)):
         print(f"sinker path at {frequency[index] / 1e9:.3f} GHz: cascode node {wrapped(phase_x[index] - 180):+6.1f} deg, "
               f"sinker source {wrapped(phase_sink[index] - 180):+6.1f} deg from the inverted M1 vgs, "
@@ -179,6 +179,7 @@ def main():
     print(f"benefit_db = {results[chosen] - results[0]:.2f}")
     print(f"gain_db = {gain[centre]:.2f}")
     print(f"nf_db = {nf_db(float(inoise[noise_centre])):.2f}")
+    print(f"sinker_phase_deg = {max(abs(wrapped(angle - 180)) for angle in phase_sink):.2f}")
 
 
 if __name__ == "__main__":

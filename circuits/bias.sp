@@ -5,13 +5,12 @@
 xmpi en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmni en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* reference diode, closed through the enable switch
-xmnref ibias nref vss vss sg13_lv_nmos w=4u l=1u ng=2           ; long for mirror accuracy
-xmnsw ibias en nref vss sg13_lv_nmos w=1u l=0.13u ng=1          ; carries no dc current
-xmnoff nref en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; gate to vss when off
+* reference diode
+xmnref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2          ; long for mirror accuracy
+xmnoff ibias en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; takes the reference current when off
 
 * NMOS to PMOS turn
-xmnturn pref nref vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmnturn pref ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 xmpref pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4           ; wide to keep vsg near 0.7 v
 xmpoff pref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; gate to vdd when off
 

@@ -17,5 +17,5 @@ xrdq vdd lna_out vss rppd w=2u l=1.3u b=0               ; 200 ohm, about 17 dB f
 xcpout lna_out vss cparasitic c=10f
 
 * sinker source feed: resonates the cascode node through Cc, near short at 100 MHz
-xlsk vdd sink inductor l=5.5n q=15
+xlsk vdd sink inductor l=6.2n q=15
 .ends lna

@@ -12,18 +12,18 @@ xcpg g1 vss cparasitic c=5f
 * input bias replica, one finger of M1
 xmb ib_lna ib_lna vss vss sg13_lv_nmos w=4u l=0.13u ng=1  ; 100 uA sets M1 at 1 mA
 xcb ib_lna vss cap_cmim w=14.1u l=14.1u                   ; keeps replica noise off the gate
-xrb ib_lna g1 vss rhigh w=0.5u l=5u b=0                   ; 15 kohm, 6 ns with the dc block
+xrb ib_lna g1 vss rhigh w=0.5u l=4u b=0                   ; 12 kohm, 6 ns with the dc block
 
 * sinker, ac-coupled to the cascode node
 xcc x sink cap_cmim w=36.5u l=36.5u                       ; 2 pF, bottom plate on the sinker side
-xm3 vss vgp sink vdd sg13_lv_pmos w=10u l=0.13u ng=2      ; narrow, weak inversion at 2.6 to 6.2 uA
+xm3 vss vgp sink vdd sg13_lv_pmos w=10u l=0.13u ng=2      ; narrow, weak inversion, 1.6 to 2.9 uA at tt
 xcps sink vss cparasitic c=20f
 
 * sinker gate reference, bypassed to vdd
-xmref vgp vgp vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4     ; twice M3, which gains current from its larger Vsd
+xmref vgp vgp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12    ; six times M3, which gains current from its larger Vsd
 xcgp vgp vdd cap_cmim w=25.8u l=25.8u                     ; 1 pF
 
-* sinker dac: three offset units with any bit set, then 1, 2 and 4 units
+* sinker dac: six offset units with any bit set, then 1, 2 and 4 units
 xmdn ib_sink ib_sink vss vss sg13_lv_nmos w=80u l=1u ng=16  ; 100 uA over 160 unit fingers
 xmu0 d0 ib_sink vss vss sg13_lv_nmos w=0.5u l=1u ng=1       ; unit, 0.55 uA
 xms0 vgp sink0 d0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -31,7 +31,7 @@ xmu1 d1 ib_sink vss vss sg13_lv_nmos w=1u l=1u ng=2
 xms1 vgp sink1 d1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmu2 d2 ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=4
 xms2 vgp sink2 d2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmuo doff ib_sink vss vss sg13_lv_nmos w=1.5u l=1u ng=3
+xmuo doff ib_sink vss vss sg13_lv_nmos w=3u l=1u ng=6
 xmso0 vgp sink0 doff vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmso1 vgp sink1 doff vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmso2 vgp sink2 doff vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -7,7 +7,7 @@ Bias
 ----
 
 Reference switch starved the reference diode
-  The first bias block put the enable switch (4/0.13 um) in series with the reference diode. With its source at the diode's 0.62 V, the switch had too little overdrive to carry 100 uA, and the ibias pin rose to 3.7 V in a tt operating point. The switch now closes the diode's gate loop and carries no DC current, so the pin sits at one Vgs (0.61 to 0.66 V over the three corners).
+  The first bias block put the enable switch (4/0.13 um) in series with the reference diode. With its source at the diode's 0.62 V, the switch had too little overdrive to carry 100 uA, and the ibias pin rose to 3.7 V in a tt operating point. The second version closed the diode's gate loop through the switch instead. At ss_cold an NMOS switch with its gate at 1.08 V cannot pass the diode's 0.63 V, so the gate charged through subthreshold current, and every block's bias drifted by 4 mV across the chain's window (bias_settle_mv 4.08 in a signoff sim of chain at ss_cold). The diode is now connected directly, and the enable pulls its gate to vss and the PMOS mirror gate to vdd. In a transient of the bias block alone at ss_cold the mirror gate no longer moves between 100 ns and 400 ns.
 
 PMOS mirror in strong inversion
   With 8/1 um PMOS devices, the mirror gate sat 0.88 V below vdd at tt, which left little room for the outputs at ss_cold. The devices are now 20/1 um, which brings Vsg to about 0.7 V and every output within 3% of 100 uA in operating points at the three corners.

@@ -60,7 +60,8 @@ def phasor(time, signal, freq, t0, t1):
         raise MeasureError("time and signal differ in shape")
     if not (t1 > t0):
         raise MeasureError(f"empty window {t0} to {t1}")
-    if time[0] > t0 + 1e-15 or time[-1] < t1 - 1e-15:
+    slack = 1e-6 * (t1 - t0)
+    if time[0] > t0 + slack or time[-1] < t1 - slack:
         raise MeasureError(
             f"window {t0:.4g} to {t1:.4g} s lies outside the waveform "
             f"({time[0]:.4g} to {time[-1]:.4g} s)")

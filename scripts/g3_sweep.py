@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Third-order coefficient g3 of the LNA input device at each corner"""
+"""g3 sweep of the LNA input device"""
 
 import os
 import shutil

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. The status column says what the current tree shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - M1 at 2 mA for the 7 mS that the match sets ran at gm/Id of 3.4 per volt, in strong inversion with g3 < 0, so the weakly inverted sinker (g3 > 0) would add IM3 at every code.
+     - serious
+     - A 0.3 pF DC block inside the input resonance, M1 at 1 mA with gm/Id near 10, and a DC sweep of the kit device that shows g3 > 0 at M1's bias at every corner before sizing.
+     - ``make g3`` writes doc/results/g3_sweep.txt (M1's bias lies below the g3 zero crossing at all three corners), and the sinker_benefit row.
+   * - R2
+     - The sinker DAC's step was several times the whole current that cancellation needs, the need moves 3.6 times over temperature, and a small Cc turned the sinker's IM3 by 16 to 28 degrees.
+     - serious
+     - Narrow M3, Cc near 2 pF, and a DAC whose codes step by a bounded ratio from an offset. S2 adds the node-x phase budget.
+     - lna_trim at every corner prints the chosen code and the sinker path's phase; the lna_iip3 row.
+   * - R3
+     - The gain budget left out the sinker branch's share of M1's current and the mixer coupling divider, so ss_cold landed near 17 to 19.5 dB.
+     - serious
+     - Full-scale gm3 below 0.1 gm2, mixer coupling at least four times the transconductor's gate capacitance, 12 dB of IF gain, and gain benches at code 111.
+     - The conversion_gain row at every corner, with the chain at code 111, and lna_trim's gain at the chosen code.
+   * - R4
+     - The NF budget took the de-Q'd load as 0.2 of noise factor where 4/(Gm^2 Rs RL) gives 0.29, and left out the sinker's shot noise.
+     - serious
+     - NF budget recomputed to 2.9 dB at tt.
+     - The lna_nf row at every corner, at code 111.
+   * - R5
+     - A gate bias resistor of 23 to 28 kohm into a 1 to 1.7 pF DC block settles in 25 to 50 ns, so M1's current was still rising in the chain's window.
+     - serious
+     - The DC block inside the resonance brings the resistor to 15 kohm and the time constant to about 6 ns. The chain opens its window at 100 ns.
+     - chain prints bias_settle_mv, the largest drift of any bias node or M1's gate across the window, and a goal of the sign-off configuration holds it to 1 mV at every corner.
+   * - R6
+     - With the CML output DC-coupled to the switch gates, the transconductor's drain sits at 0.13 to 0.26 V at ss_cold and falls into triode at the LO crossings.
+     - serious
+     - The LO is AC-coupled to the switch gates, whose DC level comes from a replica of the switch and transconductor.
+     - mixer_vds prints the transconductor's Vds less its Vdsat at the LO crossing, and a goal holds the margin to 0.1 V at every corner. ``make mixer-vds`` records doc/results/mixer_vds.txt.
+   * - R7
+     - One two-tone level per code lets a fifth-order term cancel the third-order residual at that level, so the trim could pick a code with a false intercept.
+     - serious
+     - Two levels 6 dB apart per code, each tone given as available power, an IM3 slope of 3 +/- 0.5 required, and the lower extrapolation kept.
+     - tests/test_measure.py refuses a fifth-order record and slopes outside 3 +/- 0.5, and keeps the lower intercept in both orders.
+   * - R8
+     - An instance temp= on the source resistor does not set it to 290 K in ngspice, so at 85 C a true NF of 4.9 dB would print as 4.3 dB.
+     - serious
+     - Source resistor noisy=0, and F = 1 + inoise^2 / (4 k 290 K Rs).
+     - tests/test_measure.py runs a matched 3 dB resistive pad at 85 C in ngspice, which must read 3.49 dB.
+   * - R9
+     - divider_iq's 5 ns runs ended before the LO input coupling settled, and a PULSE source starts with the whole swing across the coupling capacitors, giving 2.5 to 11 degrees of false I/Q error.
+     - serious
+     - A SIN LO whose offset is its bias level, measured from 7.68 ns, about ten time constants of the input coupling.
+     - The iq_phase_error row with 20 samples at each corner.
+   * - R10
+     - The locked limits are of kind models, which runs no DRC, LVS or extraction, so the drawn core would not be checked.
+     - serious
+     - Once drawn, lna_core gets its layout key in the models configuration and a configuration of kind analog with one row on the core.
+     - Not built yet. The layout and the analog configuration stand in signoff/pending.
