@@ -20,21 +20,21 @@ xm3 vss vgp sink vdd sg13_lv_pmos w=10u l=0.13u ng=2      ; narrow, weak inversi
 xcps sink vss cparasitic c=20f
 
 * sinker gate reference, bypassed to vdd
-xmref vgp vgp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12    ; six times M3, which gains current from its larger Vsd
-xcgp vgp vdd cap_cmim w=25.8u l=25.8u                     ; 1 pF
+xmref vgp vgp vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48   ; 24 times M3, which gains current from its larger Vsd
+xcgp vgp vdd cap_cmim w=12.9u l=12.9u                     ; 0.25 pF, ten times M3's gate, settles in tens of ns
 
 * sinker dac: six offset units with any bit set, then 1, 2 and 4 units
-xmdn ib_sink ib_sink vss vss sg13_lv_nmos w=80u l=1u ng=16  ; 100 uA over 160 unit fingers
-xmu0 d0 ib_sink vss vss sg13_lv_nmos w=0.5u l=1u ng=1       ; unit, 0.55 uA
-xms0 vgp sink0 d0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmu1 d1 ib_sink vss vss sg13_lv_nmos w=1u l=1u ng=2
-xms1 vgp sink1 d1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmu2 d2 ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=4
-xms2 vgp sink2 d2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmuo doff ib_sink vss vss sg13_lv_nmos w=3u l=1u ng=6
-xmso0 vgp sink0 doff vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmso1 vgp sink1 doff vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmso2 vgp sink2 doff vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmdn ib_sink ib_sink vss vss sg13_lv_nmos w=80u l=1u ng=16  ; 100 uA over 40 unit fingers
+xmu0 d0 ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=1         ; unit, 2.2 uA
+xms0 vgp sink0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmu1 d1 ib_sink vss vss sg13_lv_nmos w=4u l=1u ng=2
+xms1 vgp sink1 d1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmu2 d2 ib_sink vss vss sg13_lv_nmos w=8u l=1u ng=4
+xms2 vgp sink2 d2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmuo doff ib_sink vss vss sg13_lv_nmos w=12u l=1u ng=6
+xmso0 vgp sink0 doff vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmso1 vgp sink1 doff vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmso2 vgp sink2 doff vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * code 000 pulls the sinker gate to vdd
 xmp0 vgp sink0 p1 vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -12,6 +12,51 @@ Reference switch starved the reference diode
 PMOS mirror in strong inversion
   With 8/1 um PMOS devices, the mirror gate sat 0.88 V below vdd at tt, which left little room for the outputs at ss_cold. The devices are now 20/1 um, which brings Vsg to about 0.7 V and every output within 3% of 100 uA in operating points at the three corners.
 
+LNA and sinker
+--------------
+
+Input resonance too low
+  With Lg at 10 nH the input resonated at 4.83 GHz and S11 was -6 dB at 5.2 GHz in a tt run of lna_ac. M1's Cgd and the 74 fF of the smallest cmim for Cex raise the gate loop's capacitance above the planned 89 fF. Lg is now 8.5 nH.
+
+Sinker device drew twice its reference current
+  With L = 0.13 um and about 1.2 V across it, M3 drew about twice the current of its reference device because of drain-induced barrier lowering. The reference device is six times M3's width, so M3 carries about 0.4 of the reference current, and the DAC is scaled for that.
+
+First sinker device did nothing useful
+  At 10/0.3 um and 7 to 27 uA, M3 sat in moderate inversion with almost no g3, and IIP3 moved by less than 1 dB over the codes in lna_trim at tt. Because degeneration lowers M1's effective IM3, the sinker needs only about 5 mA/V^3, which is about 2 uA in weak inversion. The DAC was rescaled to 1.5 to 2.9 uA at tt.
+
+Current-fed sinker source remixed the difference frequency
+  The plan fed M3's source from the DAC current source, so M3's second-order current at the 100 MHz tone spacing developed a voltage on that node and remixed, turning the sinker's IM3 by about 77 degrees. M3's source is now fed from vdd through the off-core inductor Lsk (6.2 nH, Q 15), which is about 4 ohm at 100 MHz against 1/gm3 of about 14 kohm, and the DAC sets M3's current through a mirrored gate voltage bypassed to vdd by 1 pF.
+
+Sinker capacitance turned the cascode node
+  M3's source capacitance, seen through the 2 pF Cc, loaded node x with about 11 mS against gm2 near 10 mS, and the node's voltage lagged the inverted gate voltage by about 28 degrees with Lsk opened. Lsk resonates that capacitance, and the sinker source now sits within 6 degrees of the inverted M1 gate-source voltage from 5.05 to 5.35 GHz at every corner (lna_trim, signoff sim at tt, ss_cold and ff_hot).
+
+Lower and upper IM3 cancelled unequally
+  The sinker's IM3 was 1.2 to 1.3 times stronger on the lower side while M1's was stronger on the upper side, which capped IIP3 near +4.1 dBm and the benefit at 5.8 dB at tt. An ideal 1 nF Cc, Lsk Q of 5 and 1000, a 100 pF gate bypass, M3's drain returned to M1's source and tones 50 MHz apart each left the imbalance in place. Detuning Lsk from 7 nH to 6.2 nH balances the two sides, and finer DAC steps (largest ratio 1.14) let a code land on the narrow optimum. The benefit at tt is 6.14 dB at code 100, which leaves little margin.
+
+Gate bias too slow when cold
+  The 15 kohm gate bias resistor gave a time constant of 11.6 ns at ss_cold. It is now 12 kohm, which gives 9.3 ns there and 5.9 ns at tt.
+
+Sinker gate settled too slowly
+  The sinker gate's 1 pF bypass was charged by the DAC's 1.5 to 3 uA, so after power-up it was still 124 mV from its final level in the chain's window at ss_cold (bias_settled row, signoff run at ss_cold). The reference device and the DAC now run at four times the current (240 um reference, 2.2 uA units) and the bypass is 0.25 pF, ten times M3's gate. The drift is now 0.035 mV at ss_cold, and the tt benefit moved from 6.14 dB to 6.21 dB (signoff sim of chain at ss_cold and lna_trim at tt).
+
+Divider
+-------
+
+First cut did not divide
+  The first latches had 8 to 12 um devices at 100 to 190 uA/um, which needed about 0.85 V of gate-source voltage and left 0.13 V on the tail. The clock-bias replica was a tail copy driven by a PMOS source and set the clock bias at 1.0 V. The pairs are now 24 um wide, and the replica is a diode over a resistor, which sets the clock bias at 0.84 to 0.89 V.
+
+Three stacked devices starve the tail at 1.08 V
+  At ss_cold each latch tail gets about 1.3 mA instead of 2.5 mA, and the swing with a capacitive stand-in load was only 0.27 to 0.29 V. This is not fixed in the latch. The two items below work around it.
+
+Mixers load the latches too heavily
+  Each output sees about 75 fF of switch gate behind the mixer's coupling capacitors. The latches alone gave 0.14 V at the switch gates at ss_cold and 0.21 V at tt. A 2 mA CML buffer for each of I and Q now drives the mixers, inside the 4 mA that the power budget holds for buffers.
+
+Slow and hot crossing stopped dividing
+  At ss, 85 C and 1.08 V, with a starved tail and 280 ohm loads, the holding loop had too little gain and the output decayed within about 4 ns. The latch loads are now 410 ohm.
+
+Testbench start-up
+  A divide-by-2 without mismatch sits at its balance point in simulation. An initial condition on the buffer outputs could not reach the latches, so the benches now set it on the master latch outputs.
+
 Mixer and IF amplifier
 ----------------------
 

@@ -62,3 +62,13 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - serious
      - Once drawn, lna_core gets its layout key in the models configuration and a configuration of kind analog with one row on the core.
      - Not built yet. The layout and the analog configuration stand in signoff/pending.
+   * - S1
+     - M4 fixed M3's average current, so M3's second-order current at the 100 MHz difference frequency developed a voltage on its source and remixed. The effective coefficient g3 [1 - 2 gm3 / (gm3 + j dw Cc)] turned the sinker's IM3 by about 77 degrees, and at 10 MHz spacing the sinker would add to M1's IM3.
+     - serious
+     - M3's source is fed from vdd through the off-core inductor Lsk, about 4 ohm at 100 MHz, and the DAC sets M3's current through a mirrored gate voltage bypassed to vdd.
+     - The sinker_benefit row at tt (lna_trim runs two tones 100 MHz apart at two levels per code).
+   * - S2
+     - M3's source capacitance through Cc loads the cascode node with about 11 mS against gm2 near 10 mS, so the node lags the inverted gate voltage by tens of degrees, where a 6 dB benefit needs less than 14.5 degrees.
+     - serious
+     - Lsk also resonates the sinker node's capacitance near 5.2 GHz. Its value was trimmed to 6.2 nH to balance the lower and upper IM3.
+     - lna_trim prints sinker_phase_deg, the largest phase error of the sinker source over 5.05 to 5.35 GHz at the chosen code, and the project's own row sinker_phase holds it to 14.5 degrees at every corner.

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FOLDER = os.path.join(ROOT, "build", "work", "g3")
 RESULT = os.path.join(ROOT, "doc", "results", "g3_sweep.txt")
-KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 MODELS = KIT + "/models"
 
 # M1 as drawn in circuits/lna_core.sp, at its mirrored current
