@@ -7,6 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.errors import MeasureError  # noqa: E402
 from measure.sideband import sideband_db  # noqa: E402
+from measure.settle import drift  # noqa: E402
 from measure.spectrum import dbv, phasor, read_wrdata  # noqa: E402
 
 F_RF = 5.21e9
@@ -40,14 +41,11 @@ def main():
     print(f"power_mw = {power * 1e3:.3f}")
 
     # bias drift between the window's start and its end
-    drift = {}
-    for name, node in zip(BIAS_NODES, bias):
-        start = phasor(time, node, 0, t0, t0 + SETTLE_SPAN).real
-        end = phasor(time, node, 0, t1 - SETTLE_SPAN, t1).real
+    settle = drift(time, dict(zip(BIAS_NODES, bias)), t0, t1, SETTLE_SPAN)
+    for name, (start, end, _) in settle.items():
         print(f"chain_post: {name} {start:.4f} V at the window, {end:.4f} V at its end")
-        drift[name] = abs(start - end)
-    print(f"gate_bias_error_mv = {drift['m1_gate'] * 1e3:.3f}")
-    print(f"bias_settle_mv = {max(drift.values()) * 1e3:.3f}")
+    print(f"gate_bias_error_mv = {settle['m1_gate'][2] * 1e3:.3f}")
+    print(f"bias_settle_mv = {max(value[2] for value in settle.values()) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -37,11 +37,11 @@ clq if_q_p if_q_n 1p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save emf if_i_p if_i_n if_q_p if_q_n
+save emf if_i_p if_i_n if_q_p if_q_n xdut.ib_lna xdut.ib_sink xdut.ib_mix_i xdut.ib_mix_q xdut.ib_if_i xdut.ib_if_q xdut.ib_div xdut.xlna.xcore.g1 xdut.xlna.xcore.vgp
 tran 1p 200n 90n 3p
 set wr_singlescale
 set wr_vecnames
-wrdata two_tone.txt emf if_i_p if_i_n if_q_p if_q_n
+wrdata two_tone.txt emf if_i_p if_i_n if_q_p if_q_n xdut.ib_lna xdut.ib_sink xdut.ib_mix_i xdut.ib_mix_q xdut.ib_if_i xdut.ib_if_q xdut.ib_div xdut.xlna.xcore.g1 xdut.xlna.xcore.vgp
 echo "two_tone_done = 1"
 .endc
 .end

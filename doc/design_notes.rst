@@ -25,7 +25,7 @@ First sinker device did nothing useful
   At 10/0.3 um and 7 to 27 uA, M3 sat in moderate inversion with almost no g3, and IIP3 moved by less than 1 dB over the codes in lna_trim at tt. Because degeneration lowers M1's effective IM3, the sinker needs only about 5 mA/V^3, which is about 2 uA in weak inversion. The DAC was rescaled to 1.5 to 2.9 uA at tt.
 
 Current-fed sinker source remixed the difference frequency
-  The plan fed M3's source from the DAC current source, so M3's second-order current at the 100 MHz tone spacing developed a voltage on that node and remixed, turning the sinker's IM3 by about 77 degrees. M3's source is now fed from vdd through the off-core inductor Lsk (6.2 nH, Q 15), which is about 4 ohm at 100 MHz against 1/gm3 of about 14 kohm, and the DAC sets M3's current through a mirrored gate voltage bypassed to vdd by 1 pF.
+  The plan fed M3's source from the DAC current source, so M3's second-order current at the tone spacing develops a voltage on that node and remixes, with an effective coefficient g3 [1 - 2 gm3 / (gm3 + j dw Cc)]. With the plan's gm3 near 1 mS this turns the sinker's IM3 by about 77 degrees at 100 MHz spacing. With this design's full-scale gm3 of 73 uS the same expression gives about 7 degrees at 100 MHz and 60 degrees at 10 MHz spacing. This is an analysis only, and no simulation of the current-fed version was run. M3's source is now fed from vdd through the off-core inductor Lsk (6.2 nH, Q 15), which is about 4 ohm at 100 MHz against 1/gm3 of about 14 kohm, and the DAC sets M3's current through a mirrored gate voltage bypassed to vdd.
 
 Sinker capacitance turned the cascode node
   M3's source capacitance, seen through the 2 pF Cc, loaded node x with about 11 mS against gm2 near 10 mS, and the node's voltage lagged the inverted gate voltage by about 28 degrees with Lsk opened. Lsk resonates that capacitance, and the sinker source now sits within 6 degrees of the inverted M1 gate-source voltage from 5.05 to 5.35 GHz at every corner (lna_trim, signoff sim at tt, ss_cold and ff_hot).

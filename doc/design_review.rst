@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. The status column says what the current tree shows.
+The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - A gate bias resistor of 23 to 28 kohm into a 1 to 1.7 pF DC block settles in 25 to 50 ns, so M1's current was still rising in the chain's window.
      - serious
      - The DC block inside the resonance brings the resistor to 15 kohm and the time constant to about 6 ns. The chain opens its window at 100 ns.
-     - chain prints bias_settle_mv, the largest drift of any bias node or M1's gate across the window, and a goal of the sign-off configuration holds it to 1 mV at every corner.
+     - chain and two_tone print bias_settle_mv, the largest drift of any bias node, M1's gate or the sinker gate across the window, and chain prints gate_bias_error_mv for M1's gate alone. The project's own row bias_settled holds chain's figure to 1 mV at every corner.
    * - R6
      - With the CML output DC-coupled to the switch gates, the transconductor's drain sits at 0.13 to 0.26 V at ss_cold and falls into triode at the LO crossings.
      - serious
      - The LO is AC-coupled to the switch gates, whose DC level comes from a replica of the switch and transconductor.
-     - mixer_vds prints the transconductor's Vds less its Vdsat at the LO crossing, and a goal holds the margin to 0.1 V at every corner. ``make mixer-vds`` records doc/results/mixer_vds.txt.
+     - mixer_vds prints the transconductor's Vds less its Vdsat at the LO crossing, and the project's own row mixer_headroom holds the margin to 0.1 V at every corner. ``make mixer-vds`` records doc/results/mixer_vds.txt.
    * - R7
      - One two-tone level per code lets a fifth-order term cancel the third-order residual at that level, so the trim could pick a code with a false intercept.
      - serious
@@ -66,9 +66,9 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - M4 fixed M3's average current, so M3's second-order current at the 100 MHz difference frequency developed a voltage on its source and remixed. The effective coefficient g3 [1 - 2 gm3 / (gm3 + j dw Cc)] turned the sinker's IM3 by about 77 degrees, and at 10 MHz spacing the sinker would add to M1's IM3.
      - serious
      - M3's source is fed from vdd through the off-core inductor Lsk, about 4 ohm at 100 MHz, and the DAC sets M3's current through a mirrored gate voltage bypassed to vdd.
-     - The sinker_benefit row at tt (lna_trim runs two tones 100 MHz apart at two levels per code).
+     - The sinker_benefit row at tt (lna_trim runs two tones 100 MHz apart at two levels per code). The plan's current-fed version was analysed but not simulated.
    * - S2
-     - M3's source capacitance through Cc loads the cascode node with about 11 mS against gm2 near 10 mS, so the node lags the inverted gate voltage by tens of degrees, where a 6 dB benefit needs less than 14.5 degrees.
+     - M3's source capacitance through Cc loads the cascode node with about 11 mS against gm2 near 10 mS, so the node lags the inverted gate voltage by tens of degrees (28 degrees at tt in an AC run with Lsk opened), where a 6 dB benefit needs less than 14.5 degrees.
      - serious
      - Lsk also resonates the sinker node's capacitance near 5.2 GHz. Its value was trimmed to 6.2 nH to balance the lower and upper IM3.
      - lna_trim prints sinker_phase_deg, the largest phase error of the sinker source over 5.05 to 5.35 GHz at the chosen code, and the project's own row sinker_phase holds it to 14.5 degrees at every corner.

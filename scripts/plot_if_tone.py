@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from sim_data import ROOT, plot_path, run_bench  # noqa: E402
+from sim_data import ROOT, run_bench, save_figure  # noqa: E402
 
 sys.path.insert(0, ROOT)
 from measure.spectrum import read_wrdata, spectrum  # noqa: E402
@@ -29,7 +29,4 @@ axes.set_ylabel("differential output (dBV peak)")
 axes.set_title(f"IF output, 5.21 GHz tone, LO 5.19 GHz ({corner}, schematic)")
 axes.grid(True, alpha=0.3)
 axes.legend()
-figure.tight_layout()
-path = plot_path("if_tone.png")
-figure.savefig(path, dpi=90)
-print(f"wrote {path}")
+save_figure(figure, "if_tone.png")

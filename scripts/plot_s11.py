@@ -7,7 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from sim_data import ROOT, plot_path, run_bench  # noqa: E402
+from sim_data import ROOT, run_bench, save_figure  # noqa: E402
 
 sys.path.insert(0, ROOT)
 from measure.spectrum import read_wrdata  # noqa: E402
@@ -26,7 +26,4 @@ axes.set_ylabel("S11 (dB)")
 axes.set_title(f"LNA input match ({corner}, schematic)")
 axes.grid(True, alpha=0.3)
 axes.legend()
-figure.tight_layout()
-path = plot_path("s11.png")
-figure.savefig(path, dpi=90)
-print(f"wrote {path}")
+save_figure(figure, "s11.png")

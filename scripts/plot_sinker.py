@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from sim_data import ROOT, plot_path, run_bench  # noqa: E402
+from sim_data import ROOT, run_bench, save_figure  # noqa: E402
 
 sys.path.insert(0, ROOT)
 from measure.spectrum import dbv, phasor, read_wrdata  # noqa: E402
@@ -55,7 +55,4 @@ right.legend()
 for axes in (left, right):
     axes.grid(True, alpha=0.3)
 figure.suptitle(f"Folded PMOS IMD sinker ({corner}, schematic)")
-figure.tight_layout()
-path = plot_path("sinker.png")
-figure.savefig(path, dpi=90)
-print(f"wrote {path}")
+save_figure(figure, "sinker.png")

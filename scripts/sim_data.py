@@ -24,3 +24,11 @@ def plot_path(name):
     folder = os.path.join(ROOT, "doc", "plots")
     os.makedirs(folder, exist_ok=True)
     return os.path.join(folder, name)
+
+
+def save_figure(figure, name):
+    """Write a figure under doc/plots/ at datasheet size."""
+    figure.tight_layout()
+    path = plot_path(name)
+    figure.savefig(path, dpi=90)
+    print(f"wrote {path}")

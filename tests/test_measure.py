@@ -202,3 +202,13 @@ def test_spectrum_places_a_tone_in_its_bin():
     assert freq[2] == pytest.approx(20e6)
     assert amplitude[2] == pytest.approx(0.05, rel=1e-3)
     assert amplitude[0] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_drift_sees_a_slow_ramp_but_not_ripple():
+    from measure.settle import drift
+    time = uneven_time(200e-9, 20e-12)
+    ramp = 0.6 + 1e5 * time + 0.05 * np.cos(2 * np.pi * 5.19e9 * time)
+    steady = 0.6 + 0.05 * np.cos(2 * np.pi * 5.19e9 * time)
+    result = drift(time, {"ramp": ramp, "steady": steady}, 100e-9, 200e-9, 10e-9)
+    assert result["ramp"][2] == pytest.approx(9e-3, abs=3e-4)
+    assert result["steady"][2] < 1e-4
