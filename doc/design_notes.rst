@@ -28,7 +28,7 @@ Current-fed sinker source remixed the difference frequency
   The plan fed M3's source from the DAC current source, so M3's second-order current at the tone spacing develops a voltage on that node and remixes, with an effective coefficient g3 [1 - 2 gm3 / (gm3 + j dw Cc)]. With the plan's gm3 near 1 mS this turns the sinker's IM3 by about 77 degrees at 100 MHz spacing. With this design's full-scale gm3 of 73 uS the same expression gives about 7 degrees at 100 MHz and 60 degrees at 10 MHz spacing. This is an analysis only, and no simulation of the current-fed version was run. M3's source is now fed from vdd through the off-core inductor Lsk (6.2 nH, Q 15), which is about 4 ohm at 100 MHz against 1/gm3 of about 14 kohm, and the DAC sets M3's current through a mirrored gate voltage bypassed to vdd.
 
 Sinker capacitance turned the cascode node
-  M3's source capacitance, seen through the 2 pF Cc, loaded node x with about 11 mS against gm2 near 10 mS, and the node's voltage lagged the inverted gate voltage by about 28 degrees with Lsk opened. Lsk resonates that capacitance, and the sinker source now sits within 6 degrees of the inverted M1 gate-source voltage from 5.05 to 5.35 GHz at every corner (lna_trim, signoff sim at tt, ss_cold and ff_hot).
+  M3's source capacitance, seen through the 2 pF Cc, loaded node x with about 11 mS against gm2 near 10 mS, and the node's voltage lagged the inverted gate voltage by about 28 degrees with Lsk opened (hand ngspice AC run at tt). Lsk resonates that capacitance, and the sinker source now sits within 7.8 degrees of the inverted M1 gate-source voltage from 5.05 to 5.35 GHz at every corner (sinker_phase row of the signoff run: 6.37, 4.87 and 7.77 degrees at tt, ss_cold and ff_hot).
 
 Lower and upper IM3 cancelled unequally
   The sinker's IM3 was 1.2 to 1.3 times stronger on the lower side while M1's was stronger on the upper side, which capped IIP3 near +4.1 dBm and the benefit at 5.8 dB at tt. An ideal 1 nF Cc, Lsk Q of 5 and 1000, a 100 pF gate bypass, M3's drain returned to M1's source and tones 50 MHz apart each left the imbalance in place. Detuning Lsk from 7 nH to 6.2 nH balances the two sides, and finer DAC steps (largest ratio 1.14) let a code land on the narrow optimum. The benefit at tt is 6.14 dB at code 100, which leaves little margin.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it.
+The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - M3's source is fed from vdd through the off-core inductor Lsk, about 4 ohm at 100 MHz, and the DAC sets M3's current through a mirrored gate voltage bypassed to vdd.
      - The sinker_benefit row at tt (lna_trim runs two tones 100 MHz apart at two levels per code). The plan's current-fed version was analysed but not simulated.
    * - S2
-     - M3's source capacitance through Cc loads the cascode node with about 11 mS against gm2 near 10 mS, so the node lags the inverted gate voltage by tens of degrees (28 degrees at tt in an AC run with Lsk opened), where a 6 dB benefit needs less than 14.5 degrees.
+     - M3's source capacitance through Cc loads the cascode node with about 11 mS against gm2 near 10 mS, so the node lags the inverted gate voltage by tens of degrees (28 degrees at tt in a hand ngspice AC run of the LNA with Lsk opened, outside CI), where a 6 dB benefit needs less than 14.5 degrees.
      - serious
      - Lsk also resonates the sinker node's capacitance near 5.2 GHz. Its value was trimmed to 6.2 nH to balance the lower and upper IM3.
      - lna_trim prints sinker_phase_deg, the largest phase error of the sinker source over 5.05 to 5.35 GHz at the chosen code, and the project's own row sinker_phase holds it to 14.5 degrees at every corner.
