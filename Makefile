@@ -3,10 +3,10 @@ PYTHON ?= python3
 CONFIG := signoff/giebel_rx.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff channel pending if-tone s11 sinker g3 mixer-vds lock
+.PHONY: test unit signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch trim-convergence
 
 # everything CI runs
-test: unit pending signoff
+test: unit pending layout signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
@@ -15,8 +15,12 @@ pending:
 	@echo "open rows in signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
+# both configurations, each run whole even when the other fails
 signoff:
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run signoff/lna_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 lock:
 	signoff lock
@@ -32,8 +36,8 @@ if-tone:
 s11:
 	$(PYTHON) scripts/plot_s11.py $(CORNER)
 
-sinker:
-	$(PYTHON) scripts/plot_sinker.py $(CORNER)
+iip3-sweep:
+	$(PYTHON) scripts/iip3_sweep.py $(CORNER)
 
 # design runs whose results are recorded under doc/results
 g3:
@@ -41,3 +45,23 @@ g3:
 
 mixer-vds:
 	$(PYTHON) scripts/record_bench.py mixer_vds
+
+sinker-mismatch:
+	$(PYTHON) scripts/sinker_mismatch.py
+
+trim-convergence:
+	$(PYTHON) scripts/trim_convergence.py $(CORNER)
+
+im3-contributors:
+	$(PYTHON) scripts/im3_contributors.py
+
+divider-startup:
+	$(PYTHON) scripts/divider_startup.py
+
+# shortest bench of each block at the corner crossings, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+# lna core GDS from its script, into build/layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py

@@ -1,11 +1,12 @@
 * divider i/q phase
 .include ../circuits/divider.sp
 
-* supply and bias references
-vsup vdd 0 {vdd}
-iref vdd ib 100u
-iref_mix_i vdd ib_mix_i 100u
-iref_mix_q vdd ib_mix_q 100u
+* supply ramp from 0 V, bias references follow it
+* The divider starts by itself. Its clock bias charges about 1 pF from 100 uA, so it divides 9 to 17 ns after the ramp.
+vsup vdd 0 pwl(0 0 2n {vdd})
+iref vdd ib pwl(0 0 2n 100u)
+iref_mix_i vdd ib_mix_i pwl(0 0 2n 100u)
+iref_mix_q vdd ib_mix_q pwl(0 0 2n 100u)
 
 * lo source, 0.35 V peak per side from 50 ohm
 * Each sine starts at its offset, so the input coupling capacitors hold none of the swing at the start.
@@ -25,8 +26,7 @@ xwqp lo_q_p 0 cparasitic c=10f
 xwqn lo_q_n 0 cparasitic c=10f
 
 * quiet lna output stand-in, shared like lna_out
-vrf rf_src 0 {vdd}
-rrf rf_src rf 150
+rrf vdd rf 150
 xcrf rf 0 cap_cmim w=26u l=26u
 
 * both mixers with the if amplifier input as load
@@ -37,16 +37,14 @@ xcifin if_i_n 0 cap_cmim w=5.8u l=5.8u
 xcifqp if_q_p 0 cap_cmim w=5.8u l=5.8u
 xcifqn if_q_n 0 cap_cmim w=5.8u l=5.8u
 
-* Start the loop off its balanced state. Without mismatch both latches would sit at their balance point forever.
-.ic v(xdiv.mi_p)={vdd-0.05} v(xdiv.mi_n)={vdd-0.45}
-
 .options method=gear reltol=1e-4
 .save v(xmixi.gate_p) v(xmixi.gate_n) v(xmixq.gate_p) v(xmixq.gate_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vsup)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 15n 7n 2p
+tran 1p 40n 0 2p
 let lo_i = v(xmixi.gate_p) - v(xmixi.gate_n)
 let lo_q = v(xmixq.gate_p) - v(xmixq.gate_n)
 let supply = -i(vsup)

@@ -13,8 +13,8 @@ from measure.errors import MeasureError  # noqa: E402
 from measure.spectrum import phasor, read_wrdata  # noqa: E402
 
 LO_FREQ = 5.19e9
-STOP = 15e-9
-PERIODS = 38          # opens at 7.7 ns, ten time constants of the lo input coupling
+STOP = 40e-9
+PERIODS = 38          # opens at 32.7 ns, once the clock bias has settled after the supply ramp
 MIN_AMPLITUDE = 0.05
 QUADRATURE = -90.0    # Q is the slave output, so it lags I
 

@@ -1,5 +1,7 @@
 * lna s-parameters, stability and gain
+.include ../circuits/inductor.sp
 .include ../circuits/lna.sp
+.include ../circuits/mixer.sp
 
 * supply, sinker code 111, and a separate supply for the bias currents
 vdd vdd 0 {vdd}
@@ -14,8 +16,15 @@ vsource emf 0 dc 0 ac 1
 rsource emf rf_in 50
 xdut rf_in lna_out ib_lna ib_sink sink sink sink vdd vss lna
 
-* load: two mixer gates through their coupling capacitors (60 fF) and 20 fF of wiring
-xcload lna_out vss cap_cmim w=7.3u l=7.3u
+* load: both mixers at transistor level, LO held at the divider's balanced output level
+vlo lo_level 0 {vdd-0.41}
+vmix vdd_mix 0 {vdd}
+xmixi lna_out lo lo if_i_p if_i_n ib_mix_i vdd_mix vss mixer
+xmixq lna_out lo lo if_q_p if_q_n ib_mix_q vdd_mix vss mixer
+imixi biasvdd ib_mix_i 100u
+imixq biasvdd ib_mix_q 100u
+rlo lo_level lo 205
+xcpout lna_out vss cparasitic c=20f
 
 * second copy between two 50 ohm ports for the s-parameters, output port dc-blocked
 ilna2 biasvdd ib_lna2 100u
@@ -23,7 +32,12 @@ isink2 biasvdd ib_sink2 100u
 vport1 emf1 0 dc 0 ac 1
 rport1 emf1 port1 50
 xtwoport port1 port2 ib_lna2 ib_sink2 sink sink sink vdd vss lna
-xcload2 port2 vss cap_cmim w=7.3u l=7.3u
+xmixi2 port2 lo2 lo2 if_i_p2 if_i_n2 ib_mix_i2 vdd_mix vss mixer
+xmixq2 port2 lo2 lo2 if_q_p2 if_q_n2 ib_mix_q2 vdd_mix vss mixer
+imixi2 biasvdd ib_mix_i2 100u
+imixq2 biasvdd ib_mix_q2 100u
+rlo2 lo_level lo2 205
+xcpout2 port2 vss cparasitic c=20f
 cblock2 port2 port2b 10n
 rport2 port2b emf2 50
 vport2 emf2 0 dc 0 ac 0

@@ -12,9 +12,18 @@ isink vdd ib_sink 100u
 vsource emf 0 dc 0 ac 1
 rsource emf rf_in 50 noisy=0
 
-* load: two mixer gates through their coupling capacitors (60 fF) and 20 fF of wiring
 xdut rf_in lna_out ib_lna ib_sink sink sink sink vdd vss lna
-xcload lna_out vss cap_cmim w=7.3u l=7.3u
+* load: both mixers at transistor level, LO held at the divider's balanced output level
+xmixi lna_out lo lo if_i_p if_i_n ib_mix_i vdd_mix vss mixer
+xmixq lna_out lo lo if_q_p if_q_n ib_mix_q vdd_mix vss mixer
+imixi vdd ib_mix_i 100u
+imixq vdd ib_mix_q 100u
+rlo lo_level lo 205
+xcpout lna_out vss cparasitic c=20f
+
+* divider output stand-in: both buffer sides at balance, 410 ohm each
+vlo lo_level 0 {vdd-0.41}
+vmix vdd_mix 0 {vdd}
 
 .control
 set num_threads=1

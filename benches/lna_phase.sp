@@ -1,7 +1,7 @@
 * lna sinker path phase, gain and noise at one code
 .include @header@
 .include @netlist@
-@inductor@
+@around@
 .include @lna@
 
 * supply, sinker code, and a separate supply for the bias currents
@@ -18,10 +18,21 @@ vsink0 sink0 vss {@bit0@*vdd}
 vsource emf 0 dc 0 ac 1
 rsource emf rf_in 50 noisy=0
 
-* load: two mixer gates through their coupling capacitors (60 fF) and 20 fF of wiring
 xdut rf_in lna_out ib_lna ib_sink sink2 sink1 sink0 vdd vss lna
-xcload lna_out vss cap_cmim w=7.3u l=7.3u
+* load: both mixers at transistor level, LO held at the divider's balanced output level
+xmixi lna_out lo lo if_i_p if_i_n ib_mix_i vdd_mix vss mixer
+xmixq lna_out lo lo if_q_p if_q_n ib_mix_q vdd_mix vss mixer
+imixi biasvdd ib_mix_i 100u
+imixq biasvdd ib_mix_q 100u
+rlo lo_level lo 205
+xcpout lna_out vss cparasitic c=20f
 
+* divider output stand-in: both buffer sides at balance, 410 ohm each
+vlo lo_level 0 {vdd-0.41}
+vmix vdd_mix 0 {vdd}
+
+* Skip the plain Newton operating point: it finds the mixer gate node singular and only gmin stepping converges.
+.options noopiter
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,7 +45,7 @@ echo "supply current $&supply A"
 ac lin 7 5.05g 5.35g
 let vgs1 = v(xdut.xcore.g1) - v(xdut.source)
 let phase_x = 180/pi*cph(v(xdut.xcore.x)/vgs1) 
-let phase_sink = 180/pi*cph(v(xdut.sink)/vgs1)
+let phase_sink = 180/pi*cph(v(xdut.tap)/vgs1)
 let ratio_x = mag(v(xdut.xcore.x)/vgs1)
 let gain = db(v(lna_out)/0.5)
 wrdata @data@.ac phase_x phase_sink ratio_x gain

@@ -18,9 +18,10 @@ from measure.noise import nf_db  # noqa: E402
 from measure.spectrum import phasor, read_wrdata  # noqa: E402
 
 CODES = range(8)
-LEVELS_DBM = (-42.0, -36.0)
+LEVELS_DBM = (-36.0, -30.0)
 TONES = (5.15e9, 5.25e9)
 IM3 = (5.05e9, 5.35e9)
+EMPTY = (5.10e9, 5.30e9)
 WINDOW = (10e-9, 30e-9)
 CENTRE = 5.2e9
 
@@ -50,14 +51,22 @@ def environment():
         cells = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.IGNORECASE | re.MULTILINE))
     if "lna_core" not in {cell.lower() for cell in cells}:
         fail(f"{netlist} holds no lna_core")
-    inductor = ""
-    if "inductor" not in {cell.lower() for cell in cells}:
-        inductor = ".include " + os.path.join(ROOT, "circuits", "inductor.sp")
+    # schematics of the cells around the core that the netlist lacks
+    around = "\n".join(".include " + os.path.join(ROOT, "circuits", cell + ".sp")
+                       for cell in ("inductor", "mixer") if cell not in {name.lower() for name in cells})
+
+    # IM3 sits 60 to 80 dB under the tones, so the default tolerance is too loose
+    reltol = os.environ.get("LNA_TRIM_RELTOL", "1e-5")
+    try:
+        float(reltol)
+    except ValueError:
+        fail(f"LNA_TRIM_RELTOL {reltol!r} is not a number")
 
     return {
+        "@reltol@": reltol,
         "@header@": header,
         "@netlist@": netlist,
-        "@inductor@": inductor,
+        "@around@": around,
         "@lna@": os.path.join(ROOT, "circuits", "lna.sp"),
     }, folder
 
@@ -91,9 +100,42 @@ def run_deck(template, name, values, folder):
 
 
 def tone_levels(folder, name):
-    """Output tone amplitudes at 5.05, 5.15, 5.25 and 5.35 GHz."""
+    """Output amplitudes at the IM3 and tone frequencies, and at two bins that hold no product."""
     time, (output,) = read_wrdata(os.path.join(folder, name + ".txt"))
-    return {freq: abs(phasor(time, output, freq, *WINDOW)) for freq in IM3 + TONES}
+    return {freq: abs(phasor(time, output, freq, *WINDOW)) for freq in IM3 + TONES + EMPTY}
+
+
+def sweep_levels(text):
+    """Levels from LNA_TRIM_SWEEP, given as first,last,step in dBm."""
+    try:
+        first, last, step = (float(part) for part in text.split(","))
+    except ValueError:
+        fail(f"LNA_TRIM_SWEEP {text!r} is not first,last,step")
+    if step <= 0 or last < first:
+        fail(f"LNA_TRIM_SWEEP {text!r} does not rise")
+    return [first + step * index for index in range(int(round((last - first) / step)) + 1)]
+
+
+def sweep(values, folder, codes, levels):
+    """IM3 against level at the given codes, with the simulation floor beside each point."""
+    rows = []
+    for code in codes:
+        for pin in levels:
+            name = f"sweep_code{code}_{pin:+.0f}dbm"
+            run_deck("lna_two_tone.sp", name, dict(values, **bits(code), **{"@pin@": f"{pin:g}"}), folder)
+            try:
+                amplitudes = tone_levels(folder, name)
+                row = (code, pin, db(amplitudes[TONES[0]]), db(amplitudes[IM3[0]]), db(amplitudes[IM3[1]]),
+                       db(max(amplitudes[freq] for freq in EMPTY)))
+            except MeasureError as error:
+                fail(f"{name}: {error}")
+            rows.append(row)
+            print(f"sweep code {code:03b} at {pin:+.0f} dBm: tone {row[2]:.1f} dBV, IM3 lower {row[3]:.1f} dBV, "
+                  f"upper {row[4]:.1f} dBV, floor {row[5]:.1f} dBV", flush=True)
+    with open(os.path.join(folder, "iip3_sweep.txt"), "w") as handle:
+        handle.write("# code pin_dbm tone_dbv im3_lower_dbv im3_upper_dbv floor_dbv\n")
+        for row in rows:
+            handle.write(f"{row[0]} {row[1]:.1f} " + " ".join(f"{value:.2f}" for value in row[2:]) + "\n")
 
 
 def db(ratio):
@@ -112,9 +154,11 @@ def code_intercept(code, levels):
         try:
             sides.append(iip3_two_levels(points))
         except SlopeError as error:
-            return None, f"refused, {error}"
+            side = "lower" if im3 < tone else "upper"
+            return None, f"refused, {side} side: {error}"
     iip3, slope = min(sides)
-    return iip3, f"{iip3:6.2f} dBm (IM3 slopes {sides[0][1]:.2f} and {sides[1][1]:.2f})"
+    return iip3, (f"{iip3:6.2f} dBm (lower {sides[0][0]:.2f} dBm, slope {sides[0][1]:.2f}; "
+                  f"upper {sides[1][0]:.2f} dBm, slope {sides[1][1]:.2f})")
 
 
 def wrapped(angle):
@@ -153,6 +197,10 @@ def main():
         for code in CODES:
             value = results[code] if results[code] is not None else float("nan")
             handle.write(f"{code} {value:.3f}\n")
+
+    # IM3 against level, for the recorded sweep only
+    if os.environ.get("LNA_TRIM_SWEEP"):
+        sweep(values, folder, sorted({0, chosen}), sweep_levels(os.environ["LNA_TRIM_SWEEP"]))
 
     # sinker phase, gain and noise at the chosen code
     name = f"phase_code{chosen}"

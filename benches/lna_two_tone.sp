@@ -1,7 +1,7 @@
 * lna two-tone at one sinker code
 .include @header@
 .include @netlist@
-@inductor@
+@around@
 .include @lna@
 
 * supply, bias currents and sinker code
@@ -19,15 +19,25 @@ vtone1 emf1 0 dc 0 sin(0 {emf_peak} 5.15g)
 vtone2 emf emf1 dc 0 sin(0 {emf_peak} 5.25g)
 rsource emf rf_in 50
 
-* load: two mixer gates through their coupling capacitors (60 fF) and 20 fF of wiring
 xdut rf_in lna_out ib_lna ib_sink sink2 sink1 sink0 vdd vss lna
-xcload lna_out vss cap_cmim w=7.3u l=7.3u
+* load: both mixers at transistor level, LO held at the divider's balanced output level
+xmixi lna_out lo lo if_i_p if_i_n ib_mix_i vdd_mix vss mixer
+xmixq lna_out lo lo if_q_p if_q_n ib_mix_q vdd_mix vss mixer
+imixi vdd ib_mix_i 100u
+imixq vdd ib_mix_q 100u
+rlo lo_level lo 205
+xcpout lna_out vss cparasitic c=20f
 
-.options method=gear reltol=1e-4
+* divider output stand-in: both buffer sides at balance, 410 ohm each
+vlo lo_level 0 {vdd-0.41}
+vmix vdd_mix 0 {vdd}
+
+* Skip the plain Newton operating point: it finds the mixer gate node singular and only gmin stepping converges.
+.options method=gear reltol=@reltol@ noopiter
 .control
 set num_threads=1
 save lna_out
-tran 2p 30.05n 9.95n 2p
+tran 0.5p 30.05n 9.95n 0.5p
 set wr_singlescale
 set wr_vecnames
 wrdata @data@ lna_out

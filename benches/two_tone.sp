@@ -22,9 +22,6 @@ rlop lo2_src_p lo2_p 50
 rlon lo2_src_n lo2_n 50
 .param lo_bias=0.6 lo_amp=0.35
 
-* Start the divider loop off its balanced state, which it would otherwise keep in simulation.
-.ic v(xdut.xdiv.mi_p)=0.02 v(xdut.xdiv.mi_n)=0
-
 * channel with sinker code 111
 xdut rf_in lo2_p lo2_n if_i_p if_i_n if_q_p if_q_n ibias en_pin sink sink sink vdd vss giebel_rx
 

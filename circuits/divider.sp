@@ -28,6 +28,11 @@ xwcn clk_n vss cparasitic c=15f
 xmaster sq_n sq_p clk_p clk_n mi_p mi_n ib vdd vss cml_latch
 xslave mi_p mi_n clk_n clk_p sq_p sq_n ib vdd vss cml_latch
 
+* start-up offset
+* Without mismatch the loop holds its balanced state exactly and divides only once rounding error has grown.
+* This sink tips the master off balance from power-up and moves the nominal I/Q phase by under 0.005 degrees.
+xmstart mi_n ib vss vss sg13_lv_nmos w=0.15u l=8u ng=1       ; long and narrow, 0.28 uA at every corner, 0.12 mV on the 410 ohm load
+
 * latch wiring
 xwmp mi_p vss cparasitic c=5f
 xwmn mi_n vss cparasitic c=5f

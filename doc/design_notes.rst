@@ -33,6 +33,27 @@ Sinker capacitance turned the cascode node
 Lower and upper IM3 cancelled unequally
   The sinker's IM3 was 1.2 to 1.3 times stronger on the lower side while M1's was stronger on the upper side, which capped IIP3 near +4.1 dBm and the benefit at 5.8 dB at tt. An ideal 1 nF Cc, Lsk Q of 5 and 1000, a 100 pF gate bypass, M3's drain returned to M1's source and tones 50 MHz apart each left the imbalance in place. Detuning Lsk from 7 nH to 6.2 nH balances the two sides, and finer DAC steps (largest ratio 1.14) let a code land on the narrow optimum. The benefit at tt is 6.14 dB at code 100, which leaves little margin.
 
+Mixer gate node singular in the operating point
+  With both mixers loading lna_out, every two-tone and phase run printed "singular matrix: check node xmixi.gate" before ngspice fell back to gmin stepping, which the trim bench treats as a failed run. The plain Newton step fails at the mixer's transconductor gate, which is reached only through its coupling capacitor and a 10 kohm rhigh. The decks now set ``noopiter``, so the operating point starts with gmin stepping and no warning is printed. The operating point found is the same.
+
+Two-tone step too coarse for the IM3
+  With a 2 ps step, a copy of the LNA with every nonlinear part replaced by its small-signal equivalent showed an IM3 of -105 dBV at -30 dBm per tone, against -157 dBV with a fixed 0.5 ps step (``make im3-contributors`` at tt), because the step control follows the signal. At reltol 1e-6 the 2 ps runs moved again by up to 1.7 dB. The trimmed LNA at 2 ps and 0.5 ps differed by 0.3 dB on the lower side and 0.4 dB on the upper side at code 100. lna_two_tone now runs at a fixed 0.5 ps step, which costs four times the CPU (about 30 s a run).
+
+Input match near 38 ohm
+  With the mixers as load (lna_ac at the three corners), S11 was -13.3, -11.5 and -8.8 dB at tt, ss_cold and ff_hot, and the S11 minimum sat at 5.1, 5.3 and 5.45 GHz. Ls rose from 0.5 to 0.7 nH, which brings the real part near 50 ohm with Lg's loss, and Lg from 8.5 to 8.7 nH, which puts the two capacitor corners on either side of 5.2 GHz. S11 is then -23.5, -12.4 and -12.9 dB on the schematic, and the LNA gain falls by 0.9 dB.
+
+Sinker benefit collapsed at the intercept levels
+  With tones of -36 and -30 dBm, reltol 1e-5 and the mixers as load, the first sinker gave 3.33 dB at code 111 at tt (signoff sim of lna_trim), and at ss_cold every code was refused for an upper IM3 slope near 2. The records below are the attempts at the 6 dB row and the 8 dB target at tt. The exploration runs are the lna_two_tone deck with one part changed, at tt with code 100 and the sinker current scaled through the DAC's input.
+
+  1. Sinker current and Lsk (2 ps step, Ls 0.5 nH). M3 from 10 to 40 um wide and Lsk from 5.6 to 6.9 nH. The best figure over both sides and both levels was 2.49 dBm at Lsk 5.95 nH and twice the first M3 current, a benefit of 5.65 dB. At every Lsk the lower side wanted less current than the upper side, and at higher currents the lower side's intercept at -36 dBm lay up to 7 dB under its intercept at -30 dBm.
+  2. Tapped Lsk and the new match (2 ps step, Ls 0.7 nH). With the sinker off the intercept rose from -3.16 to -1.64 dBm. A plain Lsk peaked at 6.6 dB (6.2 nH), a tap at 0.8 (a = 1.25) at 7.0 dB, and a tap at 0.67 at 6.9 dB. The tap made the intercept depend less on level. M3 with L = 0.26 um reversed the imbalance, so that the lower side wanted more current.
+  3. Fixed 0.5 ps step and re-centred DAC. The 0.5 ps runs moved the lower side's optimum below the DAC's range, so the reference grew from 640 to 872 um and the tap settled at 1.18 and 4.72 nH. The benefit is 7.04 dB at code 100, with every code from 010 to 110 at 6.0 dB or more, and 6.92 dB at ff_hot (signoff sim of lna_trim at both corners, schematic).
+
+  The 8 dB target is not reached. The limit is the imbalance between the sides: at code 000 the lower IM3 is about 1.5 dB weaker than the upper (-101.7 against -100.2 dBV at -36 dBm), because the cascode device's share of the IM3 partly cancels M1's on the lower side and adds to it on the upper side (``make im3-contributors``), while the sinker's IM3 is nearly equal on both sides. No single sinker current cancels both sides fully.
+
+Sinker over-cancelled at ss_cold
+  At ss_cold the trim keeps code 000 (+2.03 dBm), because every code lowers the intercept, to between -1.38 and -2.61 dBm. Scaling code 001's current down at ss_cold raised the intercept steadily, to +5.3 dBm at a quarter of it, so the sinker over-cancels there. The LNA's own IM3 is about 7 dB lower at ss_cold and M3's g3 per current about twice that at tt, so the optimum needs about 0.9 uA, where code 001 gives 3.5 uA. The DAC stays centred on tt and its mismatch spread.
+
 Gate bias too slow when cold
   The 15 kohm gate bias resistor gave a time constant of 11.6 ns at ss_cold. It is now 12 kohm, which gives 9.3 ns there and 5.9 ns at tt.
 
@@ -55,7 +76,13 @@ Slow and hot crossing stopped dividing
   At ss, 85 C and 1.08 V, with a starved tail and 280 ohm loads, the holding loop had too little gain and the output decayed within about 4 ns. The latch loads are now 410 ohm.
 
 Testbench start-up
-  A divide-by-2 without mismatch sits at its balance point in simulation. An initial condition on the buffer outputs could not reach the latches, so the benches now set it on the master latch outputs.
+  A divide-by-2 without mismatch sits at its balance point in simulation. An initial condition on the buffer outputs could not reach the latches, so the first benches set it on the master latch outputs. That initial condition was removed later (see the next note).
+
+Divider needed its initial condition
+  Run from the supply ramp with no initial condition (divider_iq, 15 ns, tt, 20 samples), every sample failed with "the 5.19 GHz tone holds under half of the output power", because the divider started only at 13.2 to 14.4 ns. The 100 uA clock-bias replica charges about 1 pF (the 0.34 pF decoupling and both 0.3 pF LO couplings through 2 kohm), so the clock bias reaches about 0.7 V only at 13 ns at tt. Without mismatch the master's output difference also stayed at exactly 0 V until division grew out of rounding error. A long, narrow NMOS (0.15/8 um) now sinks 0.28 uA from the master's mi_n, a 0.12 mV offset on the 410 ohm load, which moves the nominal I/Q phase by under 0.005 degrees (a 1.6 uA sink moved it by 0.026 degrees and a 16 uA sink by 0.237 degrees). divider_iq now runs to 40 ns and measures from 32.7 ns. ``make divider-startup`` records every run at the three corners, nominal and 20 samples each, in doc/results/divider_startup.txt: all 63 runs divide, and the LO reaches half its final amplitude at 13.5 to 14.6 ns at tt, 17.0 to 18.9 ns at ss_cold and 11.2 to 12.3 ns at ff_hot. The chain and two_tone benches no longer set an initial condition. Their sideband figures fell from 107 to 118 dB to 84 to 92 dB, which is what the divider's small nominal phase error gives.
+
+Bias outputs about 10 % low at the ss corners
+  The bias block alone (benches/bias_outputs.sp, run by ``make crossings``) gives 90.1 to 92.9 uA at ss_cold and 88.8 to 91.2 uA at ss, 85 C and 1.08 V, where the earlier note on the PMOS mirror said every output was within 3 % of 100 uA. The NMOS turn device sits only 85 mV above its saturation voltage at ss_cold and passes 93.1 uA, and the PMOS outputs run with 0.41 V across them against 0.73 V on their reference. No row misses there and the ss_cold chain meets every row, so the block is not changed. A wider turn pair is the fix if a later block needs the accuracy.
 
 Mixer and IF amplifier
 ----------------------

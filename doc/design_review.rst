@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
+The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - The locked limits are of kind models, which runs no DRC, LVS or extraction, so the drawn core would not be checked.
      - serious
      - Once drawn, lna_core gets its layout key in the models configuration and a configuration of kind analog with one row on the core.
-     - Not built yet. The layout and the analog configuration stand in signoff/pending.
+     - ``signoff run signoff/lna_core.toml`` (DRC, LVS, extraction and the s11 row on the drawn core), and every bench of signoff/giebel_rx.toml on the extracted core.
    * - S1
      - M4 fixed M3's average current, so M3's second-order current at the 100 MHz difference frequency developed a voltage on its source and remixed. The effective coefficient g3 [1 - 2 gm3 / (gm3 + j dw Cc)] turned the sinker's IM3 by about 77 degrees, and at 10 MHz spacing the sinker would add to M1's IM3.
      - serious
@@ -72,3 +72,58 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - serious
      - Lsk also resonates the sinker node's capacitance near 5.2 GHz. Its value was trimmed to 6.2 nH to balance the lower and upper IM3.
      - lna_trim prints sinker_phase_deg, the largest phase error of the sinker source over 5.05 to 5.35 GHz at the chosen code, and the project's own row sinker_phase holds it to 14.5 degrees at every corner.
+   * - F1
+     - The sinker benefit held only under the default tolerance with tones of -42 and -36 dBm, where the IM3 at lna_out sat about 80 dB under the tones. At reltol 1e-5 and -30/-24 dBm the best valid benefit was 3.1 dB, the upper IM3 limited with the sinker on, and the intercept fell with level.
+     - serious
+     - The two-tone deck runs at reltol 1e-5 with a fixed 0.5 ps step, because a 2 ps step moved the intercepts by 0.3 to 0.4 dB and an all-linear copy of the LNA showed a false IM3 of -105 dBV at -30 dBm with it. The intercept rows are read at -36 and -30 dBm. M3 sits on a tap of Lsk at 0.8 of the sinker node's swing, which lowers its fifth-order share. The input match moved to Ls = 0.7 nH, which also raised the intercept with the sinker off by 1.5 dB. The imbalance between the sides comes from the cascode device M2, whose IM3 share partly cancels M1's on the lower side and adds to it on the upper side.
+     - The sinker_benefit and lna_iip3 rows. ``make trim-convergence`` records every code at reltol 1e-5 and 1e-6, ``make iip3-sweep`` records IM3 against level from -42 to -21 dBm, and ``make im3-contributors`` records the runs that hold one part linear at a time.
+   * - F2
+     - Mismatch moved the optimum out of the DAC's reach, and in two of six samples every sinker code was refused.
+     - serious
+     - M3 is 40/0.13 um at 4.3 to 6.2 uA in weak inversion, mirrored 1:22 from an 872 um reference drawn common-centroid around it. The DAC gives 13 to 19 units with steps of 1.08 at most, centred on the tt optimum.
+     - The project's own row sinker_benefit_mismatch (10 fixed-seed samples at tt). ``make sinker-mismatch`` records every sample's code and benefit in doc/results/sinker_mismatch.txt, misses included.
+   * - F3
+     - At ss_cold every sinker code lowered the intercept, although M1's g3 is positive there as at tt.
+     - serious
+     - Over-cancellation. At ss_cold the LNA's own IM3 is 7 dB lower and M3's g3 per current twice as large, so the optimum needs about 0.9 uA, where the lowest code gives 3.5 uA (an exploration run at ss_cold with a quarter of code 001's current reached +5.3 dBm against +2.0 dBm off). The DAC covers tt and its mismatch, and ss_cold keeps code 000. A unit current that falls about five times from tt to ss_cold would let the sinker help there, and it is not built.
+     - lna_trim at every corner prints the chosen code and the benefit.
+   * - F4
+     - The LNA benches loaded lna_out with 80 fF of cmim, a lighter and lossless load than the two mixer inputs of the channel.
+     - serious
+     - lna_ac, lna_noise and lna_trim load lna_out with both mixers at transistor level, their LO inputs held at the divider's balanced output level through 205 ohm, and the 20 fF of the top-level wire.
+     - The s11, lna_nf, lna_iip3, sinker_benefit and lna_stability rows.
+   * - F5
+     - Every bench that runs the divider set an initial condition on the master latch, so nothing showed that the divider starts by itself.
+     - serious
+     - A 0.15/8 um NMOS sinks 0.28 uA from one master output, which tips the loop off balance at power-up and moves the nominal I/Q phase by under 0.005 degrees. No bench sets an initial condition, and divider_iq starts from a supply ramp.
+     - ``make divider-startup`` records 63 runs at the three corners (nominal and 20 samples each), all dividing, in doc/results/divider_startup.txt. The iq_phase_error row.
+   * - F6
+     - S11 was -10.05 dB at ss_cold and ff_hot with the input's real part near 38 ohm, and the drawn core would add capacitance.
+     - moderate
+     - Ls = 0.7 nH brings the real part near 50 ohm with Lg's loss, and Lg = 8.7 nH centres the gate loop between the capacitor corners.
+     - The s11 row in both configurations, on the extracted core.
+   * - G1
+     - A capacitive divider ahead of the sinker loads node x capacitively and turned the sinker path by 28 to 80 degrees, and only 1/a of M3's current returns to x.
+     - serious
+     - The division is a tap of Lsk, two lumped inductors (1.18 and 4.72 nH, Q 15), so the branch stays inductive. M3's current is sized for a^4 with a = 1.25.
+     - The sinker_phase row, measured at the tap.
+   * - G2
+     - Seven codes at a ratio of 1.25 cannot span the need over temperature and mismatch, and the first DAC over-cancelled at ss_cold.
+     - serious
+     - The DAC covers tt and its mismatch spread, and each other corner records its own best code (F3).
+     - lna_trim at every corner and the sinker_benefit_mismatch row.
+   * - G3
+     - A circuit fault that only moves gain moves the model and the chain together, so it fails no check.
+     - serious
+     - Rows on the mixer and IF amplifier gains come with the model and the planted circuit faults.
+     - Not built yet. The model rows and the circuit faults stand in signoff/pending.
+   * - G4
+     - Once lna_core has a layout, the sinker benefit is judged on the extracted core, not on the schematic that the specification names.
+     - minor
+     - The extracted judgement is stricter and eases nothing. The README names the source of each figure.
+     - The sinker_benefit row on the extracted core.
+   * - G5
+     - The sinker's mismatch run stood outside CI, although matching matters there.
+     - serious
+     - The project's own row sinker_benefit_mismatch in signoff/giebel_rx.toml.
+     - The sinker_benefit_mismatch row.

@@ -1,6 +1,7 @@
 """Run one bench at one corner and find its data"""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -8,20 +9,40 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/giebel_rx.toml"
 
 
-def run_bench(bench, corner):
-    """Run the bench through signoff sim and return its run folder."""
-    print(f"running {bench} at {corner}")
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT)
+def run_bench(bench, corner, out=None, samples=None, environment=None):
+    """Run the bench through signoff sim and return its spec folder."""
+    print(f"running {bench} at {corner}" + (f" with {samples} samples" if samples else ""), flush=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    if out:
+        command += ["--out", out]
+    if samples:
+        command += ["--samples", str(samples), "-j", str(os.cpu_count() or 2)]
+    result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, **(environment or {})))
     if result.returncode != 0:
         sys.exit(f"{bench} at {corner} failed")
-    folder = os.path.join(ROOT, "build", "signoff", f"giebel_rx.sim.{bench}", "spec", bench, corner)
-    if not os.path.isdir(folder):
-        sys.exit(f"no run folder {folder}")
-    return folder
+    folder = os.path.join(ROOT, out or os.path.join("build", "signoff", f"giebel_rx.sim.{bench}"), "spec", bench)
+    if not os.path.isdir(os.path.join(folder, corner)):
+        sys.exit(f"no run folder {folder}/{corner}")
+    return folder if samples else os.path.join(folder, corner)
+
+
+def printed_figures(log_path):
+    """Figures printed as 'name = number' in a command bench's log."""
+    if not os.path.isfile(log_path):
+        sys.exit(f"no log {log_path}")
+    with open(log_path) as handle:
+        return {name: float(value) for name, value in
+                re.findall(r"^(\w+) = ([-+0-9.eE]+)$", handle.read(), re.MULTILINE)}
 
 
 def plot_path(name):
     folder = os.path.join(ROOT, "doc", "plots")
+    os.makedirs(folder, exist_ok=True)
+    return os.path.join(folder, name)
+
+
+def result_path(name):
+    folder = os.path.join(ROOT, "doc", "results")
     os.makedirs(folder, exist_ok=True)
     return os.path.join(folder, name)
 
