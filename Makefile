@@ -3,10 +3,10 @@ PYTHON ?= python3
 CONFIG := signoff/giebel_rx.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch trim-convergence
+.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch trim-convergence
 
 # everything CI runs
-test: unit pending layout signoff
+test: unit pending layout extract signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
@@ -61,6 +61,11 @@ divider-startup:
 # shortest bench of each block at the corner crossings, outside CI
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# extracted lna core with its fingers merged, for the benches of both configurations
+extract:
+	signoff extract signoff/lna_core.toml
+	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core.merged.spice
 
 # lna core GDS from its script, into build/layout
 layout:

@@ -4,7 +4,7 @@
 xcore gate source lna_out sink tap ib_lna ib_sink sink2 sink1 sink0 vdd vss lna_core
 
 * input match
-xlg rf_in gate inductor l=8.7n q=30                     ; centres the gate loop between the cap corners
+xlg rf_in gate inductor l=8.95n q=30                    ; centres the extracted gate loop between the cap corners
 xls source vss inductor l=0.7n q=15                     ; real part of the input near 50 ohm with Lg's loss
 xcprf rf_in vss cparasitic c=20f
 xcpgate gate vss cparasitic c=10f
@@ -17,6 +17,6 @@ xrdq vdd lna_out vss rppd w=2u l=1.3u b=0               ; 200 ohm, about 17 dB f
 xcpout lna_out vss cparasitic c=10f
 
 * sinker feed: resonates the cascode node through Cc, near short at 100 MHz, tapped at 0.8 for M3
-xlsk1 sink tap inductor l=1.18n q=15
-xlsk2 tap vdd inductor l=4.72n q=15
+xlsk1 sink tap inductor l=1.22n q=15
+xlsk2 tap vdd inductor l=4.88n q=15
 .ends lna

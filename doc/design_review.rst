@@ -105,7 +105,7 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - G1
      - A capacitive divider ahead of the sinker loads node x capacitively and turned the sinker path by 28 to 80 degrees, and only 1/a of M3's current returns to x.
      - serious
-     - The division is a tap of Lsk, two lumped inductors (1.18 and 4.72 nH, Q 15), so the branch stays inductive. M3's current is sized for a^4 with a = 1.25.
+     - The division is a tap of Lsk, two lumped inductors (1.22 and 4.88 nH, Q 15), so the branch stays inductive. M3's current is sized for a^4 with a = 1.25.
      - The sinker_phase row, measured at the tap.
    * - G2
      - Seven codes at a ratio of 1.25 cannot span the need over temperature and mismatch, and the first DAC over-cancelled at ss_cold.
