@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/giebel_rx.toml
 CORNER ?= tt
 
-.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch trim-convergence
+.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch trim-convergence layout-plot
 
 # everything CI runs
 test: unit pending layout extract signoff
@@ -64,9 +64,12 @@ crossings:
 
 # extracted lna core with its fingers merged, for the benches of both configurations
 extract:
-	signoff extract signoff/lna_core.toml
+	signoff extract layout/extract.toml
 	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core.merged.spice
 
 # lna core GDS from its script, into build/layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
+
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py

@@ -16,14 +16,14 @@ xrb ib_lna g1 vss rhigh w=0.5u l=4u b=0                   ; 12 kohm, 6 ns with t
 * M3 sits on a tap of the off-core Lsk, so it sees 0.8 of the sinker node's swing. Its current is
 * 2.4 times larger for the same third-order current at x, which cuts its fifth-order share by 1.6.
 xcc x sink cap_cmim w=36.5u l=36.5u                       ; 2 pF, bottom plate on the sinker side
-xm3 vss vgp tap vdd sg13_lv_pmos w=40u l=0.13u ng=10      ; weak inversion, 4.3 to 6.2 uA over the codes at tt
+xm3 vss vgp tap vdd sg13_lv_pmos w=40u l=0.13u ng=10      ; weak inversion, 3.9 to 6.5 uA over the codes at tt
 
 * sinker gate reference, bypassed to vdd
-xmref vgp vgp vdd vdd sg13_lv_pmos w=872u l=0.13u ng=218  ; 22 times M3, which gains 2.6 times from its larger Vsd
-xcgp vgp vdd cap_cmim w=12.9u l=12.9u                     ; 0.25 pF beside the reference's own 0.8 pF
+xmref vgp vgp vdd vdd sg13_lv_pmos w=656u l=0.13u ng=164  ; 16 times M3, which gains 2.6 times from its larger Vsd
+xcgp vgp vdd cap_cmim w=12.9u l=12.9u                     ; 0.25 pF beside the reference's own 0.6 pF
 
-* sinker dac: twelve offset units with any bit set, then 1, 2 and 4 units
-* Steps of 1.08 at most over a span of 1.46 cover the mismatch spread of M3 at tt.
+* sinker dac: eight offset units with any bit set, then 1, 2 and 4 units
+* Steps of 1.11 at most over a span of 1.67 cover the mismatch spread of M3 at tt.
 xmdn ib_sink ib_sink vss vss sg13_lv_nmos w=80u l=1u ng=40  ; 100 uA over 40 unit fingers
 xmu0 d0 ib_sink vss vss sg13_lv_nmos w=2u l=1u ng=1         ; unit, 2.5 uA
 xms0 vgp sink0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -31,7 +31,7 @@ xmu1 d1 ib_sink vss vss sg13_lv_nmos w=4u l=1u ng=2
 xms1 vgp sink1 d1 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmu2 d2 ib_sink vss vss sg13_lv_nmos w=8u l=1u ng=4
 xms2 vgp sink2 d2 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmuo doff ib_sink vss vss sg13_lv_nmos w=24u l=1u ng=12
+xmuo doff ib_sink vss vss sg13_lv_nmos w=16u l=1u ng=8 
 xmso0 vgp sink0 doff vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmso1 vgp sink1 doff vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmso2 vgp sink2 doff vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -60,6 +60,24 @@ Gate bias too slow when cold
 Sinker gate settled too slowly
   The sinker gate's 1 pF bypass was charged by the DAC's 1.5 to 3 uA, so after power-up it was still 124 mV from its final level in the chain's window at ss_cold (bias_settled row, signoff run at ss_cold). The reference device and the DAC now run at four times the current (240 um reference, 2.2 uA units) and the bypass is 0.25 pF, ten times M3's gate. The drift is now 0.035 mV at ss_cold, and the tt benefit moved from 6.14 dB to 6.21 dB (signoff sim of chain at ss_cold and lna_trim at tt).
 
+Layout
+------
+
+Script runs that failed looked successful
+  KLayout returns exit code 0 on SystemExit and left the previous GDS in place. The layout script now raises RuntimeError, which exits 1, and deletes the old GDS before it draws.
+
+First DRC runs
+  The kit's deck found an off-grid resistor placed at a computed midpoint (every coordinate now snaps to 5 nm), a TopMetal1 notch between the g1 link and Cex's plate (TM1.b), PMOS PCells 0.6 um apart in the reference row (pSD.b, fixed with one pSD over the row), a via stack 0.48 um from Cgp's MIM (MIM.e, moved to 1.52 um), the DAC row's centre more than 20 um from its end taps (LU.b, fixed with a ptap strip under the row) and a switch's source drop 0.56 um from a unit drain drop on the same bus (M2.b and M3.b, clearance raised to 0.65 um).
+
+Gate node loaded by the first floorplan
+  With an M2 bridge for g1, a long TopMetal1 link and g1 routed beside source, S11 on the extracted core was -7.73 dB at ss_cold (signoff run of signoff/lna_core.toml). Runs at ss_cold with single coupling capacitors removed gave about 0.47 dB/fF for gate to vss, 0.38 for g1 to x, 0.25 for g1 to vss and 0.2 for g1 to source. g1 is now one Metal5 strip stacked to each gate bar, Cex sits 2 um clear of it, and source is taken at the row end, which gave -8.03 dB. Cblock's bottom plate still puts 3.4 fF on g1.
+
+Extracted core eight times slower
+  Magic writes every finger as its own device, 321 MOS fingers against 21 schematic devices, and a two-tone run took 240 s against 32 s on the schematic at the 0.5 ps step. At that speed lna_trim on the extraction ran out of its 30 minute limit after six of eight codes. The kit's model also divides the fringe capacitance per width by ng, so each lone finger gets the fringe of a one-finger transistor, and the per-finger netlist gave 0.7 dB less LNA gain than the same netlist with its fingers merged. ``make extract`` now runs ``signoff extract`` and scripts/merge_fingers.py, which merges the fingers of each device into one multi-finger device with the summed width and junction areas and keeps every extracted capacitor. Both configurations simulate that netlist through their extracted key. A merged two-tone run takes 32 s.
+
+Match and sinker tap re-centred on the extraction
+  On the merged extraction S11 was -19.8, -16.1 and -10.3 dB at tt, ss_cold and ff_hot, because the extracted devices carry less overlap capacitance than the schematic's pre-layout model. Lg rose from 8.7 to 8.95 nH. The sinker's lower side then wanted less current than the upper at code 100, so the tap moved from 1.18 and 4.72 nH to 1.22 and 4.88 nH. Exploration runs of lna_two_tone on the extraction at tt gave 7.44 dB at code 100, with codes 010 to 110 at 6.4 dB or more.
+
 Divider
 -------
 

@@ -20,7 +20,7 @@ DEVICES = {
     "xcc": ("cmim", 36.5, 36.5, 1),
     "xm3": ("pmos", 40.0, 0.13, 10),
     # sinker gate reference
-    "xmref": ("pmos", 872.0, 0.13, 218),
+    "xmref": ("pmos", 656.0, 0.13, 164),
     "xcgp": ("cmim", 12.9, 12.9, 1),
     # sinker dac
     "xmdn": ("nmos", 80.0, 1.0, 40),
@@ -30,7 +30,7 @@ DEVICES = {
     "xms1": ("nmos", 1.0, 0.13, 1),
     "xmu2": ("nmos", 8.0, 1.0, 4),
     "xms2": ("nmos", 1.0, 0.13, 1),
-    "xmuo": ("nmos", 24.0, 1.0, 12),
+    "xmuo": ("nmos", 16.0, 1.0, 8),
     "xmso0": ("nmos", 2.0, 0.13, 1),
     "xmso1": ("nmos", 2.0, 0.13, 1),
     "xmso2": ("nmos", 2.0, 0.13, 1),

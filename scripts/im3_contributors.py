@@ -599,6 +599,7 @@ class Bench:
                 path = circuit.device_path(cell, element)
                 prints += [f"@{path}[{value}]" for value in MOS_VALUES]
             nodes.update(circuit.node_path(cell, node) for node in element.nodes)
+        # vss and ground sit at 0 V, and vdd is printed because the corner sets it
         nodes -= set(SUPPLIES) - {"vdd"}
         node_prints = [f"v({node})" for node in sorted(nodes)]
 
@@ -1237,6 +1238,18 @@ def verdict(corner):
                     state = "balanced"
                 text += f"; M3 against M1 at x {ratio:.2f} at {turn:+.0f} deg, {state}"
             lines.append(text)
+
+    # best benefit of any sinker strength, if the sinker's share keeps its phase and scales with its strength
+    for level in LEVELS_DBM:
+        off = {side: corner.im3("000", "full", side, level) for side in SIDES}
+        step = {side: corner.im3(corner.code, "full", side, level) - off[side] for side in SIDES}
+        scales = np.linspace(0.0, 2.0, 2001)
+        worst = [max(abs(off[side] + scale * step[side]) for side in SIDES) for scale in scales]
+        best = int(np.argmin(worst))
+        benefit = (db(max(abs(value) for value in off.values())) - db(worst[best])) / 2
+        lines.append(f"{level:g} dBm: the best sinker strength, {scales[best]:.2f} times code {corner.code}'s share, "
+                     f"would raise the worse side's IIP3 by {benefit:.2f} dB over code 000, if the share kept its "
+                     "phase and scaled with the strength")
     return lines
 
 

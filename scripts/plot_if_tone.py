@@ -26,7 +26,7 @@ for label, signal in (("I", i_p - i_n), ("Q", q_p - q_n)):
     axes.plot(freq[keep] / 1e6, 20 * np.log10(amplitude[keep] + 1e-12), marker="o", markersize=3, label=label)
 axes.set_xlabel("frequency (MHz)")
 axes.set_ylabel("differential output (dBV peak)")
-axes.set_title(f"IF output, 5.21 GHz tone, LO 5.19 GHz ({corner}, schematic)")
+axes.set_title(f"IF output, 5.21 GHz tone, LO 5.19 GHz ({corner}, extracted LNA core)")
 axes.grid(True, alpha=0.3)
 axes.legend()
 save_figure(figure, "if_tone.png")

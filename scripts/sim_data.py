@@ -15,8 +15,11 @@ def run_bench(bench, corner, out=None, samples=None, environment=None):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     if out:
         command += ["--out", out]
+    # a mismatch row on the bench would otherwise add its samples to a nominal run
     if samples:
         command += ["--samples", str(samples), "-j", str(os.cpu_count() or 2)]
+    else:
+        command += ["--samples", "0"]
     result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, **(environment or {})))
     if result.returncode != 0:
         sys.exit(f"{bench} at {corner} failed")
@@ -45,6 +48,15 @@ def result_path(name):
     folder = os.path.join(ROOT, "doc", "results")
     os.makedirs(folder, exist_ok=True)
     return os.path.join(folder, name)
+
+
+def write_record(name, lines):
+    """Write a recorded table under doc/results/ and echo it."""
+    path = result_path(name)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"wrote {path}")
 
 
 def save_figure(figure, name):
