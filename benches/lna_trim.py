@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -14,6 +13,7 @@ sys.path.insert(0, ROOT)
 
 from measure.errors import MeasureError, SlopeError  # noqa: E402
 from measure.intercept import best_code, iip3_two_levels  # noqa: E402
+from measure.ngspice import run_batch  # noqa: E402
 from measure.noise import nf_db  # noqa: E402
 from measure.spectrum import phasor, read_wrdata  # noqa: E402
 
@@ -24,11 +24,6 @@ IM3 = (5.05e9, 5.35e9)
 EMPTY = (5.10e9, 5.30e9)
 WINDOW = (10e-9, 30e-9)
 CENTRE = 5.2e9
-
-# ngspice output that voids a run
-FAILURE = re.compile(r"error|abort|timestep too small|singular matrix|failed to converge|"
-                     r"transient op failed|no such vector", re.IGNORECASE)
-
 
 def fail(message):
     print(f"lna_trim: {message}", file=sys.stderr)
@@ -85,18 +80,10 @@ def run_deck(template, name, values, folder):
     if "@" in "".join(line for line in deck.splitlines() if not line.startswith("*")):
         fail(f"{template}: a placeholder is left unfilled")
 
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    lines = [line for line in log.splitlines() if not line.startswith("OSDI(debug)")]
-    bad = [line for line in lines if FAILURE.search(line)]
-    if result.returncode != 0 or bad:
-        fail(f"ngspice failed on {name}.sp: {bad[0] if bad else 'exit code ' + str(result.returncode)}")
-    return log
+    try:
+        return run_batch(folder, name, deck)
+    except MeasureError as error:
+        fail(str(error))
 
 
 def tone_levels(folder, name):

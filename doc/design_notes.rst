@@ -51,8 +51,14 @@ Sinker benefit collapsed at the intercept levels
 
   The 8 dB target is not reached. The limit is the imbalance between the sides: at code 000 the lower IM3 is about 1.5 dB weaker than the upper (-101.7 against -100.2 dBV at -36 dBm), because the cascode device's share of the IM3 partly cancels M1's on the lower side and adds to it on the upper side (``make im3-contributors``), while the sinker's IM3 is nearly equal on both sides. No single sinker current cancels both sides fully.
 
-Sinker over-cancelled at ss_cold
-  At ss_cold the trim keeps code 000 (+2.03 dBm), because every code lowers the intercept, to between -1.38 and -2.61 dBm. Scaling code 001's current down at ss_cold raised the intercept steadily, to +5.3 dBm at a quarter of it, so the sinker over-cancels there. The LNA's own IM3 is about 7 dB lower at ss_cold and M3's g3 per current about twice that at tt, so the optimum needs about 0.9 uA, where code 001 gives 3.5 uA. The DAC stays centred on tt and its mismatch spread.
+Sinker adds IM3 at ss_cold
+  At ss_cold the trim keeps code 000 (+2.03 dBm), because every code lowers the intercept, to between -1.38 and -2.61 dBm (signoff sim of lna_trim at ss_cold, schematic, DAC at 13 to 19 units). The runs that hold one part linear at a time and split the IM3 at lna_out into each device's share (``make im3-contributors``, schematic core with the first-cut 80 fF load in place of the mixers) give two causes. M1 sits at a Vds of 0.37 V there against 0.55 V at tt, which nearly doubles its vgs^2 vds cross term, so its third-order current falls from 882 to 367 nA and an opposing second-order term of 430 nA nearly cancels the rest. M1's IM3 then lies 129 to 147 degrees from the cube of its vgs, and the cascode device M2 becomes the largest share with the sinker off. The sinker's IM3 then lies within 16 to 55 degrees of M1's and about 90 degrees from M2's, so it adds at code 100. With the mixers as load, an exploration run at ss_cold with a quarter of code 001's sinker current reached +5.3 dBm against +2.0 dBm with the sinker off, so a much weaker sinker does help there. The DAC stays centred on tt and its mismatch spread, so ss_cold records code 000.
+
+Linear stand-ins for the IM3 split
+  The first linear stand-ins for the kit resistors took r3_cmc's r_ac value, which leaves out the contact resistance (168 ohm against 203 ohm for the load resistor), so the resistors now get their value from a small AC fixture run. The MOS stand-ins needed PSP's gate resistance, or the AC response was 0.04 dB and 0.2 degrees off. Holding M1 or M2 linear alone breaks the cascode's tracking, so node x follows the other device's inverse characteristic and the IM3 rises to -74 dBV; only the pair, or each device's share of the output IM3, attributes the IM3 cleanly.
+
+Cascode device limits the cancellation
+  The same record shows that the imbalance between the lower and upper IM3 comes from M2. Its nonlinear channel current leaks at node x through the admittance that the Cc and Lsk branch leaves, and that transimpedance turns across the band (22.3 ohm at -40 degrees at 5.05 GHz, 25.2 ohm at -14 degrees at 5.35 GHz, from an AC run at tt). M2's share therefore sits 127 degrees from M1's on the lower side and 72 degrees on the upper side, while the sinker's share follows M1's phase within 8 degrees. M1's own share differs by less than 1 dB between the sides. This is a diagnosis only and is not fixed.
 
 Gate bias too slow when cold
   The 15 kohm gate bias resistor gave a time constant of 11.6 ns at ss_cold. It is now 12 kohm, which gives 9.3 ns there and 5.9 ns at tt.
@@ -77,6 +83,9 @@ Extracted core eight times slower
 
 Match and sinker tap re-centred on the extraction
   On the merged extraction S11 was -19.8, -16.1 and -10.3 dB at tt, ss_cold and ff_hot, because the extracted devices carry less overlap capacitance than the schematic's pre-layout model. Lg rose from 8.7 to 8.95 nH. The sinker's lower side then wanted less current than the upper at code 100, so the tap moved from 1.18 and 4.72 nH to 1.22 and 4.88 nH. Exploration runs of lna_two_tone on the extraction at tt gave 7.44 dB at code 100, with codes 010 to 110 at 6.4 dB or more.
+
+Sinker DAC too narrow for the mismatch spread
+  Over 10 fixed-seed samples at tt (signoff sim of lna_trim with --samples 10), the schematic with the DAC at 13 to 19 units gave benefits from 5.21 to 7.19 dB. Sample 9 chose code 111 at 5.21 dB, and its lower side peaked at +3.8 dBm near code 100 while its upper side still rose at code 111, so that sample's optimum lies outside the range and its best figure is near 6 dB. On the extraction, seven finished samples gave 5.93 to 7.47 dB, and sample 6 chose code 001, below which its optimum lay. The offset was cut from twelve to eight units and the reference from 872 to 656 um, which keeps code 100 at the same current and widens the span from 1.46 to 1.67, with steps of 1.11 at most.
 
 Divider
 -------

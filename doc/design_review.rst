@@ -80,12 +80,12 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - F2
      - Mismatch moved the optimum out of the DAC's reach, and in two of six samples every sinker code was refused.
      - serious
-     - M3 is 40/0.13 um at 4.3 to 6.2 uA in weak inversion, mirrored 1:22 from an 872 um reference drawn common-centroid around it. The DAC gives 13 to 19 units with steps of 1.08 at most, centred on the tt optimum.
+     - M3 is 40/0.13 um at 3.9 to 6.5 uA in weak inversion, mirrored 1:16 from a 656 um reference drawn common-centroid around it. The DAC gives 9 to 15 units with steps of 1.11 at most, centred on the tt optimum.
      - The project's own row sinker_benefit_mismatch (10 fixed-seed samples at tt). ``make sinker-mismatch`` records every sample's code and benefit in doc/results/sinker_mismatch.txt, misses included.
    * - F3
      - At ss_cold every sinker code lowered the intercept, although M1's g3 is positive there as at tt.
      - serious
-     - Over-cancellation. At ss_cold the LNA's own IM3 is 7 dB lower and M3's g3 per current twice as large, so the optimum needs about 0.9 uA, where the lowest code gives 3.5 uA (an exploration run at ss_cold with a quarter of code 001's current reached +5.3 dBm against +2.0 dBm off). The DAC covers tt and its mismatch, and ss_cold keeps code 000. A unit current that falls about five times from tt to ss_cold would let the sinker help there, and it is not built.
+     - Not fixed. At ss_cold M1 runs at a Vds of 0.37 V, where its vgs^2 vds cross term nearly cancels its third-order current, so its IM3 turns by about 140 degrees and the cascode device M2 carries the largest share. A sinker at a quarter of the lowest code's current still helps there in an exploration run, but the DAC covers tt and its mismatch, and ss_cold keeps code 000. A unit current that falls several times from tt to ss_cold would let the sinker help there, and it is not built.
      - lna_trim at every corner prints the chosen code and the benefit.
    * - F4
      - The LNA benches loaded lna_out with 80 fF of cmim, a lighter and lossless load than the two mixer inputs of the channel.

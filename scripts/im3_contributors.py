@@ -18,6 +18,7 @@ sys.path.insert(0, ROOT)
 
 from measure.errors import MeasureError  # noqa: E402
 from measure.intercept import iip3_one_level  # noqa: E402
+from measure.ngspice import run_batch  # noqa: E402
 from measure.spectrum import phasor, read_wrdata  # noqa: E402
 
 FOLDER = os.path.join(ROOT, "build", "im3")
@@ -72,11 +73,6 @@ VARIANTS = ("full",) + PARTS + ("cascode", "all")
 LABELS = {"full": "full circuit", "m1": "M1 linear", "m2": "M2 linear", "m3": "M3 linear",
           "load": "load linear", "gate": "gate network linear", "cascode": "M1 and M2 linear",
           "all": "all five linear"}
-
-# ngspice output that voids a run
-FAILURE = re.compile(r"error|abort|timestep too small|singular matrix|failed to converge|"
-                     r"transient op failed|no such vector", re.IGNORECASE)
-
 
 def fail(message):
     print(f"im3_contributors: {message}", file=sys.stderr)
@@ -501,18 +497,10 @@ def fill(template, values):
 
 
 def run_deck(folder, name, deck):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    lines = [line for line in log.splitlines() if not line.startswith("OSDI(debug)")]
-    bad = [line for line in lines if FAILURE.search(line)]
-    if result.returncode != 0 or bad:
-        fail(f"ngspice failed on {name}.sp: {bad[0] if bad else 'exit code ' + str(result.returncode)}")
-    return log
+    try:
+        return run_batch(folder, name, deck)
+    except MeasureError as error:
+        fail(str(error))
 
 
 def printed(log, names):

@@ -212,3 +212,20 @@ def test_drift_sees_a_slow_ramp_but_not_ripple():
     result = drift(time, {"ramp": ramp, "steady": steady}, 100e-9, 200e-9, 10e-9)
     assert result["ramp"][2] == pytest.approx(9e-3, abs=3e-4)
     assert result["steady"][2] < 1e-4
+
+
+# ngspice batch runs
+def test_batch_run_returns_log(tmp_path):
+    from measure.ngspice import run_batch
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    log = run_batch(str(tmp_path), "divider", deck)
+    assert "v(b) = 5.0" in log
+    assert (tmp_path / "divider.log").is_file()
+
+
+@pytest.mark.parametrize("fault", ["xq a b nosuchcell\n.control\nop\n", ".control\nop\nprint v(nowhere)\n"])
+def test_batch_run_refuses_failed_deck(tmp_path, fault):
+    from measure.ngspice import run_batch
+    deck = "* broken\nv1 a 0 1\nr1 a b 1k\n" + fault + ".endc\n.end\n"
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        run_batch(str(tmp_path), "broken", deck)
