@@ -85,7 +85,7 @@ Match and sinker tap re-centred on the extraction
   On the merged extraction S11 was -19.8, -16.1 and -10.3 dB at tt, ss_cold and ff_hot, because the extracted devices carry less overlap capacitance than the schematic's pre-layout model. Lg rose from 8.7 to 8.95 nH. The sinker's lower side then wanted less current than the upper at code 100, so the tap moved from 1.18 and 4.72 nH to 1.22 and 4.88 nH. Exploration runs of lna_two_tone on the extraction at tt gave 7.44 dB at code 100, with codes 010 to 110 at 6.4 dB or more.
 
 Sinker DAC too narrow for the mismatch spread
-  Over 10 fixed-seed samples at tt (signoff sim of lna_trim with --samples 10), the schematic with the DAC at 13 to 19 units gave benefits from 5.21 to 7.19 dB. Sample 9 chose code 111 at 5.21 dB, and its lower side peaked at +3.8 dBm near code 100 while its upper side still rose at code 111, so that sample's optimum lies outside the range and its best figure is near 6 dB. On the extraction, seven finished samples gave 5.93 to 7.47 dB, and sample 6 chose code 001, below which its optimum lay. The offset was cut from twelve to eight units and the reference from 872 to 656 um, which keeps code 100 at the same current and widens the span from 1.46 to 1.67, with steps of 1.11 at most.
+  Over 10 fixed-seed samples at tt (signoff sim of lna_trim with --samples 10), the schematic with the DAC at 13 to 19 units gave benefits from 5.21 to 7.19 dB. Sample 9 chose code 111 at 5.21 dB, and its lower side peaked at +3.8 dBm near code 100 while its upper side still rose at code 111, so that sample's optimum lies outside the range and its best figure is near 6 dB. On the extraction the same run was stopped after seven samples, which gave 5.93 to 7.47 dB, and sample 6 chose code 001, below which its optimum lay. The offset was cut from twelve to eight units and the reference from 872 to 656 um, which keeps code 100 at the same current and widens the span from 1.46 to 1.67, with steps of 1.11 at most. With the wider span (``make sinker-mismatch``, doc/results/sinker_mismatch.txt) the nominal benefit is 7.48 dB at code 100, and seven of ten samples meet 6 dB. Samples 1, 3 and 6 choose code 001 at 4.91, 2.37 and 3.85 dB, so their optimum lies below the lowest code, while samples 8 and 10 choose code 111. The chosen codes span the whole DAC, so the spread of the optimum over mismatch is wider than the 1.67 that seven codes at steps of 1.11 can cover. The row stays open with its worst sample. Finding which device's mismatch moves the optimum this far (M1's bias replica and the cascode device are the first candidates) is the next step.
 
 Divider
 -------

@@ -9,8 +9,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/giebel_rx.toml"
 
 
-def run_bench(bench, corner, out=None, samples=None, environment=None):
-    """Run the bench through signoff sim and return its spec folder."""
+def run_bench(bench, corner, out=None, samples=None, environment=None, misses=False):
+    """Run the bench through signoff sim and return its spec folder.
+
+    With misses, a run that misses a row still counts, and the caller checks every figure it reads.
+    """
     print(f"running {bench} at {corner}" + (f" with {samples} samples" if samples else ""), flush=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     if out:
@@ -21,8 +24,10 @@ def run_bench(bench, corner, out=None, samples=None, environment=None):
     else:
         command += ["--samples", "0"]
     result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, **(environment or {})))
-    if result.returncode != 0:
+    if result.returncode != 0 and not misses:
         sys.exit(f"{bench} at {corner} failed")
+    if result.returncode != 0:
+        print(f"{bench} at {corner}: signoff sim exited with {result.returncode}; reading every figure", flush=True)
     folder = os.path.join(ROOT, out or os.path.join("build", "signoff", f"giebel_rx.sim.{bench}"), "spec", bench)
     if not os.path.isdir(os.path.join(folder, corner)):
         sys.exit(f"no run folder {folder}/{corner}")

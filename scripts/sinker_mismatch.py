@@ -5,14 +5,21 @@ import os
 import re
 import sys
 
-from sim_data import printed_figures, run_bench, write_record
+from sim_data import ROOT, printed_figures, run_bench, write_record
 
 SAMPLES = 10
 LIMIT_DB = 6.0
 
 
 def main():
-    folder = run_bench("lna_trim", "tt", out="build/record/sinker_mismatch", samples=SAMPLES)
+    # --tables reads the last run again without simulating
+    out = "build/record/sinker_mismatch"
+    if sys.argv[1:] == ["--tables"]:
+        folder = os.path.join(ROOT, out, "spec", "lna_trim")
+        if not os.path.isdir(folder):
+            sys.exit(f"no earlier run in {folder}")
+    else:
+        folder = run_bench("lna_trim", "tt", out=out, samples=SAMPLES, misses=True)
     runs = sorted(glob.glob(os.path.join(folder, "tt_sample_*")), key=lambda path: int(path.rsplit("_", 1)[1]))
     if len(runs) != SAMPLES:
         sys.exit(f"found {len(runs)} sample folders, not {SAMPLES}")
