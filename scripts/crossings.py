@@ -7,11 +7,10 @@ import subprocess
 import sys
 import tomllib
 
-from sim_data import ROOT
+from sim_data import ROOT, write_record
 
 CONFIG = "scripts/crossings.toml"
 FOLDER = os.path.join("build", "crossings")
-RESULT = os.path.join(ROOT, "doc", "results", "crossings.txt")
 SAMPLES = 5
 
 # name, corner of the configuration, --at settings, description
@@ -148,9 +147,7 @@ def main():
     for crossing, bench, name, value, row, verdict in table:
         lines.append(f"{crossing:12s}{bench:14s}{name:30s}{value:>10s}  {row:16s}{verdict}")
     lines += ["", f"Misses: {len(misses)}"] + [f"  {miss}" for miss in misses]
-    with open(RESULT, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print(f"wrote {RESULT}")
+    write_record("crossings.txt", lines)
 
     if misses:
         sys.exit(f"{len(misses)} misses at the crossings")

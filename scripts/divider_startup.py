@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from sim_data import CONFIG, ROOT
+from sim_data import CONFIG, ROOT, write_record
 
 sys.path.insert(0, ROOT)
 
@@ -20,7 +20,6 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 SAMPLES = 20
 LO_FREQ = 5.19e9
 FOLDER = os.path.join("build", "divider_startup")
-RESULT = os.path.join(ROOT, "doc", "results", "divider_startup.txt")
 
 
 def simulate(corner, samples, out):
@@ -112,9 +111,7 @@ def main():
     for corner, run, divided, start, error, note in rows:
         lines.append(f"{corner:10s}{run:12s}{divided:>8s}{start:>12s}{error:>19s}  {note}".rstrip())
     lines += ["", "signoff sim printed:"] + verdicts
-    with open(RESULT, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print(f"wrote {RESULT}")
+    write_record("divider_startup.txt", lines)
 
     if misses:
         sys.exit(f"{misses} runs did not divide or did not finish")

@@ -21,19 +21,48 @@ giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GH
 
 ## Results
 
-Every figure below comes from the signoff run of both configurations that @RUN@, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The LNA core in every bench is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices); every other block is schematic with estimated wire loads. The gain, S11 and NF benches run at sinker code 111. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone from the 50 ohm port, and lna_trim picks one sinker code per corner.
+Every figure below comes from the signoff run of both configurations that `.ci/run` (`make test`) made on a clean clone of main on 2026-12-23, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The LNA core in every bench is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices); every other block is schematic with estimated wire loads. The gain, S11 and NF benches run at sinker code 111. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone from the 50 ohm port, and lna_trim picks one sinker code per corner.
 
-@TABLE@
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | LNA core |
+|---|---|---|---|---|---|---|
+| Conversion gain, 5.21 GHz incident to 20 MHz I (dB) | >= 20 | 34.0 | 34.9 | 31.8 | chain | extracted |
+| S11 at 5.2 GHz (dB) | <= -8 | -26.4 | -12.7 | -12.8 | lna_ac | extracted |
+| S11 on the core alone, signoff/lna_core.toml (dB) | <= -8 | -26.4 | -12.7 | -12.8 | lna_ac | extracted |
+| LNA gain, lna_out over incident voltage, code 111 (dB) | | 15.4 | 15.1 | 15.1 | lna_ac | extracted |
+| LNA NF, .noise estimate, code 111 (dB) | <= 4.5 | 2.56 | 2.12 | 3.15 | lna_noise | extracted |
+| LNA IIP3 after trim, -36 and -30 dBm per tone (dBm) | >= -8 | 5.60 | 1.27 | 5.86 | lna_trim | extracted |
+| Chosen sinker code | | 100 | 000 | 011 | lna_trim | extracted |
+| LNA IIP3 with the sinker off, code 000 (dBm) | | -1.88 | 1.27 | -0.29 | lna_trim | extracted |
+| Sinker benefit, IIP3 at the chosen code less code 000 (dB) | >= 6 at tt | 7.48 | 0.00 | 6.15 | lna_trim | extracted |
+| Sinker benefit, worst of 10 mismatch samples (dB) | >= 6 | 2.37 (missed) | | | lna_trim | extracted |
+| Sinker source phase error, 5.05 to 5.35 GHz (deg) | <= 14.5 | 6.77 | 6.54 | 7.44 | lna_trim | extracted |
+| I/Q phase error, worst of 20 mismatch samples (deg) | <= 3 | 0.86 | 0.85 | 0.87 | divider_iq | not used |
+| Total power, bench reference included (mW) | <= 30 | 15.0 | | | chain | extracted |
+| Weaker two-tone IF tone over its image in I+jQ (dB) | >= 20 | 91.7 | | | two_tone | extracted |
+| 20 MHz tone over its image from power-up (dB) | >= 20 | 91.3 | 84.0 | 87.4 | chain | extracted |
+| Least stability factor mu, 0.1 to 20 GHz | >= 1 | 1.27 | 1.23 | 1.32 | lna_ac | extracted |
+| Mixer transconductor Vds above Vdsat at the LO crossing (V) | >= 0.1 | 0.30 | 0.15 | 0.45 | mixer_vds | not used |
+| Largest bias drift across the chain window (mV) | <= 1 | 0.002 | 0.026 | 0.003 | chain | extracted |
+| Model agreement, receiver IIP3 and cascaded NF | | not built | | | model | |
 
-The sinker rows judge the extracted core, which is stricter than the schematic that the specification names for the sinker benefit. At ss_cold every sinker code lowers the intercept, because the smallest code already over-cancels there, so the trim keeps code 000. signoff/lna_core.toml, of kind analog, runs on the drawn core alone: @CORE@
+Four rows are the project's own, added for the cases in the design review: the sinker benefit over mismatch, the sinker source phase, the mixer headroom and the bias drift. The benefit at ss_cold and ff_hot is printed but judged only at tt. The sign-off verdicts of that run are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose two failing rows (model_agreement and sinker_benefit_mismatch) stand in signoff/pending.
+
+The sinker rows judge the extracted core, which is stricter than the schematic that the specification names for the sinker benefit. At ss_cold every sinker code lowers the intercept, because M1's own IM3 turns there and the cascode device carries the largest share, so the trim keeps code 000 (design review, F3). signoff/lna_core.toml, of kind analog, runs on the drawn core alone: the kit's DRC deck finds no violation, LVS matches 25 devices and 12 ports after parallel fingers are merged and shorted dummies dropped, the core is 8898 um2 with 311 fF of extracted wiring, the planted layout fault (one gate strap drawn across M1 and its bias replica) fails LVS, and its s11 row is met at every corner (the figures are in the table).
 
 Design runs outside CI are recorded under doc/results/, each file naming its generator:
 
 | Record | Make target | Result |
 |---|---|---|
-@RECORDS@
+| doc/results/sinker_mismatch.txt | `make sinker-mismatch` | lna_trim over 10 fixed-seed mismatch samples at tt, each sample's code and benefit: 7 of 10 meet 6 dB, worst 2.37 dB (sample 3, code 001) |
+| doc/results/trim_convergence_tt.txt | `make trim-convergence` | every code's intercept at reltol 1e-5 and 1e-6: largest change 0.05 dB |
+| doc/results/iip3_sweep_tt.txt | `make iip3-sweep` | IM3 against level, -42 to -21 dBm per tone, codes 000 and 100, both sides, with the simulation floor |
+| doc/results/divider_startup.txt | `make divider-startup` | divider_iq from the supply ramp with no initial condition, nominal and 20 samples at each corner: all 63 runs divide |
+| doc/results/crossings.txt | `make crossings` | the shortest bench of each block at ss 85 C 1.08 V, ff 85 C 1.08 V, ss with bcs passives and ff with wcs passives: no row missed |
+| doc/results/im3_contributors.txt | `make im3-contributors` | each device's share of the LNA's IM3, with runs that hold one part linear at a time (schematic core with an earlier sinker DAC, first-cut 80 fF load) |
+| doc/results/g3_sweep.txt | `make g3` | M1's g3 at its bias, positive at the three corners |
+| doc/results/mixer_vds.txt | `make mixer-vds` | the mixer transconductor's Vds less Vdsat at the LO crossing |
 
-The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), IM3 against level with the sinker off and trimmed (`make iip3-sweep`) and the layout of the core (`make layout-plot`), each from a run at tt on the extracted core.
+The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), IM3 against level with the sinker off and trimmed (`make iip3-sweep`) and the layout of the core (`make layout-plot`). The first three come from runs at tt on the extracted core.
 
 ![S11](doc/plots/s11.png)
 
@@ -45,7 +74,7 @@ The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum 
 
 ## Open items
 
-The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. The sinker_benefit_mismatch row is missed in one of its ten samples (its worst figure is in the pending row). Not built yet: the timed real-number model and its bench (model_agreement, and the stretch rows rx_iip3 and cascaded_nf), the rows on the mixer and IF amplifier gains, the two planted circuit faults, and the datasheet.
+The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. The sinker_benefit_mismatch row is missed in three of its ten samples (its worst figure is in the pending row). Not built yet: the timed real-number model and its bench (model_agreement, and the stretch rows rx_iip3 and cascaded_nf), the rows on the mixer and IF amplifier gains, the two planted circuit faults, and the datasheet.
 
 ## Getting started
 
