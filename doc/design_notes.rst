@@ -87,6 +87,18 @@ Match and sinker tap re-centred on the extraction
 Sinker DAC too narrow for the mismatch spread
   Over 10 fixed-seed samples at tt (signoff sim of lna_trim with --samples 10), the schematic with the DAC at 13 to 19 units gave benefits from 5.21 to 7.19 dB. Sample 9 chose code 111 at 5.21 dB, and its lower side peaked at +3.8 dBm near code 100 while its upper side still rose at code 111, so that sample's optimum lies outside the range and its best figure is near 6 dB. On the extraction the same run was stopped after seven samples, which gave 5.93 to 7.47 dB, and sample 6 chose code 001, below which its optimum lay. The offset was cut from twelve to eight units and the reference from 872 to 656 um, which keeps code 100 at the same current and widens the span from 1.46 to 1.67, with steps of 1.11 at most. With the wider span (``make sinker-mismatch``, doc/results/sinker_mismatch.txt) the nominal benefit is 7.48 dB at code 100, and seven of ten samples meet 6 dB. Samples 1, 3 and 6 choose code 001 at 4.91, 2.37 and 3.85 dB, so their optimum lies below the lowest code, while samples 8 and 10 choose code 111. The chosen codes span the whole DAC, so the spread of the optimum over mismatch is wider than the 1.67 that seven codes at steps of 1.11 can cover. The row stays open with its worst sample. Finding which device's mismatch moves the optimum this far (M1's bias replica and the cascode device are the first candidates) is the next step.
 
+Extraction needed its merged netlist first
+  With the merged netlist as the extracted key of signoff/lna_core.toml, ``signoff extract`` on that configuration checks the merged file before it writes Magic's netlist, so a changed layout failed with "is not an extraction of this cell" and a clean build failed with "there is no file". ``make extract`` now runs Magic's extraction through layout/extract.toml, which lists the core without the key, and merges its fingers afterwards.
+
+Recorded runs
+-------------
+
+Nominal records ran the mismatch samples too
+  Once the sinker_benefit_mismatch row existed, ``signoff sim`` of lna_trim at one corner also ran that row's ten samples, including at ss_cold and ff_hot where ``--corner`` replaces the row's own corners. The convergence and sweep records therefore started 11 trims each. The record scripts now pass ``--samples 0`` unless they ask for samples.
+
+Mismatch record stopped on its own misses
+  ``signoff sim`` exits non-zero when a sample misses the row, and the first ``make sinker-mismatch`` stopped there without writing its table. The script now accepts that exit, reads every sample's figures and fails only where one is missing, and ``--tables`` writes the table again from the last run.
+
 Divider
 -------
 
