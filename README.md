@@ -12,7 +12,7 @@ giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GH
  rf_in --Lg--+---------v-------------------+        +---------+   +---------+
   (50 ohm)   |  lna_core                   |        | mixer I |-->| ifamp I |--> if_i_p/n
              |  M1 (Ls) -> x -> M2 -> out -+--Ld----+---------+   +---------+
-             |  x -Cc- sink -Lsk1- tap (M3) -Lsk2- vdd |   lna_out ^ lo_i
+             |  x -Cc- M3 on the Lsk tap -> vdd     |   lna_out ^ lo_i
              +-----------------------------+        +---------+   +---------+
                                                     | mixer Q |-->| ifamp Q |--> if_q_p/n
  lo2_p/n (10.38 GHz) --> divider (two CML latches) ->+---------+   +---------+
