@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/giebel_rx.toml
 CORNER ?= tt
 
-.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch trim-convergence layout-plot
+.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch trim-convergence layout-plot model-im3 model-cg-frequency standby enable-settle
 
 # everything CI runs
 test: unit pending layout extract signoff
@@ -57,6 +57,25 @@ im3-contributors:
 
 divider-startup:
 	$(PYTHON) scripts/divider_startup.py
+
+# receiver records from the chain model, its coefficients from one model bench run
+MODEL_PARAMS := build/model_records/$(CORNER)/spec/model/$(CORNER)/model_params.json
+
+$(MODEL_PARAMS): circuits/*.sp benches/model.py benches/model_*.sp benches/lna_trim.py benches/lna_two_tone.sp benches/lna_phase.sp build/extracted/lna_core.merged.spice
+	$(PYTHON) scripts/model_records.py params $(CORNER)
+
+model-im3: $(MODEL_PARAMS)
+	$(PYTHON) scripts/model_records.py im3 $(CORNER)
+
+model-cg-frequency: $(MODEL_PARAMS)
+	$(PYTHON) scripts/model_records.py cg-frequency $(CORNER)
+
+# supply current with en low, and time from enable to a settled IF
+standby:
+	$(PYTHON) scripts/standby.py
+
+enable-settle:
+	$(PYTHON) scripts/enable_settle.py
 
 # shortest bench of each block at the corner crossings, outside CI
 crossings:

@@ -152,11 +152,8 @@ def wrapped(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
-def main():
-    values, folder = environment()
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"lna_trim at {corner}: codes 0 to 7, tones of {LEVELS_DBM[0]:g} and {LEVELS_DBM[1]:g} dBm")
-
+def trim(values, folder):
+    """Two-tone runs at every code and level, the chosen code, and its phase, gain and noise run."""
     # two-tone runs at every code and level
     results = {}
     for code in CODES:
@@ -209,12 +206,28 @@ def main():
               f"sinker source {wrapped(phase_sink[index] - 180):+6.1f} deg from the inverted M1 vgs, "
               f"|vx/vgs| {ratio_x[index]:.3f}")
 
+    return {
+        "iip3": results,
+        "code": chosen,
+        "gain_db": float(gain[centre]),
+        "inoise": float(inoise[noise_centre]),
+        "sinker_phase_deg": max(abs(wrapped(angle - 180)) for angle in phase_sink),
+    }
+
+
+def main():
+    values, folder = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"lna_trim at {corner}: codes 0 to 7, tones of {LEVELS_DBM[0]:g} and {LEVELS_DBM[1]:g} dBm")
+    found = trim(values, folder)
+    chosen, results = found["code"], found["iip3"]
+
     print(f"iip3_dbm = {results[chosen]:.2f}")
     print(f"code = {chosen}")
     print(f"benefit_db = {results[chosen] - results[0]:.2f}")
-    print(f"gain_db = {gain[centre]:.2f}")
-    print(f"nf_db = {nf_db(float(inoise[noise_centre])):.2f}")
-    print(f"sinker_phase_deg = {max(abs(wrapped(angle - 180)) for angle in phase_sink):.2f}")
+    print(f"gain_db = {found['gain_db']:.2f}")
+    print(f"nf_db = {nf_db(found['inoise']):.2f}")
+    print(f"sinker_phase_deg = {found['sinker_phase_deg']:.2f}")
 
 
 if __name__ == "__main__":

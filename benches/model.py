@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+"""Chain model against the transistors"""
+
+import json
+import math
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import lna_trim  # noqa: E402
+from measure import chain_model  # noqa: E402
+from measure.errors import MeasureError  # noqa: E402
+from measure.intercept import iip3_two_levels  # noqa: E402
+from measure.chain_model import cubic_from_iip3, dbm_to_amplitude  # noqa: E402
+from measure.model_fit import cubic_sign, one_pole, pole_frequency, resonance_fit  # noqa: E402
+from measure.noise import BOLTZMANN, T_REFERENCE  # noqa: E402
+from measure.spectrum import dbv, phasor, read_wrdata  # noqa: E402
+
+CELLS = ("lna_core", "inductor", "bias", "cml_latch", "mixer", "ifamp")
+RF, RF2, LO = 5.21e9, 5.22e9, 5.19e9
+IF1, IF2 = RF - LO, RF2 - LO
+IM3_LOW, IM3_HIGH = 2 * IF1 - IF2, 2 * IF2 - IF1
+MIXER_LEVELS = (0.01, 0.02)
+MIXER_WINDOW = (60e-9, 160e-9)
+CHAIN_WINDOW = (100e-9, 200e-9)
+
+
+def fail(message):
+    print(f"model: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    """Template values from signoff, with the composite blocks the decks include."""
+    values, folder = lna_trim.environment()
+    with open(values["@netlist@"]) as handle:
+        text = handle.read().lower()
+    missing = [cell for cell in CELLS if f".subckt {cell} " not in text]
+    if missing:
+        fail(f"the netlist lacks {', '.join(missing)}")
+    for block in ("divider", "giebel_rx"):
+        values[f"@{block}@"] = os.path.join(ROOT, "circuits", block + ".sp")
+    return values, folder
+
+
+def data(folder, name, count):
+    """Columns of a wrdata file, exactly count of them."""
+    try:
+        axis, columns = read_wrdata(os.path.join(folder, name))
+    except (MeasureError, ValueError) as error:
+        fail(f"{name}: {error}")
+    if len(columns) != count:
+        fail(f"{name}: {len(columns)} signals, not {count}")
+    return axis, columns
+
+
+def nearest(axis, freq, name):
+    index = int(np.argmin(np.abs(axis - freq)))
+    if abs(axis[index] - freq) > 1e3:
+        fail(f"{name}: no point at {freq / 1e9:.3f} GHz")
+    return index
+
+
+def lna(values, folder, code):
+    """LNA gain, load resonance and input-referred noise at one code, with the channel's bias block."""
+    name = f"lna_code{code}"
+    lna_trim.run_deck("model_lna.sp", name, dict(values, **lna_trim.bits(code)), folder)
+    freq, (real, imag) = data(folder, name + ".txt.ac", 2)
+    gain = real + 1j * imag
+    noise_freq, (inoise,) = data(folder, name + ".txt.noise", 1)
+    inoise = inoise[nearest(noise_freq, RF, name)]
+    try:
+        f0, q, _ = resonance_fit(freq, gain)
+    except MeasureError as error:
+        fail(f"{name}: {error}")
+    at_rf = gain[nearest(freq, RF, name)]
+    shape = 1.0 / (1.0 + 1j * q * (RF / f0 - f0 / RF))
+    print(f"model: lna at code {code:03b}: gain {dbv(at_rf):.2f} dB at 5.21 GHz, centre {f0 / 1e9:.3f} GHz, "
+          f"Q {q:.2f}, input noise {inoise * 1e9:.3f} nV/rtHz at the source emf", flush=True)
+    return {"a1": abs(at_rf) / abs(shape), "f0": f0, "q": q, "en": inoise / 2}, freq, gain
+
+
+def lna_cubic(folder, code, iip3_dbm, freq, gain, a1):
+    """a3 from the code's intercept, on the side whose IM3 is larger, with its sign from the phasors."""
+    levels = lna_trim.LEVELS_DBM
+    tones, im3s = lna_trim.TONES, lna_trim.IM3
+    name = f"two_tone_code{code}_{abs(int(levels[0]))}dbm"
+    time, (output,) = data(folder, name + ".txt", 1)
+    window = lna_trim.WINDOW
+
+    # lower side pairs 5.05 GHz with 5.15 GHz, upper side 5.35 GHz with 5.25 GHz
+    sides = []
+    for im3, near, far in ((im3s[0], tones[0], tones[1]), (im3s[1], tones[1], tones[0])):
+        path = {f: gain[nearest(freq, f, "lna gain")] for f in (im3, near, far)}
+        product = [phasor(time, output, f, *window) for f in (im3, near, far)]
+        size = abs(product[0] / product[1])
+        sign = cubic_sign(product[0], product[1], product[2], path[near], path[far], path[im3])
+        sides.append((size, sign, abs(path[near]) / abs(path[im3])))
+    size, sign, lift = max(sides)
+
+    # the intercept sits where y = H (a1 x + a3 x^3) gives IM3 equal to the tone at the output
+    amplitude = dbm_to_amplitude(iip3_dbm) / math.sqrt(lift)
+    return cubic_from_iip3(a1, amplitude, sign)
+
+
+def mixer_run(values, folder, amplitude):
+    name = f"mixer_{amplitude * 1e3:.0f}mv"
+    lna_trim.run_deck("model_mixer.sp", name, dict(values, **{"@amplitude@": f"{amplitude:g}"}), folder)
+    time, columns = data(folder, name + ".txt", 7)
+    return time, dict(zip(("rf", "mix_i", "if_i", "if_q", "lo_i", "lo_q", "lo_side"), columns))
+
+
+def mixer(values, folder):
+    """Mixer and IF amplifier gains, intercept and the LO's I/Q phase, driven by the divider."""
+    runs = [mixer_run(values, folder, level) for level in MIXER_LEVELS]
+    time, signals = runs[0]
+    window = MIXER_WINDOW
+
+    rf = phasor(time, signals["rf"], RF, *window)
+    mix = phasor(time, signals["mix_i"], IF1, *window)
+    output = phasor(time, signals["if_i"], IF1, *window)
+    lo_i = phasor(time, signals["lo_i"], LO, *window)
+    lo_q = phasor(time, signals["lo_q"], LO, *window)
+    swing = abs(phasor(time, signals["lo_side"], LO, *window))
+    if swing < 0.05:
+        fail(f"{swing:.3g} V of LO at the switch gate: the divider did not divide")
+
+    # Q is driven from the inverted divider output, so it leads I by 90 degrees
+    phase = float(np.degrees(np.angle(lo_q / lo_i)))
+    error = (phase - 90.0 + 180.0) % 360.0 - 180.0
+    found = {
+        "gain": abs(mix) / abs(rf),
+        "if_gain": abs(output) / abs(mix),
+        "phase_error_deg": error,
+        "swing": swing,
+    }
+    print(f"model: mixer {dbv(found['gain']):.2f} dB and IF amplifier {dbv(found['if_gain']):.2f} dB at 20 MHz, "
+          f"LO {swing * 1e3:.0f} mV peak per side at the switch gate, Q - I {phase:.2f} deg", flush=True)
+    found["runs"] = runs
+    return found
+
+
+def mixer_cubic(runs, path):
+    """c3 at the mixer input from both levels, on the side whose IM3 is larger, sign from the phasors."""
+    window = MIXER_WINDOW
+    sides = {}
+    for label, im3, near, far, rf_near in (("lower", IM3_LOW, IF1, IF2, RF), ("upper", IM3_HIGH, IF2, IF1, RF2)):
+        points, products = [], []
+        for time, signals in runs:
+            tone_in = abs(phasor(time, signals["rf"], rf_near, *window))
+            product = [phasor(time, signals["if_i"], f, *window) for f in (im3, near, far)]
+            fund_out = dbv(product[1] / path(near))
+            im3_out = dbv(product[0] / path(im3))
+            pin = dbv(tone_in)
+            points.append((pin, pin, pin - (fund_out - im3_out)))
+            products.append(product)
+        try:
+            iip3, slope = iip3_two_levels(points)
+        except MeasureError as error:
+            fail(f"mixer intercept, {label} side: {error}")
+        sign = cubic_sign(*products[0], path(near), path(far), path(im3))
+        print(f"model: mixer and IF amplifier intercept {iip3:.2f} dBV at the mixer input, {label} side, "
+              f"slope {slope:.2f}", flush=True)
+        sides[label] = (iip3, sign)
+    iip3, sign = min(sides.values())
+    return cubic_from_iip3(1.0, 10 ** (iip3 / 20), sign)
+
+
+def mixer_noise(values, folder, swing):
+    """Poles and output noise of the mixer and IF amplifier with the LO held at one extreme."""
+    name = "mixer_noise"
+    lna_trim.run_deck("model_mixer_noise.sp", name, dict(values, **{"@swing@": f"{swing:.4f}"}), folder)
+    freq, (z_mix, a_if) = data(folder, name + ".txt.ac", 2)
+    noise_freq, (onoise,) = data(folder, name + ".txt.noise", 1)
+    onoise = onoise[nearest(noise_freq, IF1, name)]
+    try:
+        mixer_pole = pole_frequency(freq, z_mix)
+        if_pole = pole_frequency(freq, a_if)
+    except MeasureError as error:
+        fail(f"{name}: {error}")
+    print(f"model: mixer output pole {mixer_pole / 1e6:.1f} MHz, IF amplifier pole {if_pole / 1e6:.1f} MHz, "
+          f"output noise {onoise * 1e9:.1f} nV/rtHz at 20 MHz (.noise estimate, LO held)", flush=True)
+    return mixer_pole, if_pole, onoise
+
+
+def chain(values, folder, code):
+    """Conversion gain of the transistor chain at the trimmed code."""
+    name = f"chain_code{code}"
+    lna_trim.run_deck("model_chain.sp", name, dict(values, **lna_trim.bits(code)), folder)
+    time, (emf, if_i) = data(folder, name + ".txt", 2)
+    incident = abs(phasor(time, emf, RF, *CHAIN_WINDOW)) / 2
+    return dbv(phasor(time, if_i, IF1, *CHAIN_WINDOW)) - dbv(incident)
+
+
+def main():
+    values, folder = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"model at {corner}: block runs, the chain model and the transistor chain", flush=True)
+
+    # lna: trim, then gain, resonance and noise at the chosen code and with the sinker off
+    trimmed = lna_trim.trim(values, folder)
+    code = trimmed["code"]
+    lna_on, freq, gain = lna(values, folder, code)
+    lna_off, freq_off, gain_off = lna(values, folder, 0)
+    lna_on["a3"] = lna_cubic(folder, code, trimmed["iip3"][code], freq, gain, lna_on["a1"])
+    lna_off["a3"] = lna_cubic(folder, 0, trimmed["iip3"][0], freq_off, gain_off, lna_off["a1"])
+
+    # mixer and IF amplifier driven by the divider, then held for noise
+    found = mixer(values, folder)
+    mixer_pole, if_pole, onoise = mixer_noise(values, folder, found["swing"])
+    path = lambda f: one_pole(f, mixer_pole) * one_pole(f, if_pole)  # noqa: E731
+    c3 = mixer_cubic(found["runs"], path)
+    gain_20 = found["gain"] * found["if_gain"]
+
+    params = {
+        "lna_a1": lna_on["a1"], "lna_a3": lna_on["a3"], "lna_f0": lna_on["f0"], "lna_q": lna_on["q"],
+        "lna_en": lna_on["en"],
+        "mix_gc": found["gain"] / abs(one_pole(IF1, mixer_pole)), "mix_c3": c3, "mix_fp": mixer_pole,
+        # white noise at the mixer input folds from both sidebands, so it carries half the output noise
+        "mix_en": onoise / (math.sqrt(2) * gain_20),
+        "if_a0": found["if_gain"] / abs(one_pole(IF1, if_pole)), "if_fp": if_pole,
+        "lo_freq": LO, "lo_phase_error_deg": found["phase_error_deg"],
+    }
+    sinker_off = dict(params, **{f"lna_{key}": lna_off[key] for key in ("a1", "a3", "f0", "q", "en")})
+    with open(os.path.join(folder, "model_params.json"), "w") as handle:
+        json.dump({"corner": corner, "code": code, "trimmed": params, "sinker_off": sinker_off}, handle, indent=1)
+    for key, value in params.items():
+        print(f"model: {key} {value:.5g}")
+
+    # model, then the transistor chain it is compared with
+    try:
+        vvp = chain_model.compile_model(folder)
+        model_cg = chain_model.conversion_gain_db(vvp, params, folder)
+        rx_iip3, slope = chain_model.receiver_iip3(vvp, params, folder)
+        nf = chain_model.noise_figure_db(vvp, params, folder)
+    except MeasureError as error:
+        fail(f"chain model: {error}")
+    transistor_cg = chain(values, folder, code)
+    lna_nf = 10 * math.log10(1 + (2 * lna_on["en"]) ** 2 / (4 * BOLTZMANN * T_REFERENCE * 50))
+    print(f"model: LNA NF {lna_nf:.2f} dB at code {code:03b}; receiver IIP3 slope {slope:.2f}")
+    print("model: nf_db is a .noise estimate carried through the model (double sideband)")
+
+    print(f"code = {code}")
+    print(f"model_cg_db = {model_cg:.3f}")
+    print(f"chain_cg_db = {transistor_cg:.3f}")
+    print(f"cg_error_db = {abs(model_cg - transistor_cg):.3f}")
+    print(f"rx_iip3_dbm = {rx_iip3:.2f}")
+    print(f"nf_db = {nf:.2f}")
+
+
+if __name__ == "__main__":
+    main()
