@@ -87,6 +87,9 @@ Match and sinker tap re-centred on the extraction
 Sinker DAC too narrow for the mismatch spread
   Over 10 fixed-seed samples at tt (signoff sim of lna_trim with --samples 10), the schematic with the DAC at 13 to 19 units gave benefits from 5.21 to 7.19 dB. Sample 9 chose code 111 at 5.21 dB, and its lower side peaked at +3.8 dBm near code 100 while its upper side still rose at code 111, so that sample's optimum lies outside the range and its best figure is near 6 dB. On the extraction the same run was stopped after seven samples, which gave 5.93 to 7.47 dB, and sample 6 chose code 001, below which its optimum lay. The offset was cut from twelve to eight units and the reference from 872 to 656 um, which keeps code 100 at the same current and widens the span from 1.46 to 1.67, with steps of 1.11 at most. With the wider span (``make sinker-mismatch``, doc/results/sinker_mismatch.txt) the nominal benefit is 7.48 dB at code 100, and seven of ten samples meet 6 dB. Samples 1, 3 and 6 choose code 001 at 4.91, 2.37 and 3.85 dB, so their optimum lies below the lowest code, while samples 8 and 10 choose code 111. The chosen codes span the whole DAC, so the spread of the optimum over mismatch is wider than the 1.67 that seven codes at steps of 1.11 can cover. The row stays open with its worst sample. Finding which device's mismatch moves the optimum this far (M1's bias replica and the cascode device are the first candidates) is the next step.
 
+No sinker current meets 6 dB in three mismatch samples
+  To tell a DAC that is too narrow from a row that no trim can meet, exploration runs swept the sinker current continuously past both ends of the DAC in the samples at its ends. They are lna_two_tone decks on the merged extraction at tt with the kit's mismatch models and the row's seeds, with only the bench's ib_sink current scaled, and lna_trim's own intercept code (about 150 runs at reltol 1e-5). They first reproduced the record: sample 3 gave 0.51 dBm at code 000 and 2.88 dBm at code 001, and samples 1, 6, 8 and 10 agreed within 0.01 dB at their recorded codes. The best benefit at any current was 5.92 dB in sample 1 (at 7.7 units, 5.87 dB at reltol 1e-6), 3.93 dB in sample 3 (5.8 to 5.9 units) and 4.85 dB in sample 6 (7.4 units). In samples 3 and 6 the upper IM3 side's own best lies under the target (4.45 and 4.90 dBm against 6.51 and 6.05 dBm), and in sample 1 the lower and upper sides peak about 3.5 units apart. Above code 111, samples 8 and 10 gain at most 0.11 and 0.27 dB before the upper IM3 slope passes 3.5 and the intercept is refused. A wider or finer DAC therefore cannot meet the row. Meeting it needs a second setting that moves the upper-side cancellation apart from the lower side, or less mismatch in whatever sets the asymmetry between the sides, which these runs did not identify. The row stays open with its recorded worst sample.
+
 Extraction needed its merged netlist first
   With the merged netlist as the extracted key of signoff/lna_core.toml, ``signoff extract`` on that configuration checks the merged file before it writes Magic's netlist, so a changed layout failed with "is not an extraction of this cell" and a clean build failed with "there is no file". ``make extract`` now runs Magic's extraction through layout/extract.toml, which lists the core without the key, and merges its fingers afterwards.
 
@@ -98,6 +101,15 @@ Nominal records ran the mismatch samples too
 
 Mismatch record stopped on its own misses
   ``signoff sim`` exits non-zero when a sample misses the row, and the first ``make sinker-mismatch`` stopped there without writing its table. The script now accepts that exit, reads every sample's figures and fails only where one is missing, and ``--tables`` writes the table again from the last run.
+
+Channel slow to rest after a ramp with en low
+  The first enable run ramped the supply as chain does, with en low and the edge at 20 ns, and its post script refused it because ib_mix_i fell 43 mV in the 10 ns before the edge (0.415 to 0.372 V, tt). With en low nothing holds the bias outputs at vss, so the ramp couples them up to 0.1 to 0.5 V and only the block diodes' subthreshold current drains them. A 100 ns check run drew 3.0 mA at 3 ns, 229 uA at 10 ns, 69 uA at 20 ns and 15.9 uA at 97 ns, against 0.54 uA at rest. The standby and enable benches now start from the DC state with en low, which a long standby reaches. An NMOS from each bias output to vss, gated by the inverted enable, would clamp them, but it is not built or simulated.
+
+Idle divider bias creeps at ss_cold
+  The enable bench first refused ss_cold because a bias node drifted 1.879 mV in the 50 ns before the edge (ib_div, 102.9 to 104.7 mV). With en low the idle divider's bias node creeps up under the LO and only leakage opposes it at -40 C. That pre-edge check is the bench's own and now allows 5 mV. A run with the edge at 300 ns (0.819 mV of drift) gave the same IF settling time, 45 ns, and a bias settling time within one 0.5 ns step.
+
+One-period windows refused
+  The enable bench measures the IF in 50 ns windows, one 20 MHz period, and phasor refused some of them as incoherent because rounding left 0.9999999999999994 cycles, under its bare one-cycle minimum. The minimum now has the same 1e-3 tolerance as the whole-cycle test, with a test of that window.
 
 Divider
 -------
@@ -143,3 +155,24 @@ Top level
 
 Image on the wrong side
   The first tt chain run put the 5.21 GHz tone at -20 MHz in I+jQ (sideband_db -90.9 dB), because the divider's Q output leads its I output. The Q mixer now takes the inverted divider output, so Q lags I and an RF above the LO lands at +20 MHz.
+
+Chain model
+-----------
+
+Held LO saturated the IF amplifier
+  The first noise estimate of the mixer and IF amplifier held the I mixer's switch gates 0.21 V either side of their bias, as at the LO's peak. The whole transconductor current then flowed into one load, which put a 0.65 V step across the DC-coupled IF amplifier input, and its gain in the .ac run was 0.007 instead of 4 (benches/model_mixer_noise.sp at tt). Two DC sources between the mixer output and the IF amplifier input now take half the step out of each side, set from an operating point run inside the deck. They carry the signal and noise unchanged, and the IF amplifier input offset is 1 uV.
+
+Held transconductor passed its gate network's noise
+  With the LO held, the transconductor amplifies the 10 kohm gate resistor's noise at 20 MHz straight to the IF, and the output noise read 185 nV/rtHz at tt. In the channel the switching LO moves that noise to 5.19 GHz, where the coupling capacitor shunts it to lna_out. The deck now grounds the transconductor gate for AC (100 pF), which leaves the channel noise of the transconductor, switch, loads and IF amplifier: 31.4 nV/rtHz at tt. This is an estimate, because ngspice has no periodic noise analysis. The noise at the LO crossings and the transconductor's noise folded from the LO harmonics are not in it.
+
+Noise plot names in ngspice
+  ngspice numbers its plots across every analysis of a deck, so after an op and an .ac run the noise spectrum was not in noise1 and the deck failed on a missing vector. The decks now take the spectrum with ``setplot previous`` after the noise run.
+
+Noise figure estimator read high
+  The model's first NF estimator divided the output noise with every source on by the output noise with the source alone. With the LNA's input noise set for F = 2 it read 3.54 dB against 3.01 dB (10 to 30 MHz, 20 us), because of the few bins in the band and the cross term between the source and the LNA noise in one realisation. The two runs now share the source's noise sequence, so their difference is the added noise alone, and F = 1 + P(added) / P(source). The model prints the scatter of its estimate. The tests use a 10 MHz to 1 GHz band, which gives about 4000 bins.
+
+Model quadrature turned the other way
+  The model's LO first made Q lag I by 90 degrees, so an RF tone above the LO landed at -20 MHz in I+jQ, where the channel puts it at +20 MHz. The model bench measures Q 90.00 degrees ahead of I at the switch gates (the Q mixer takes the inverted divider output), so the model's Q LO now leads I by 90 degrees plus the phase error.
+
+IF amplifier fault missed ss_cold
+  The planted fault that halves the IF amplifier's load resistors was first written as failing the ifamp_gain row at every corner. Its run gave 8.50, 10.13 and 7.07 dB at tt, ss_cold and ff_hot, so ss_cold still met 10 dB, where the gain without the fault has 3.8 dB of margin. The fault fails the row at tt and ff_hot, which is enough to catch it, and its description says so.

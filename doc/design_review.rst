@@ -115,8 +115,8 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - G3
      - A circuit fault that only moves gain moves the model and the chain together, so it fails no check.
      - serious
-     - Rows on the mixer and IF amplifier gains come with the model and the planted circuit faults.
-     - Not built yet. The model rows and the circuit faults stand in signoff/pending.
+     - The mixer_gain (4 dB) and ifamp_gain (10 dB) rows judge mixer_ifamp at every corner, with limits from the budget's worst corner. The planted fault that halves the IF amplifier's load resistors fails ifamp_gain at tt and ff_hot and lowers the model's IF amplifier gain a0 with it.
+     - The mixer_gain and ifamp_gain rows, and the fault tests/faults/ifamp_half_load.patch in the signoff run.
    * - G4
      - Once lna_core has a layout, the sinker benefit is judged on the extracted core, not on the schematic that the specification names.
      - minor

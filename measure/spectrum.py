@@ -66,7 +66,7 @@ def phasor(time, signal, freq, t0, t1):
             f"window {t0:.4g} to {t1:.4g} s lies outside the waveform "
             f"({time[0]:.4g} to {time[-1]:.4g} s)")
     cycles = abs(freq) * (t1 - t0)
-    if freq != 0 and (cycles < 1 or abs(cycles - round(cycles)) > 1e-3):
+    if freq != 0 and (cycles < 1 - 1e-3 or abs(cycles - round(cycles)) > 1e-3):
         raise MeasureError(f"{freq:.6g} Hz is not coherent in a {t1 - t0:.4g} s window")
 
     # clip to the window, with interpolated end points

@@ -17,8 +17,6 @@ module lna (
 );
 
   localparam real PI = 3.141592653589793;
-  // $dist_normal returns whole numbers, so draw in millionths of sigma
-  localparam integer PER_SIGMA = 1000000;
 
   // Load resonance as a bandpass biquad, bilinear transform prewarped at f0 so that the gain
   // there is exactly 1 and the phase 0.
@@ -28,23 +26,12 @@ module lna (
   wire real d1 = -2.0 * $cos(omega) / (1.0 + alpha);
   wire real d2 = (1.0 - alpha) / (1.0 + alpha);
 
-  wire real sigma = en * $sqrt(0.5 / dt);
+  real noise, u, w, w1, w2, y, y1, y2;
 
-  integer state;
-  logic started = 1'b0;
-  real u, w, w1, w2, y, y1, y2, noise;
+  white_noise input_noise (.clk(clk), .dt(dt), .density(en), .on(noise_on), .seed(seed), .out(noise));
 
   always @(posedge clk) begin
-    // Take the seed at the first sample, once the testbench has read it.
-    if (!started) begin
-      state = seed;
-      started = 1'b1;
-    end
-
     // add the input-referred noise
-    noise = 0.0;
-    if (noise_on)
-      noise = sigma * $dist_normal(state, 0, PER_SIGMA) / PER_SIGMA;
     u = rf + noise;
 
     // apply the gain and cubic term

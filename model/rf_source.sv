@@ -16,24 +16,15 @@ module rf_source (
 
   localparam real PI = 3.141592653589793;
   localparam real BOLTZMANN = 1.380649e-23;
-  // $dist_normal returns whole numbers, so draw in millionths of sigma
-  localparam integer PER_SIGMA = 1000000;
 
   // The incident wave carries half the emf noise of the 50 ohm source at 290 K, in voltage.
   wire real density = $sqrt(BOLTZMANN * 290.0 * 50.0);
-  wire real sigma = density * $sqrt(0.5 / dt);
 
-  integer state;
-  logic started = 1'b0;
-  real t, sample;
+  real noise, t, sample;
+
+  white_noise thermal_noise (.clk(clk), .dt(dt), .density(density), .on(noise_on), .seed(seed), .out(noise));
 
   always @(posedge clk) begin
-    // Take the seed at the first sample, once the testbench has read it.
-    if (!started) begin
-      state = seed;
-      started = 1'b1;
-    end
-
     // sum the tones
     t = $realtime * 1.0e-12;
     sample = 0.0;
@@ -43,10 +34,7 @@ module rf_source (
       sample = sample + tone2_amp * $cos(2.0 * PI * tone2_freq * t);
 
     // add the source noise
-    if (noise_on)
-      sample = sample + sigma * $dist_normal(state, 0, PER_SIGMA) / PER_SIGMA;
-
-    rf <= sample;
+    rf <= sample + noise;
   end
 
 endmodule

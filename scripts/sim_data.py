@@ -9,13 +9,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/giebel_rx.toml"
 
 
-def run_bench(bench, corner, out=None, samples=None, environment=None, misses=False):
-    """Run the bench through signoff sim and return its spec folder.
-
-    With misses, a run that misses a row still counts, and the caller checks every figure it reads.
-    """
-    print(f"running {bench} at {corner}" + (f" with {samples} samples" if samples else ""), flush=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+def bench_command(bench, corner, out=None, samples=None, config=CONFIG):
+    """The signoff sim command line of one bench at one corner."""
+    command = ["signoff", "sim", config, bench, "--corner", corner]
     if out:
         command += ["--out", out]
     # a mismatch row on the bench would otherwise add its samples to a nominal run
@@ -23,12 +19,23 @@ def run_bench(bench, corner, out=None, samples=None, environment=None, misses=Fa
         command += ["--samples", str(samples), "-j", str(os.cpu_count() or 2)]
     else:
         command += ["--samples", "0"]
+    return command
+
+
+def run_bench(bench, corner, out=None, samples=None, environment=None, misses=False, config=CONFIG):
+    """Run the bench through signoff sim and return its spec folder.
+
+    With misses, a run that misses a row still counts, and the caller checks every figure it reads.
+    """
+    print(f"running {bench} at {corner}" + (f" with {samples} samples" if samples else ""), flush=True)
+    command = bench_command(bench, corner, out, samples, config)
     result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, **(environment or {})))
     if result.returncode != 0 and not misses:
         sys.exit(f"{bench} at {corner} failed")
     if result.returncode != 0:
         print(f"{bench} at {corner}: signoff sim exited with {result.returncode}; reading every figure", flush=True)
-    folder = os.path.join(ROOT, out or os.path.join("build", "signoff", f"giebel_rx.sim.{bench}"), "spec", bench)
+    name = os.path.splitext(os.path.basename(config))[0]
+    folder = os.path.join(ROOT, out or os.path.join("build", "signoff", f"{name}.sim.{bench}"), "spec", bench)
     if not os.path.isdir(os.path.join(folder, corner)):
         sys.exit(f"no run folder {folder}/{corner}")
     return folder if samples else os.path.join(folder, corner)

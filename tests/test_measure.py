@@ -40,6 +40,15 @@ def test_phasor_refuses_incoherent_window():
         phasor(time, np.cos(2 * np.pi * 5.15e9 * time), 5.15e9, 10e-9, 30.1e-9)
 
 
+def test_phasor_takes_one_period_a_hair_short():
+    time = uneven_time(400e-9, 50e-12)
+    start = 150.05e-9 + 16 * 5e-9
+    amplitude = phasor(time, 0.1 * np.cos(2 * np.pi * 20e6 * time), 20e6, start, start + 50e-9)
+    assert abs(abs(amplitude) - 0.1) < 1e-4
+    with pytest.raises(MeasureError, match="coherent"):
+        phasor(time, np.cos(2 * np.pi * 20e6 * time), 20e6, start, start + 25e-9)
+
+
 def test_phasor_refuses_window_outside_waveform():
     time = uneven_time(20e-9, 2e-12)
     with pytest.raises(MeasureError, match="outside"):

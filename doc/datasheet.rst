@@ -1,0 +1,875 @@
+giebel-rx 5.2 GHz direct-conversion receive channel
+===================================================
+
+giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GHz wireless microcontroller, built as hard IP in IHP SG13G2 at 1.2 V. It takes RF from a 50 ohm port and delivers I and Q at a 20 MHz IF. A single-ended cascode LNA, linearised by a folded PMOS IMD sinker, drives two single-balanced active mixers. A CML divide-by-2 makes the I and Q LO at 5.19 GHz from a 10.38 GHz input, and two resistively loaded differential pairs drive the IF outputs into 10 kohm in parallel with 1 pF. Every device is an sg13_lv MOS or a kit resistor or capacitor. The five inductors are lumped models with a stated Q and lie outside the LNA core. The LNA core is drawn and signed off on its extraction. The other blocks are schematics with estimated wire loads.
+
+Features
+--------
+
+The figures below are from the sign-off run of 2026-12-23 at the three corners, with the extracted LNA core.
+
+* Conversion gain of 31.8 to 34.9 dB, against the 20 dB that the specification requires.
+* S11 at 5.2 GHz of -12.7 dB or better.
+* LNA noise figure of 3.15 dB or less (.noise estimate).
+* LNA IIP3 after trim of +1.27 dBm or better, with 7.48 dB of sinker benefit at tt.
+* I/Q phase error under 0.9 degrees, worst of 20 mismatch samples at each corner.
+* 15.0 mW at tt, bench reference current included.
+* Enable and a 3-bit sinker trim as pins, with no control logic.
+* Drawn LNA core of 8898 um2, DRC and LVS clean.
+
+Block diagram
+-------------
+
+::
+
+                 ibias   en   sink[2:0]
+                   |      |      |
+                +--v------v------v---+
+                |        bias        |--- 100 uA into every block
+                +---------+----------+
+                          |
+    rf_in --Lg--+---------v-------------------+        +---------+   +---------+
+     (50 ohm)   |  lna_core (drawn)           |        | mixer I |-->| ifamp I |--> if_i_p/n
+                |  M1 (Ls) -> x -> M2 -> out -+--Ld----+---------+   +---------+
+                |  x -Cc- M3 on the Lsk tap -> vdd     |   lna_out ^ lo_i
+                +-----------------------------+        +---------+   +---------+
+                                                       | mixer Q |-->| ifamp Q |--> if_q_p/n
+    lo2_p/n (10.38 GHz) --> divider (two CML latches) ->+---------+   +---------+
+                                           lo_i, lo_q (5.19 GHz)
+
+The Q mixer takes the inverted divider output, so Q lags I and an RF tone above the LO appears at +20 MHz in I + jQ.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 42 30
+
+   * - Port
+     - Direction
+     - Description
+     - Levels
+   * - vdd
+     - supply
+     - Supply of every block
+     - 1.08 to 1.32 V
+   * - vss
+     - supply
+     - Ground
+     - 0 V
+   * - rf_in
+     - input
+     - RF from a 50 ohm port through the off-core Lg, DC-blocked inside the core
+     - AC only, swept up to -21 dBm per tone at tt
+   * - lo2_p, lo2_n
+     - input
+     - 10.38 GHz differential LO, AC-coupled inside and biased on chip
+     - 0.35 V peak per side from 50 ohm per side
+   * - if_i_p, if_i_n
+     - output
+     - 20 MHz differential I output
+     - Common mode near 0.81 V at tt (mixer_ifamp, schematic)
+   * - if_q_p, if_q_n
+     - output
+     - 20 MHz differential Q output
+     - As if_i_p and if_i_n
+   * - ibias
+     - input
+     - Reference current sourced into the pin
+     - 100 uA
+   * - en
+     - input
+     - High turns the channel on, low turns every bias current off
+     - CMOS, vss to vdd
+   * - sink2, sink1, sink0
+     - input
+     - Sinker bias code, sink2 the most significant bit, 000 turns the sinker off
+     - CMOS, vss to vdd
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 26
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - Supply voltage vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+     -
+   * - Reference current into ibias
+     -
+     - 100
+     -
+     - uA
+     - Every bench uses exactly 100 uA
+   * - LO input frequency
+     -
+     - 10.38
+     -
+     - GHz
+     - 5.19 GHz at the mixers
+   * - LO input level, sine per side
+     -
+     - 0.35
+     -
+     - V peak
+     - Differential, from 50 ohm per side
+   * - RF source impedance
+     -
+     - 50
+     -
+     - ohm
+     -
+   * - IF load across each output pair
+     -
+     - 10 kohm in parallel with 1 pF
+     -
+     -
+     -
+   * - Sinker code sink[2:0]
+     - 000
+     -
+     - 111
+     -
+     - The code recorded for each corner is in `Sinker trim`_
+
+Electrical characteristics
+--------------------------
+
+Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-23" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main on 2026-12-23.
+
+The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise, so these figures hold at every code. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, and lna_trim picks one sinker code per corner. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 6 8 8 8 11 20
+
+   * - Parameter
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Run
+   * - Conversion gain, 5.21 GHz incident voltage to 20 MHz differential I output
+     - min 20
+     - dB
+     - 34.0
+     - 34.9
+     - 31.8
+     - extracted
+     - chain, sign-off 2026-12-23
+   * - S11 at 5.2 GHz
+     - max -8
+     - dB
+     - -26.4
+     - -12.7
+     - -12.8
+     - extracted
+     - lna_ac, sign-off 2026-12-23
+   * - LNA gain, lna_out over incident voltage at 5.2 GHz
+     -
+     - dB
+     - 15.4
+     - 15.1
+     - 15.1
+     - extracted
+     - lna_ac, sign-off 2026-12-23
+   * - LNA stability, least mu from 0.1 to 20 GHz
+     - min 1
+     -
+     - 1.27
+     - 1.23
+     - 1.32
+     - extracted
+     - lna_ac, sign-off 2026-12-23
+   * - LNA noise figure at 5.2 GHz, .noise estimate with the source at 290 K
+     - max 4.5
+     - dB
+     - 2.56
+     - 2.12
+     - 3.15
+     - extracted
+     - lna_noise, sign-off 2026-12-23
+   * - LNA IIP3 after trim
+     - min -8
+     - dBm
+     - 5.60
+     - 1.27
+     - 5.86
+     - extracted
+     - lna_trim, sign-off 2026-12-23
+   * - Chosen sinker code
+     -
+     -
+     - 100
+     - 000
+     - 011
+     - extracted
+     - lna_trim, sign-off 2026-12-23
+   * - LNA IIP3 with the sinker off (code 000)
+     -
+     - dBm
+     - -1.88
+     - 1.27
+     - -0.29
+     - extracted
+     - lna_trim, sign-off 2026-12-23
+   * - Sinker benefit, IIP3 at the chosen code less IIP3 at code 000
+     - min 6 at tt
+     - dB
+     - 7.48
+     - 0.00
+     - 6.15
+     - extracted
+     - lna_trim, sign-off 2026-12-23
+   * - Sinker benefit, worst of 10 mismatch samples
+     - min 6 at tt
+     - dB
+     - 2.37 (missed)
+     -
+     -
+     - extracted
+     - lna_trim, sign-off 2026-12-23
+   * - Sinker source phase error against the inverted M1 gate-source voltage, 5.05 to 5.35 GHz
+     - max 14.5
+     - deg
+     - 6.77
+     - 6.54
+     - 7.44
+     - extracted
+     - lna_trim, sign-off 2026-12-23
+   * - I/Q phase error at the mixer LO inputs, worst of 20 mismatch samples
+     - max 3
+     - deg
+     - 0.86
+     - 0.85
+     - 0.87
+     - schematic
+     - divider_iq, sign-off 2026-12-23
+   * - Mixer transconductor Vds above Vdsat at the LO crossing
+     - min 0.1
+     - V
+     - 0.30
+     - 0.15
+     - 0.45
+     - schematic
+     - mixer_vds, sign-off 2026-12-23
+   * - Mixer gain, differential IF over the transconductor gate voltage
+     - TBD
+     - dB
+     - TBD
+     - TBD
+     - TBD
+     - schematic
+     - mixer_ifamp, TBD
+   * - IF amplifier gain, loaded by 10 kohm in parallel with 1 pF
+     - TBD
+     - dB
+     - TBD
+     - TBD
+     - TBD
+     - schematic
+     - mixer_ifamp, TBD
+   * - 20 MHz tone over its image in I + jQ, from power-up
+     - min 20
+     - dB
+     - 91.3
+     - 84.0
+     - 87.4
+     - extracted
+     - chain, sign-off 2026-12-23
+   * - Weaker IF tone over its image in I + jQ, tones at 5.21 and 5.22 GHz
+     - min 20 at tt
+     - dB
+     - 91.7
+     -
+     -
+     - extracted
+     - two_tone, sign-off 2026-12-23
+   * - Total power, bench reference current included
+     - max 30 at tt
+     - mW
+     - 15.0
+     -
+     -
+     - extracted
+     - chain, sign-off 2026-12-23
+   * - Supply current with en low, DC, reference current aside
+     -
+     - uA
+     - 0.40
+     - 0.003
+     - 14.3
+     - extracted
+     - standby, ``make standby``
+   * - Time from en rising to an IF within 1 % of its final amplitude
+     -
+     - ns
+     - 35
+     - 45
+     - 20
+     - extracted
+     - enable_settle, ``make enable-settle``
+   * - Largest bias drift across the chain window
+     - max 1
+     - mV
+     - 0.002
+     - 0.026
+     - 0.003
+     - extracted
+     - chain, sign-off 2026-12-23
+   * - Model conversion gain, 5.21 GHz to 20 MHz differential I output
+     -
+     - dB
+     - TBD
+     - TBD
+     - TBD
+     - model
+     - model, TBD
+   * - Model conversion gain less transistor chain conversion gain, magnitude
+     - max 1
+     - dB
+     - TBD
+     - TBD
+     - TBD
+     - model
+     - model, TBD
+   * - Receiver IIP3, tones at 5.21 and 5.22 GHz, LO 5.19 GHz (stretch row, printed and not binding)
+     - min -10
+     - dBm
+     - TBD
+     - TBD
+     - TBD
+     - model
+     - model, TBD
+   * - Cascaded noise figure, a .noise estimate carried through the model (stretch row, printed and not binding)
+     - max 3.5
+     - dB
+     - TBD
+     - TBD
+     - TBD
+     - model
+     - model, TBD
+
+The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model.
+
+Sinker trim
+-----------
+
+The sinker M3 is a narrow PMOS common-gate device in weak inversion, AC-coupled to the cascode node through Cc. Its third-order current cancels part of M1's before it reaches the cascode device. The code on sink[2:0] sets only the magnitude of that current. Code 000 pulls the sinker gate reference to vdd and turns M3 off. Any other code switches in eight offset units and then 1, 2 and 4 units for sink0, sink1 and sink2, which gives 9 to 15 units of nominally 2.5 uA into the gate reference. M3 then carries 3.9 to 6.5 uA at tt. The steps are 1.11 at most, over a span of 1.67, centred on the tt optimum.
+
+The chosen codes of the sign-off run are the following (extracted, lna_trim).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 22 22
+
+   * - Corner
+     - Code
+     - IIP3 at the code (dBm)
+     - IIP3 at code 000 (dBm)
+     - Benefit (dB)
+   * - tt
+     - 100
+     - 5.60
+     - -1.88
+     - 7.48
+   * - ss_cold
+     - 000
+     - 1.27
+     - 1.27
+     - 0.00
+   * - ff_hot
+     - 011
+     - 5.86
+     - -0.29
+     - 6.15
+
+At ss_cold every code lowers the intercept, so the trim keeps code 000. There M1 runs at a Vds of about 0.37 V, where its own IM3 turns by about 140 degrees and the cascode device M2 carries the largest share, and the sinker's IM3 then adds instead of cancelling (design review, case F3). The DAC covers tt and its mismatch spread, because the sinker current needed moves about 3.6 times from -40 to 85 C, which seven codes cannot span together with mismatch.
+
+The intercept at every code at tt is given below (extracted core, ``make trim-convergence``). Tightening reltol from 1e-5 to 1e-6 moves no code by more than 0.05 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20
+
+   * - Code
+     - IIP3 (dBm)
+   * - 000
+     - -1.88
+   * - 001
+     - 3.57
+   * - 010
+     - 4.24
+   * - 011
+     - 5.06
+   * - 100
+     - 5.60
+   * - 101
+     - 4.97
+   * - 110
+     - 4.17
+   * - 111
+     - 3.48
+
+To choose a code, run the two tones (5.15 and 5.25 GHz) at two levels 6 dB apart at every code and read the IM3 at 5.05 and 5.35 GHz. A code counts only where the IM3 slope between the levels is 3 +/- 0.5 on both sides. Take the lower of the intercepts from the two sides and the two levels, and keep the code with the highest intercept. This is the rule that lna_trim applies. The lower extrapolation is kept because near the cancellation null a fifth-order term can fake a high intercept at one level. The sinker benefit is the intercept at the chosen code less the intercept at code 000. The gain, S11 and noise figure are specified at code 111, the largest sinker current, so they hold at whichever code you choose.
+
+Mismatch moves the optimum code. Over 10 fixed-seed mismatch samples at tt on the extracted core (``make sinker-mismatch``), 3 of the 10 samples miss the 6 dB benefit. Their optimum lies below the lowest code, and the DAC cannot reach it. The chosen codes span the whole DAC, from 001 to 111. The intercept itself stays far above the -8 dBm limit in every sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 18 18 40
+
+   * - Sample
+     - Code
+     - IIP3 (dBm)
+     - Benefit (dB)
+     - Result
+   * - 1
+     - 001
+     - 4.44
+     - 4.91
+     - missed
+   * - 2
+     - 101
+     - 5.36
+     - 7.12
+     - met
+   * - 3
+     - 001
+     - 2.88
+     - 2.37
+     - missed
+   * - 4
+     - 001
+     - 5.66
+     - 6.71
+     - met
+   * - 5
+     - 011
+     - 6.04
+     - 7.32
+     - met
+   * - 6
+     - 001
+     - 3.90
+     - 3.85
+     - missed
+   * - 7
+     - 110
+     - 3.50
+     - 6.37
+     - met, code 111 refused for its slope
+   * - 8
+     - 111
+     - 4.10
+     - 6.78
+     - met
+   * - 9
+     - 100
+     - 5.42
+     - 7.28
+     - met
+   * - 10
+     - 111
+     - 3.07
+     - 6.11
+     - met
+
+LO and I/Q
+----------
+
+The divider takes the 10.38 GHz LO through 0.3 pF coupling capacitors onto a clock bias set by a replica. Two CML latches in a loop divide by two, and a 2 mA CML buffer for each of I and Q drives the mixers, whose switch gates are AC-coupled and biased by a replica of the switch and transconductor. The figures below are from divider_iq on the schematic, loaded by both mixers, as recorded by ``make divider-startup``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 20 14 16
+
+   * - Corner
+     - Nominal I/Q phase error (deg)
+     - Worst of 20 samples (deg)
+     - LO at the switch gates, nominal (V peak, differential)
+     - Divider supply (mA)
+     - Start (ns)
+   * - tt
+     - 0.0017
+     - 0.86
+     - 0.42
+     - 9.1
+     - 13.5 to 14.6
+   * - ss_cold
+     - 0.0045
+     - 0.85
+     - 0.32
+     - 7.2
+     - 17.0 to 18.9
+   * - ff_hot
+     - 0.0027
+     - 0.87
+     - 0.45
+     - 10.6
+     - 11.2 to 12.3
+
+Every run starts from a supply ramp of 2 ns with no initial condition on any node. Start is the time from the beginning of the ramp at which the I LO at the mixers first reaches half its final amplitude, over the nominal run and the 20 samples. All 63 runs divide. The divider starts by itself because a 0.15/8 um NMOS sinks 0.28 uA from one master latch output, which tips the loop off its balance point at power-up and moves the nominal I/Q phase by under 0.005 degrees. Start-up is set mostly by the clock bias replica, which charges about 1 pF from 100 uA.
+
+Enable and standby
+------------------
+
+With en low the bias block takes the reference current into its own switch and pulls every mirror gate to its rail, so every block is off. The supply current from vdd is then 0.40 uA at tt, 0.003 uA at ss_cold and 14.3 uA at ff_hot, where it is the off-state leakage of the wide tail devices (``make standby``, doc/results/standby.txt, extracted core). The 100 uA into ibias still flows unless you switch the reference off. Nothing oscillates with the LO running while en is low.
+
+When en rises, the IF I output is within 1 % (0.09 dB) of its final amplitude 35 ns later at tt, 45 ns at ss_cold and 20 ns at ff_hot. Every bias node is within 1 mV of its final value after 47, 68 and 32 ns, and M1's gate, behind its 12 kohm bias resistor, is the last (``make enable-settle``, doc/results/enable_settle.txt, extracted core). Both runs start from the DC state with en low. After a supply ramp with en low the bias outputs float and take microseconds to drain, so keep the supply up for several microseconds before you rely on these times.
+
+Corner crossings
+----------------
+
+Outside CI, ``make crossings`` ran the shortest bench of each block at the crossings that the specification's ranges allow, with tt as the reference. The LNA core was its merged extraction and every other block was schematic. divider_iq ran its nominal case and 5 fixed-seed mismatch samples at each crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50
+
+   * - Crossing
+     - Conditions
+   * - ss_hot_low
+     - ss, 1.08 V, 85 C, wcs passives
+   * - ff_hot_low
+     - ff, 1.08 V, 85 C, bcs passives
+   * - ss_bcs
+     - ss, 1.08 V, -40 C, bcs passives
+   * - ff_wcs
+     - ff, 1.32 V, 85 C, wcs passives
+
+No row was missed. The worst figure of each row over the four crossings is given below, with the figures that no row judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 14 16 18
+
+   * - Figure
+     - Limit
+     - Worst
+     - Crossing
+     - Bench
+   * - S11 at 5.2 GHz (dB)
+     - max -8
+     - -12.8
+     - ss_hot_low
+     - lna_ac
+   * - Least mu, 0.1 to 20 GHz
+     - min 1
+     - 1.23
+     - ss_hot_low
+     - lna_ac
+   * - LNA noise figure, .noise estimate (dB)
+     - max 4.5
+     - 3.26
+     - ff_hot_low
+     - lna_noise
+   * - I/Q phase error, worst of 5 samples (deg)
+     - max 3
+     - 0.71
+     - ff_wcs
+     - divider_iq
+   * - Mixer transconductor Vds above Vdsat (V)
+     - min 0.1
+     - 0.170
+     - ss_bcs
+     - mixer_vds
+   * - LNA gain (dB)
+     -
+     - 14.5
+     - ss_hot_low
+     - lna_ac
+   * - Mixer and IF amplifier gain, IF output over the transconductor gate voltage at 20 MHz (dB)
+     -
+     - 15.3
+     - ff_hot_low
+     - mixer_ifamp
+   * - Bias output current (uA)
+     -
+     - 88.8
+     - ss_hot_low
+     - bias_outputs
+
+The bias outputs run about 10 % low at the ss crossings because the mirror's NMOS turn device sits close to saturation there. No row misses because of it. The chain, two_tone and lna_trim benches were not run at the crossings, so conversion gain and the intercepts are not shown there.
+
+Typical performance curves
+--------------------------
+
+.. figure:: plots/s11.png
+
+   S11 against frequency at tt and code 111, extracted LNA core (lna_ac, ``make s11``).
+
+.. figure:: plots/cg_vs_frequency.png
+
+   Conversion gain against RF frequency from 5.1 to 5.3 GHz, from the model with the coefficients of the extracted core at tt (``make model-cg-frequency``).
+
+.. figure:: plots/model_im3.png
+
+   Receiver IM3 against level with the sinker trimmed and off, from the model with the coefficients of the extracted core at tt (``make model-im3``).
+
+.. figure:: plots/iip3_sweep.png
+
+   LNA tone and IM3 against level at tt, codes 000 and 100, extracted LNA core (lna_trim, ``make iip3-sweep``).
+
+.. figure:: plots/if_tone.png
+
+   IF spectrum of I and Q for a 5.21 GHz tone at tt, extracted LNA core (chain, ``make if-tone``).
+
+Behavioural model
+-----------------
+
+model/ holds a timed real-number SystemVerilog model of the chain, which runs in Icarus. The LNA is y = a1 x + a3 x^3 with an input-referred noise and its load resonance (f0, Q). The I and Q mixers each have a conversion gain gc, a cubic term c3, an output pole fp and an input-referred noise en, and are driven by the 5.19 GHz LO with its I/Q phase error. The IF amplifiers have a gain a0 and a pole fp, and drive 10 kohm in parallel with 1 pF.
+
+The model bench (benches/model.py) takes every coefficient from block simulations at the corner it runs in, runs the model, and compares its conversion gain with the transistor chain at that corner. The difference must be 1 dB or less. The receiver IIP3 and the cascaded noise figure come from the model only. The block runs are the following.
+
+* LNA. The trim search of lna_trim finds the code. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the chosen code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
+* Mixer and IF amplifier. Two transient runs drive both mixers from the divider at transistor level (10.38 GHz bench LO) with the bias block, the IF amplifiers and their loads. Two tones at 5.21 and 5.22 GHz, 10 and 20 mV each, reach the mixer input from a 150 ohm stand-in for the LNA output. They give the mixer and IF amplifier gains at 20 MHz, the I/Q phase error at the switch gates and the pair's intercept, which the model carries as c3 at the mixer input. An .ac and .noise run with the I mixer's LO held at its peak gives both poles and the output noise at 20 MHz, referred to the mixer input as en. That noise is an estimate, because ngspice has no periodic noise analysis.
+* Chain. The transistor chain at the trimmed code gives the conversion gain that the model is compared with.
+
+The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds. At tt the mixer and IF amplifier's intercept is about -13 dBV at the mixer input, which the LNA's gain of 15.3 dB brings to about -18.6 dBm at the RF port, far below the LNA's own intercept. The receiver IIP3 is therefore the same with the sinker trimmed or off (doc/results/model_im3_tt.txt), and it misses the -10 dBm stretch goal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 14 12 12 12
+
+   * - Block
+     - Coefficient
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - LNA
+     - a1
+     - V/V
+     - TBD
+     - TBD
+     - TBD
+   * - LNA
+     - a3
+     - 1/V^2
+     - TBD
+     - TBD
+     - TBD
+   * - LNA
+     - Input-referred noise en
+     - nV/sqrt(Hz)
+     - TBD
+     - TBD
+     - TBD
+   * - LNA
+     - Load resonance f0
+     - GHz
+     - TBD
+     - TBD
+     - TBD
+   * - LNA
+     - Load quality factor Q
+     -
+     - TBD
+     - TBD
+     - TBD
+   * - Mixer
+     - Conversion gain gc
+     - V/V
+     - TBD
+     - TBD
+     - TBD
+   * - Mixer
+     - Cubic term c3
+     - 1/V^2
+     - TBD
+     - TBD
+     - TBD
+   * - Mixer
+     - Output pole fp
+     - MHz
+     - TBD
+     - TBD
+     - TBD
+   * - Mixer
+     - Input-referred noise en
+     - nV/sqrt(Hz)
+     - TBD
+     - TBD
+     - TBD
+   * - LO
+     - I/Q phase error
+     - deg
+     - TBD
+     - TBD
+     - TBD
+   * - IF amplifier
+     - Gain a0
+     - V/V
+     - TBD
+     - TBD
+     - TBD
+   * - IF amplifier
+     - Pole fp
+     - MHz
+     - TBD
+     - TBD
+     - TBD
+
+Layout
+------
+
+.. figure:: plots/lna_core_layout.png
+
+   The drawn LNA core (``make layout-plot``).
+
+The LNA core (M1, M2, the bias replica, the DC block, Cex, Cc, the sinker M3 with its gate reference and bypass, and the sinker DAC) is drawn by one KLayout script with the kit's PCells. It is 8898 um2 with 311 fF of extracted wiring. signoff/lna_core.toml, of kind analog, checks the core alone. The kit's DRC deck finds no violation, LVS matches 25 devices and 12 ports after parallel fingers are merged and shorted dummies dropped, and the s11 row is met at every corner on the extraction. A planted layout fault (one gate strap drawn across M1 and its bias replica) must fail LVS, and does. The off-core inductors, the load tank and the other blocks are not drawn.
+
+The core connects to the off-core parts through these pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50
+
+   * - Core pin
+     - Connection
+   * - gate
+     - Lg to rf_in
+   * - source
+     - Ls (0.7 nH) to vss
+   * - out
+     - lna_out, the Ld tank and both mixers
+   * - sink
+     - Sinker node, the top of Lsk
+   * - tap
+     - Lsk tap, M3's source
+   * - ib_lna, ib_sink
+     - 100 uA each from the bias block
+   * - sink2, sink1, sink0
+     - Sinker code
+   * - vdd, vss
+     - Supply
+
+The mirrors are drawn for matching. M1 is split into two halves of five fingers with its one-finger bias replica between them, in one row with a dummy at each end, and M2 lies in the row above, so that its sources sit on M1's drains and node x is one short wire. M3's ten fingers sit at the centre of its 164-finger gate reference, whose halves lie on either side, with a dummy at each end. The DAC's reference diode and its units (1, 2, 4 and 8 fingers) share one common-centroid row, with each code's fingers spread about the centre and the single unit finger at the centre. The gate node g1 is one Metal5 strip stacked to each gate bar, and Cex sits 2 um clear of it, because capacitance on the gate moves S11 (about 0.47 dB/fF from gate to vss at ss_cold). The DC block's bottom plate still puts 3.4 fF on g1.
+
+Magic writes each finger as a lone device, which the kit's model gives the fringe capacitance of a one-finger transistor, and which runs eight times slower. ``make extract`` therefore merges the fingers of each device back into one multi-finger device with the summed width and junction areas, keeping every extracted capacitor, and every bench simulates that netlist.
+
+Changes from the bulk-CMOS original
+-----------------------------------
+
+The design follows the receiver of the report "5.2-GHz Direct-Conversion CMOS Receiver" (final project report, ECE215C Analysis and Design of RF Circuits and Systems, University of California, Los Angeles), whose LNA uses the folded PMOS IMD sinker of T.-S. Kim and B.-S. Kim, "Post-linearization of cascode CMOS low noise amplifier using folded PMOS IMD sinker", IEEE Microwave and Wireless Components Letters, vol. 16, no. 4, 2006. The report gives typical-corner simulations only. giebel-rx is checked at three corners, with mismatch and on the extracted core, and the changes below come from that work and from the design review.
+
+Folded branch headroom at 1.2 V
+  The original connects the sinker's source directly to the cascode node (report, Section II). At ss_cold that node sits near 1.08 - 0.62 = 0.46 V, and a weakly inverted PMOS needs a source-gate voltage of about 0.47 V, so its gate would have to sit below ground. The sinker is therefore AC-coupled to the cascode node.
+
+Sinker bias point
+  M3 is a narrow PMOS (40/0.13 um) in weak inversion at 3.9 to 6.5 uA, where its g3 is positive like M1's. M1 runs at 1 mA with gm/Id near 10, below the bias at which its g3 changes sign at every corner (``make g3``). In strong inversion M1's g3 is negative, and a weakly inverted sinker would then add IM3 at every code.
+
+Sinker AC coupling and feed
+  Cc is 2 pF with its bottom plate on the sinker side, large against M3's admittance, so that the sinker path keeps its phase. M3's source is fed from vdd through the off-core inductor Lsk and not from a current source, because a current-fed source lets M3's second-order current at the tone spacing build a voltage there and remix into the IM3. Lsk also resonates the sinker node's capacitance, which would otherwise turn the cascode node by about 28 degrees. Lsk is tapped at 0.8 of the sinker node's swing (1.22 and 4.88 nH), which lowers M3's fifth-order share and keeps the branch inductive. A capacitive divider in its place loaded the cascode node capacitively and turned the sinker path by 28 to 80 degrees.
+
+DAC-trimmed sinker bias
+  The sinker current needed moves about 3.6 times over temperature and with mismatch, so a fixed bias cannot hold the cancellation. The 3-bit DAC sets M3's current through a mirrored gate voltage bypassed to vdd (0.25 pF), and the code is a pin.
+
+Inductors as lumped models outside the core
+  Every inductor is a series inductance and resistance whose resistance gives the stated Q at 5.2 GHz. They lie outside the drawn core.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 14 14 10 40
+
+     * - Inductor
+       - Value (nH)
+       - Q
+       - Purpose
+     * - Lg
+       - 8.95
+       - 30
+       - Gate inductor, centres the extracted gate loop between the capacitor corners
+     * - Ls
+       - 0.7
+       - 15
+       - Source degeneration, brings the input's real part near 50 ohm with Lg's loss
+     * - Ld
+       - 5.2
+       - 8
+       - Load tank, de-Q'd by a 200 ohm kit resistor for gain
+     * - Lsk
+       - 1.22 and 4.88
+       - 15
+       - Sinker feed from vdd, tapped at 0.8
+
+DC block and input match
+  A 0.3 pF DC block sits inside the input resonance in series with Cgs1 + Cex. This lets M1 run at 1 mA for its linearity while the match still sees the capacitance it needs, and it lets the gate bias resistor (12 kohm) settle in about 6 ns at tt and 9.3 ns at ss_cold.
+
+AC-coupled mixer LO
+  The original biases its mixer switches directly from the LO's DC level (report, Section III). At ss_cold that leaves the transconductor's drain in triode at the LO crossings. Here the LO is AC-coupled to the switch gates, whose DC level comes from a replica of the switch and transconductor, and the transconductor keeps at least 0.15 V above Vdsat at every corner.
+
+CML buffers after the divider
+  The switch gates load each divider output with about 75 fF, which the latches alone could swing by only 0.14 V at ss_cold. A 2 mA CML buffer for each of I and Q drives the mixers.
+
+Divider start-up
+  A 0.28 uA offset sink on one master latch output makes the divider start by itself from power-up, without an initial condition. Without it the loop holds its balanced state and divides only once rounding error grows.
+
+Noise figure
+  The original reports noise from periodic noise analysis. ngspice has none, so every noise figure here is a .noise estimate with the source referred to 290 K, and says so.
+
+Out of scope and later work
+---------------------------
+
+The LO comes from a bench source at 10.38 GHz through 50 ohm per side. The original's LC oscillator (report, Section IV) is not part of the IP. Later work replaces the bench LO with an on-chip 10.4 GHz LC oscillator with tail-current shaping.
+
+The IP contains no control logic. Enable and the sinker trim are pins, and you must drive them at CMOS levels and choose the sinker code yourself. The IP also needs an external 100 uA reference current. Only the LNA core is drawn. The inductors, the load tank, the bias block, the divider, the mixers and the IF amplifiers are schematics with estimated wire loads.
+
+Verification
+------------
+
+The project judges every figure with the ``signoff`` command, and only its verdict SIGNOFF PASS means that a configuration is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. You can run the same checks as CI:
+
+::
+
+   make test
+
+``make test``, which ``.ci/run`` calls, runs the tests of the measurement and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-23, signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN. The channel is therefore not signed off. Its two failing rows stand in signoff/pending. The model and its bench were not built at that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Open item
+     - Status
+     - Best figure
+   * - sinker_benefit_mismatch
+     - missed
+     - Worst of 10 samples 2.37 dB (sample 3, code 001) on the extracted core. The best of three recorded attempts was 5.21 dB (schematic, DAC at 13 to 19 units).
+   * - model_agreement
+     - not built
+     - None, the model and its bench do not exist yet
+   * - rx_iip3, cascaded_nf (stretch rows)
+     - not built
+     - None, printed unmeasured until the model exists
+   * - Mixer and IF amplifier gain rows
+     - not built
+     - None, they come with the planted circuit fault that moves a model figure
+   * - Planted circuit faults (one that moves a model figure, one on a short bench)
+     - not written
+     - None
+   * - Datasheet
+     - this draft
+     - The model figures above are TBD
+
+Design runs that are too long for CI are recorded under doc/results/, each file naming its generator and make target. This datasheet quotes ``make sinker-mismatch``, ``make trim-convergence``, ``make iip3-sweep``, ``make divider-startup``, ``make crossings`` and ``make g3``.

@@ -60,9 +60,13 @@ Design runs outside CI are recorded under doc/results/, each file naming its gen
 | doc/results/crossings.txt | `make crossings` | the shortest bench of each block at ss 85 C 1.08 V, ff 85 C 1.08 V, ss with bcs passives and ff with wcs passives: no row missed |
 | doc/results/im3_contributors.txt | `make im3-contributors` | each device's share of the LNA's IM3, with runs that hold one part linear at a time (schematic core with an earlier sinker DAC, first-cut 80 fF load) |
 | doc/results/g3_sweep.txt | `make g3` | M1's g3 at its bias, positive at the three corners |
+| doc/results/standby.txt | `make standby` | supply current with en low: 0.40, 0.003 and 14.3 uA at tt, ss_cold and ff_hot (DC), the reference current aside |
+| doc/results/enable_settle.txt | `make enable-settle` | from en rising to an IF within 1 %: 35, 45 and 20 ns; every bias node within 1 mV after 47, 68 and 32 ns |
+| doc/results/model_im3_tt.txt | `make model-im3` | receiver IM3 against level from the model, sinker trimmed and off: receiver IIP3 -18.6 dBm either way, set by the mixer and IF amplifier |
+| doc/results/model_cg_frequency_tt.txt | `make model-cg-frequency` | conversion gain against RF frequency from the model, 5.10 to 5.30 GHz: 27.5 to 34.3 dB |
 | doc/results/mixer_vds.txt | `make mixer-vds` | the mixer transconductor's Vds less Vdsat at the LO crossing |
 
-The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), IM3 against level with the sinker off and trimmed (`make iip3-sweep`) and the layout of the core (`make layout-plot`). The first three come from runs at tt on the extracted core.
+The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), the LNA's IM3 against level with the sinker off and trimmed (`make iip3-sweep`), the layout of the core (`make layout-plot`), and, from the model with coefficients of the extracted core at tt, the conversion gain against RF frequency (`make model-cg-frequency`) and the receiver's IM3 against level with the sinker trimmed and off (`make model-im3`). The first three come from transistor runs at tt on the extracted core. doc/datasheet.rst is the datasheet, with every figure's source and run.
 
 ![S11](doc/plots/s11.png)
 
@@ -72,13 +76,17 @@ The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum 
 
 ![LNA core layout](doc/plots/lna_core_layout.png)
 
+![Conversion gain against RF frequency](doc/plots/cg_vs_frequency.png)
+
+![Receiver IM3 against level](doc/plots/model_im3.png)
+
 ## Open items
 
 The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. The sinker_benefit_mismatch row is missed in three of its ten samples (its worst figure is in the pending row). Not built yet: the timed real-number model and its bench (model_agreement, and the stretch rows rx_iip3 and cascaded_nf), the rows on the mixer and IF amplifier gains, the two planted circuit faults, and the datasheet.
 
 ## Getting started
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3 with NumPy, pytest and Matplotlib, GNU make, and the sign-off command `signoff`. The project judges every figure with `signoff`, and only its verdict SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+You need ngspice 45, Icarus Verilog 12 or later, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3 with NumPy, pytest and Matplotlib, GNU make, and the sign-off command `signoff`. The project judges every figure with `signoff`, and only its verdict SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 Build the layout of the LNA core and its merged extraction, which every bench simulates:
 
@@ -98,7 +106,7 @@ Run the measurement tests, the layout and extraction, and both sign-off configur
 make test
 ```
 
-`make channel CORNER=ss_cold` runs another corner. `make s11`, `make if-tone`, `make iip3-sweep` and `make layout-plot` write the plots under `doc/plots/`. `make sinker-mismatch`, `make trim-convergence`, `make divider-startup`, `make crossings`, `make im3-contributors`, `make g3` and `make mixer-vds` repeat the recorded design runs under `doc/results/`.
+`make channel CORNER=ss_cold` runs another corner. `make s11`, `make if-tone`, `make iip3-sweep` and `make layout-plot` write the plots under `doc/plots/`. `make sinker-mismatch`, `make trim-convergence`, `make divider-startup`, `make crossings`, `make im3-contributors`, `make g3`, `make mixer-vds`, `make standby`, `make enable-settle`, `make model-im3` and `make model-cg-frequency` repeat the recorded design runs under `doc/results/`. The last two run the model bench at tt once for the model's coefficients (about 13 minutes) and then sweep the model.
 
 ## Ports
 
@@ -118,8 +126,9 @@ make test
 |---|---|
 | circuits/ | one subcircuit per block, hand-written SPICE |
 | benches/ | ngspice testbenches and their post-processing |
-| measure/ | FFT, intercept, sideband and noise figure code |
-| tests/ | tests of the measurement and netlist code, with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
+| model/ | the timed real-number SystemVerilog model of the chain, one module per block |
+| measure/ | FFT, intercept, sideband and noise figure code, the model's coefficient fits and its driver |
+| tests/ | tests of the measurement, model and netlist code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | layout/ | the KLayout script that draws the LNA core |
 | scripts/ | plot, extraction and design-run scripts behind the make targets |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
