@@ -16,6 +16,7 @@ The figures below are from the sign-off run of 2026-12-23 at the three corners, 
 * 15.0 mW at tt, bench reference current included.
 * Enable and a 3-bit sinker trim as pins, with no control logic.
 * Drawn LNA core of 8898 um2, DRC and LVS clean.
+* A timed real-number SystemVerilog model whose conversion gain agrees with the transistors within 0.15 dB at every corner.
 
 Block diagram
 -------------
@@ -37,7 +38,7 @@ Block diagram
     lo2_p/n (10.38 GHz) --> divider (two CML latches) ->+---------+   +---------+
                                            lo_i, lo_q (5.19 GHz)
 
-The Q mixer takes the inverted divider output, so Q lags I and an RF tone above the LO appears at +20 MHz in I + jQ.
+The Q mixer takes the inverted divider output, so its LO leads the I LO by 90 degrees at the switch gates, the Q IF lags the I IF, and an RF tone above the LO appears at +20 MHz in I + jQ.
 
 Ports
 -----
@@ -152,7 +153,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-23" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main on 2026-12-23.
+Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-23" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit f60b473 on 2026-12-23.
 
 The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise, so these figures hold at every code. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, and lna_trim picks one sinker code per corner. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
 
@@ -272,22 +273,22 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 0.45
      - schematic
      - mixer_vds, sign-off 2026-12-23
-   * - Mixer gain, differential IF over the transconductor gate voltage
-     - TBD
+   * - Mixer gain, differential IF over the transconductor gate voltage, bench LO of 0.15 V peak per side
+     - min 4
      - dB
-     - TBD
-     - TBD
-     - TBD
+     - 6.86
+     - 8.50
+     - 4.95
      - schematic
-     - mixer_ifamp, TBD
+     - mixer_ifamp, sign-off 2026-12-23
    * - IF amplifier gain, loaded by 10 kohm in parallel with 1 pF
-     - TBD
+     - min 10
      - dB
-     - TBD
-     - TBD
-     - TBD
+     - 12.09
+     - 13.78
+     - 10.67
      - schematic
-     - mixer_ifamp, TBD
+     - mixer_ifamp, sign-off 2026-12-23
    * - 20 MHz tone over its image in I + jQ, from power-up
      - min 20
      - dB
@@ -339,35 +340,43 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Model conversion gain, 5.21 GHz to 20 MHz differential I output
      -
      - dB
-     - TBD
-     - TBD
-     - TBD
+     - 33.94
+     - 34.88
+     - 31.82
      - model
-     - model, TBD
+     - model, sign-off 2026-12-23
+   * - Transistor chain conversion gain at the trimmed code, as the model bench runs it
+     -
+     - dB
+     - 34.04
+     - 35.04
+     - 31.85
+     - extracted
+     - model, sign-off 2026-12-23
    * - Model conversion gain less transistor chain conversion gain, magnitude
      - max 1
      - dB
-     - TBD
-     - TBD
-     - TBD
+     - 0.10
+     - 0.15
+     - 0.03
      - model
-     - model, TBD
+     - model, sign-off 2026-12-23
    * - Receiver IIP3, tones at 5.21 and 5.22 GHz, LO 5.19 GHz (stretch row, printed and not binding)
      - min -10
      - dBm
-     - TBD
-     - TBD
-     - TBD
+     - -18.64
+     - -20.21
+     - -17.63
      - model
-     - model, TBD
-   * - Cascaded noise figure, a .noise estimate carried through the model (stretch row, printed and not binding)
+     - model, sign-off 2026-12-23
+   * - Cascaded noise figure, double sideband, a .noise estimate carried through the model (stretch row, printed and not binding)
      - max 3.5
      - dB
-     - TBD
-     - TBD
-     - TBD
+     - 4.86
+     - 5.15
+     - 6.37
      - model
-     - model, TBD
+     - model, sign-off 2026-12-23
 
 The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model.
 
@@ -432,7 +441,7 @@ The intercept at every code at tt is given below (extracted core, ``make trim-co
 
 To choose a code, run the two tones (5.15 and 5.25 GHz) at two levels 6 dB apart at every code and read the IM3 at 5.05 and 5.35 GHz. A code counts only where the IM3 slope between the levels is 3 +/- 0.5 on both sides. Take the lower of the intercepts from the two sides and the two levels, and keep the code with the highest intercept. This is the rule that lna_trim applies. The lower extrapolation is kept because near the cancellation null a fifth-order term can fake a high intercept at one level. The sinker benefit is the intercept at the chosen code less the intercept at code 000. The gain, S11 and noise figure are specified at code 111, the largest sinker current, so they hold at whichever code you choose.
 
-Mismatch moves the optimum code. Over 10 fixed-seed mismatch samples at tt on the extracted core (``make sinker-mismatch``), 3 of the 10 samples miss the 6 dB benefit. Their optimum lies below the lowest code, and the DAC cannot reach it. The chosen codes span the whole DAC, from 001 to 111. The intercept itself stays far above the -8 dBm limit in every sample.
+Mismatch moves the optimum code. Over 10 fixed-seed mismatch samples at tt on the extracted core (``make sinker-mismatch``), 3 of the 10 samples miss the 6 dB benefit, and the project's row on it is open. The chosen codes span the whole DAC, from 001 to 111. Exploration runs that swept the sinker current continuously below code 001 in those three samples reached at best 5.92, 3.93 and 4.85 dB, because in two of them the upper IM3 side never cancels deeply enough and in the third the two sides cancel at currents too far apart, so no DAC range would meet 6 dB there. The intercept itself stays far above the -8 dBm limit in every sample.
 
 .. list-table::
    :header-rows: 1
@@ -634,6 +643,8 @@ Typical performance curves
 
    IF spectrum of I and Q for a 5.21 GHz tone at tt, extracted LNA core (chain, ``make if-tone``).
 
+Away from the LO the conversion gain falls mostly through the IF poles (77 MHz at the mixer output and 162 MHz at the IF amplifier at tt), because the IF is the distance from 5.19 GHz. It stays above 27.4 dB from 5.10 to 5.30 GHz at tt (doc/results/model_cg_frequency_tt.txt). The receiver IM3 curves stop at -30 dBm per tone, because a cubic model holds only below its 1 dB compression point.
+
 Behavioural model
 -----------------
 
@@ -658,77 +669,79 @@ The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds
      - ss_cold
      - ff_hot
    * - LNA
-     - a1
+     - a1, gain at f0 from the incident voltage
      - V/V
-     - TBD
-     - TBD
-     - TBD
+     - 6.010
+     - 6.210
+     - 5.734
    * - LNA
-     - a3
+     - a3, cubic term at the trimmed code
      - 1/V^2
-     - TBD
-     - TBD
-     - TBD
+     - -21.9
+     - 66.4
+     - 20.2
    * - LNA
-     - Input-referred noise en
+     - en, input-referred noise at the incident voltage
      - nV/sqrt(Hz)
-     - TBD
-     - TBD
-     - TBD
+     - 0.404
+     - 0.361
+     - 0.458
    * - LNA
-     - Load resonance f0
+     - f0, load resonance
      - GHz
-     - TBD
-     - TBD
-     - TBD
+     - 5.033
+     - 4.906
+     - 5.214
    * - LNA
-     - Load quality factor Q
-     -
-     - TBD
-     - TBD
-     - TBD
+     - Q, load quality factor
+     - 
+     - 3.69
+     - 4.32
+     - 3.21
    * - Mixer
-     - Conversion gain gc
+     - gc, conversion gain below its pole
      - V/V
-     - TBD
-     - TBD
-     - TBD
+     - 2.229
+     - 2.293
+     - 1.998
    * - Mixer
-     - Cubic term c3
+     - c3, cubic term at the mixer input, mixer and IF amplifier together
      - 1/V^2
-     - TBD
-     - TBD
-     - TBD
+     - -27.7
+     - -43.8
+     - -23.1
    * - Mixer
-     - Output pole fp
+     - fp, output pole
      - MHz
-     - TBD
-     - TBD
-     - TBD
+     - 76.7
+     - 54.1
+     - 134.1
    * - Mixer
-     - Input-referred noise en
+     - en, input-referred noise, mixer and IF amplifier together (.noise estimate)
      - nV/sqrt(Hz)
-     - TBD
-     - TBD
-     - TBD
+     - 2.59
+     - 2.96
+     - 3.51
    * - LO
-     - I/Q phase error
+     - I/Q phase error at the switch gates, nominal
      - deg
-     - TBD
-     - TBD
-     - TBD
+     - -0.002
+     - -0.004
+     - 0.003
    * - IF amplifier
-     - Gain a0
+     - a0, gain below its pole into 10 kohm and 1 pF
      - V/V
-     - TBD
-     - TBD
-     - TBD
+     - 4.007
+     - 4.746
+     - 3.470
    * - IF amplifier
-     - Pole fp
+     - fp, pole
      - MHz
-     - TBD
-     - TBD
-     - TBD
+     - 161.5
+     - 143.4
+     - 179.1
+
+The coefficients are those that the model bench printed in the sign-off run of 2026-12-23 (trimmed codes 100, 000 and 011). The LNA at ss_cold runs at code 000, where its cubic term has the opposite sign to that at tt.
 
 Layout
 ------
@@ -825,6 +838,9 @@ CML buffers after the divider
 Divider start-up
   A 0.28 uA offset sink on one master latch output makes the divider start by itself from power-up, without an initial condition. Without it the loop holds its balanced state and divides only once rounding error grows.
 
+Receiver intercept and noise
+  The original reports a receiver IIP3 of -10 dBm and a noise figure near 3.5 dB, which are this IP's stretch goals. Here the model gives -17.6 to -20.2 dBm and 4.9 to 6.4 dB over the corners. The mixer and IF amplifier set both: their intercept is about -13 dBV at the mixer input, and their noise counts for as much as the LNA's behind the LNA's 15 dB of gain. A more linear IF amplifier and more LNA gain are the changes that would close the gap. They are not made, because these rows are stretch goals and every binding row of the specification is met.
+
 Noise figure
   The original reports noise from periodic noise analysis. ngspice has none, so every noise figure here is a .noise estimate with the source referred to 290 K, and says so.
 
@@ -844,7 +860,7 @@ The project judges every figure with the ``signoff`` command, and only its verdi
 
    make test
 
-``make test``, which ``.ci/run`` calls, runs the tests of the measurement and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-23, signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN. The channel is therefore not signed off. Its two failing rows stand in signoff/pending. The model and its bench were not built at that run.
+``make test``, which ``.ci/run`` calls, runs the tests of the measurement, model and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-23 (commit f60b473, 25.7 minutes on 8 cores), signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN, so the channel is not signed off. Its one failing row stands in signoff/pending. Both planted circuit faults were caught in that run: IF amplifier load resistors at half their length fail ifamp_gain, and Ls entered as 7 nH fails s11. The planted layout fault of signoff/lna_core.toml fails LVS.
 
 .. list-table::
    :header-rows: 1
@@ -854,22 +870,10 @@ The project judges every figure with the ``signoff`` command, and only its verdi
      - Status
      - Best figure
    * - sinker_benefit_mismatch
-     - missed
-     - Worst of 10 samples 2.37 dB (sample 3, code 001) on the extracted core. The best of three recorded attempts was 5.21 dB (schematic, DAC at 13 to 19 units).
-   * - model_agreement
-     - not built
-     - None, the model and its bench do not exist yet
+     - missed, out of reach by trim
+     - Worst of 10 samples 2.37 dB (sample 3, code 001) on the extracted core. The best of three recorded attempts at the DAC's range was 5.21 dB (schematic, DAC at 13 to 19 units). Exploration runs that swept the sinker current past both ends of the DAC reached at best 5.92, 3.93 and 4.85 dB in samples 1, 3 and 6, so no code of any DAC meets the row there.
    * - rx_iip3, cascaded_nf (stretch rows)
-     - not built
-     - None, printed unmeasured until the model exists
-   * - Mixer and IF amplifier gain rows
-     - not built
-     - None, they come with the planted circuit fault that moves a model figure
-   * - Planted circuit faults (one that moves a model figure, one on a short bench)
-     - not written
-     - None
-   * - Datasheet
-     - this draft
-     - The model figures above are TBD
+     - missed, printed and not binding
+     - -20.21 dBm at ss_cold against -10 dBm, and 6.37 dB at ff_hot against 3.5 dB, from the model
 
-Design runs that are too long for CI are recorded under doc/results/, each file naming its generator and make target. This datasheet quotes ``make sinker-mismatch``, ``make trim-convergence``, ``make iip3-sweep``, ``make divider-startup``, ``make crossings`` and ``make g3``.
+Design runs that are too long for CI are recorded under doc/results/, each file naming its generator and make target. This datasheet quotes ``make sinker-mismatch``, ``make trim-convergence``, ``make iip3-sweep``, ``make divider-startup``, ``make crossings``, ``make g3``, ``make standby``, ``make enable-settle``, ``make model-im3`` and ``make model-cg-frequency``.

@@ -80,7 +80,7 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - F2
      - Mismatch moved the optimum out of the DAC's reach, and in two of six samples every sinker code was refused.
      - serious
-     - M3 is 40/0.13 um at 3.9 to 6.5 uA in weak inversion, mirrored 1:16 from a 656 um reference drawn common-centroid around it. The DAC gives 9 to 15 units with steps of 1.11 at most, centred on the tt optimum. Three of ten samples on the extracted core still miss 6 dB (worst 2.37 dB, ``make sinker-mismatch`` and the sign-off run), because the optimum moves over mismatch further than the DAC spans, so the row stays in signoff/pending.
+     - M3 is 40/0.13 um at 3.9 to 6.5 uA in weak inversion, mirrored 1:16 from a 656 um reference drawn common-centroid around it. The DAC gives 9 to 15 units with steps of 1.11 at most, centred on the tt optimum. Three of ten samples on the extracted core still miss 6 dB (worst 2.37 dB, ``make sinker-mismatch`` and the sign-off run), and exploration runs that swept the sinker current past both ends of the DAC in those samples reached at best 5.92, 3.93 and 4.85 dB, because in two of them the upper IM3 side never cancels deeply enough and in the third the two sides cancel at currents too far apart. No DAC range meets the row, so it stays in signoff/pending with its worst figure.
      - The project's own row sinker_benefit_mismatch (10 fixed-seed samples at tt). ``make sinker-mismatch`` records every sample's code and benefit in doc/results/sinker_mismatch.txt, misses included.
    * - F3
      - At ss_cold every sinker code lowered the intercept, although M1's g3 is positive there as at tt.

@@ -21,7 +21,7 @@ giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GH
 
 ## Results
 
-Every figure below comes from the signoff run of both configurations that `.ci/run` (`make test`) made on a clean clone of main on 2026-12-23, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The LNA core in every bench is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices); every other block is schematic with estimated wire loads. The gain, S11 and NF benches run at sinker code 111. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone from the 50 ohm port, and lna_trim picks one sinker code per corner.
+Every figure below comes from the signoff run of both configurations that `.ci/run` (`make test`) made on a clean clone of main at commit f60b473 on 2026-12-23, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The LNA core in every bench is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices); every other block is schematic with estimated wire loads. The gain, S11 and NF benches run at sinker code 111. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone from the 50 ohm port, and lna_trim picks one sinker code per corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | LNA core |
 |---|---|---|---|---|---|---|
@@ -41,11 +41,16 @@ Every figure below comes from the signoff run of both configurations that `.ci/r
 | Weaker two-tone IF tone over its image in I+jQ (dB) | >= 20 | 91.7 | | | two_tone | extracted |
 | 20 MHz tone over its image from power-up (dB) | >= 20 | 91.3 | 84.0 | 87.4 | chain | extracted |
 | Least stability factor mu, 0.1 to 20 GHz | >= 1 | 1.27 | 1.23 | 1.32 | lna_ac | extracted |
+| Mixer gain, IF over the transconductor gate, bench LO (dB) | >= 4 | 6.86 | 8.50 | 4.95 | mixer_ifamp | not used |
+| IF amplifier gain into 10 kohm and 1 pF (dB) | >= 10 | 12.09 | 13.78 | 10.67 | mixer_ifamp | not used |
 | Mixer transconductor Vds above Vdsat at the LO crossing (V) | >= 0.1 | 0.30 | 0.15 | 0.45 | mixer_vds | not used |
 | Largest bias drift across the chain window (mV) | <= 1 | 0.002 | 0.026 | 0.003 | chain | extracted |
-| Model agreement, receiver IIP3 and cascaded NF | | not built | | | model | |
+| Conversion gain of the chain model (dB) | | 33.94 | 34.88 | 31.82 | model | extracted |
+| Model less transistor chain conversion gain, magnitude (dB) | <= 1 | 0.10 | 0.15 | 0.03 | model | extracted |
+| Receiver IIP3 from the model, stretch row (dBm) | >= -10 | -18.64 | -20.21 | -17.63 | model | extracted |
+| Cascaded NF from the model, .noise estimate, stretch row (dB) | <= 3.5 | 4.86 | 5.15 | 6.37 | model | extracted |
 
-Four rows are the project's own, added for the cases in the design review: the sinker benefit over mismatch, the sinker source phase, the mixer headroom and the bias drift. The benefit at ss_cold and ff_hot is printed but judged only at tt. The sign-off verdicts of that run are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose two failing rows (model_agreement and sinker_benefit_mismatch) stand in signoff/pending.
+Six rows are the project's own, added for the cases in the design review: the sinker benefit over mismatch, the sinker source phase, the mixer headroom, the bias drift and the mixer and IF amplifier gains. The benefit at ss_cold and ff_hot is printed but judged only at tt. The model rows come from the model bench, which makes its own block runs at each corner (the LNA on its extracted core, the other blocks on their schematics) and its own transistor chain at the trimmed code. The two stretch rows are printed and gate nothing, and both miss: the mixer and IF amplifier set the receiver's intercept, and their noise behind 15 dB of LNA gain sets its noise figure. The sign-off verdicts of that run are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose one failing row, sinker_benefit_mismatch, stands in signoff/pending. Both planted circuit faults were caught: halving the IF amplifier's load resistors fails ifamp_gain, and entering Ls as 7 nH fails s11. The run took 25.7 minutes on 8 cores (make test 1540 s, 161 CPU-minutes), of which the model bench takes about 13 minutes at each corner.
 
 The sinker rows judge the extracted core, which is stricter than the schematic that the specification names for the sinker benefit. At ss_cold every sinker code lowers the intercept, because M1's own IM3 turns there and the cascode device carries the largest share, so the trim keeps code 000 (design review, F3). signoff/lna_core.toml, of kind analog, runs on the drawn core alone: the kit's DRC deck finds no violation, LVS matches 25 devices and 12 ports after parallel fingers are merged and shorted dummies dropped, the core is 8898 um2 with 311 fF of extracted wiring, the planted layout fault (one gate strap drawn across M1 and its bias replica) fails LVS, and its s11 row is met at every corner (the figures are in the table).
 
@@ -82,7 +87,7 @@ The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum 
 
 ## Open items
 
-The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. The sinker_benefit_mismatch row is missed in three of its ten samples (its worst figure is in the pending row). Not built yet: the timed real-number model and its bench (model_agreement, and the stretch rows rx_iip3 and cascaded_nf), the rows on the mixer and IF amplifier gains, the two planted circuit faults, and the datasheet.
+The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. Every part of the specification is built. One row is open: sinker_benefit_mismatch is missed in three of its ten samples, worst 2.37 dB against 6 dB. Three recorded attempts at the DAC's range did not meet it, and runs that swept the sinker current past both ends of the DAC in those samples reached at best 5.92, 3.93 and 4.85 dB, so no sinker code can meet it (design notes, "No sinker current meets 6 dB in three mismatch samples"). The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing.
 
 ## Getting started
 
