@@ -150,12 +150,19 @@ Operating conditions
      -
      - The code recorded for each corner is in `Sinker trim`_
 
+Application information
+-----------------------
+
+Drive ibias with 100 uA sourced into the pin. The channel takes it whatever the state of en, so switch the reference off yourself if you need the standby current below. Drive lo2_p and lo2_n with a 10.38 GHz sine of 0.35 V peak per side from 50 ohm, biased near 0.6 V. The inputs are AC-coupled and the divider starts by itself, so the LO needs no sequencing. The IF outputs are DC-coupled and sit near 0.81 V at tt, so connect them to an input that draws no DC current and loads each pair with no less than 10 kohm in parallel with no more than 1 pF.
+
+Set the sinker code for your part and temperature with a two-tone measurement, as the trim search of lna_trim does: take the code with the highest intercept, and keep code 000 where no code helps. The codes recorded in `Sinker trim`_ are those of the three corners. The gain, S11 and noise figures below are taken at code 111, the largest sinker current.
+
 Electrical characteristics
 --------------------------
 
 Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-23" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit f60b473 on 2026-12-23.
 
-The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise, so these figures hold at every code. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, and lna_trim picks one sinker code per corner. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
+The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise. At the chosen codes lna_trim gives 0.03 to 0.13 dB more LNA gain and 0.01 to 0.04 dB less NF than code 111 in the same run. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, and lna_trim picks one sinker code per corner. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
 
 .. list-table::
    :header-rows: 1
