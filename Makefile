@@ -2,8 +2,10 @@
 PYTHON ?= python3
 CONFIG := signoff/giebel_rx.toml
 CORNER ?= tt
+EXTRACTED := build/extracted/lna_core.merged.spice
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch trim-convergence layout-plot model-im3 model-cg-frequency standby enable-settle
+.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch sinker-sensitivity trim-convergence layout-plot model-im3 model-cg-frequency standby enable-settle
 
 # everything CI runs
 test: unit pending layout extract signoff
@@ -26,17 +28,17 @@ lock:
 	signoff lock
 
 # the whole channel at one corner
-channel:
+channel: $(EXTRACTED)
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
 # plots for the datasheet
-if-tone:
+if-tone: $(EXTRACTED)
 	$(PYTHON) scripts/plot_if_tone.py $(CORNER)
 
-s11:
+s11: $(EXTRACTED)
 	$(PYTHON) scripts/plot_s11.py $(CORNER)
 
-iip3-sweep:
+iip3-sweep: $(EXTRACTED)
 	$(PYTHON) scripts/iip3_sweep.py $(CORNER)
 
 # design runs whose results are recorded under doc/results
@@ -46,10 +48,13 @@ g3:
 mixer-vds:
 	$(PYTHON) scripts/record_bench.py mixer_vds
 
-sinker-mismatch:
+sinker-mismatch: $(EXTRACTED)
 	$(PYTHON) scripts/sinker_mismatch.py
 
-trim-convergence:
+sinker-sensitivity:
+	$(PYTHON) scripts/sinker_sensitivity.py
+
+trim-convergence: $(EXTRACTED)
 	$(PYTHON) scripts/trim_convergence.py $(CORNER)
 
 im3-contributors:
@@ -61,7 +66,7 @@ divider-startup:
 # receiver records from the chain model, its coefficients from one model bench run
 MODEL_PARAMS := build/model_records/$(CORNER)/spec/model/$(CORNER)/model_params.json
 
-$(MODEL_PARAMS): circuits/*.sp benches/model.py benches/model_*.sp benches/lna_trim.py benches/lna_two_tone.sp benches/lna_phase.sp build/extracted/lna_core.merged.spice
+$(MODEL_PARAMS): circuits/*.sp benches/model.py benches/model_*.sp benches/lna_trim.py benches/lna_two_tone.sp benches/lna_phase.sp $(EXTRACTED)
 	$(PYTHON) scripts/model_records.py params $(CORNER)
 
 model-im3: $(MODEL_PARAMS)
@@ -71,24 +76,37 @@ model-cg-frequency: $(MODEL_PARAMS)
 	$(PYTHON) scripts/model_records.py cg-frequency $(CORNER)
 
 # supply current with en low, and time from enable to a settled IF
-standby:
+standby: $(EXTRACTED)
 	$(PYTHON) scripts/standby.py
 
-enable-settle:
+enable-settle: $(EXTRACTED)
 	$(PYTHON) scripts/enable_settle.py
 
 # shortest bench of each block at the corner crossings, outside CI
-crossings:
+crossings: $(EXTRACTED)
 	$(PYTHON) scripts/crossings.py
 
 # extracted lna core with its fingers merged, for the benches of both configurations
-extract:
+define extract-recipe
 	signoff extract layout/extract.toml
-	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core.merged.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core.spice $(EXTRACTED)
+endef
 
 # lna core GDS from its script, into build/layout
+define layout-recipe
+	$(KLAYOUT) layout/lna_core.py
+endef
+
+# layout and extract always rebuild, the file rule only where the core's sources are newer
+extract:
+	$(extract-recipe)
+
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
+	$(layout-recipe)
+
+$(EXTRACTED): layout/lna_core.py circuits/lna_core.sp layout/extract.toml scripts/merge_fingers.py
+	$(layout-recipe)
+	$(extract-recipe)
 
 layout-plot: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py
+	$(KLAYOUT) scripts/plot_layout.py

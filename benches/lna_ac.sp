@@ -2,16 +2,23 @@
 .include ../circuits/inductor.sp
 .include ../circuits/lna.sp
 .include ../circuits/mixer.sp
+.include ../circuits/bias.sp
 
-* supply, sinker code 111, and a separate supply for the bias currents
+* supply, sinker code 111, and a separate supply for the bias blocks
 vdd vdd 0 {vdd}
 vss vss 0 0
 vsink sink vss {vdd}
 vbias biasvdd 0 {vdd}
+ven en vss {vdd}
+
+* bias block from the bench reference, as in the channel
+iref biasvdd ibias 100u
+xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div biasvdd vss bias
+rifi ib_if_i vss 4k
+rifq ib_if_q vss 4k
+rdiv ib_div vss 4k
 
 * lna on its 50 ohm port, loaded as in the channel
-ilna biasvdd ib_lna 100u
-isink biasvdd ib_sink 100u
 vsource emf 0 dc 0 ac 1
 rsource emf rf_in 50
 xdut rf_in lna_out ib_lna ib_sink sink sink sink vdd vss lna
@@ -21,21 +28,20 @@ vlo lo_level 0 {vdd-0.41}
 vmix vdd_mix 0 {vdd}
 xmixi lna_out lo lo if_i_p if_i_n ib_mix_i vdd_mix vss mixer
 xmixq lna_out lo lo if_q_p if_q_n ib_mix_q vdd_mix vss mixer
-imixi biasvdd ib_mix_i 100u
-imixq biasvdd ib_mix_q 100u
 rlo lo_level lo 205
 xcpout lna_out vss cparasitic c=20f
 
 * second copy between two 50 ohm ports for the s-parameters, output port dc-blocked
-ilna2 biasvdd ib_lna2 100u
-isink2 biasvdd ib_sink2 100u
+iref2 biasvdd ibias2 100u
+xbias2 ibias2 en ib_lna2 ib_sink2 ib_mix_i2 ib_mix_q2 ib_if_i2 ib_if_q2 ib_div2 biasvdd vss bias
+rifi2 ib_if_i2 vss 4k
+rifq2 ib_if_q2 vss 4k
+rdiv2 ib_div2 vss 4k
 vport1 emf1 0 dc 0 ac 1
 rport1 emf1 port1 50
 xtwoport port1 port2 ib_lna2 ib_sink2 sink sink sink vdd vss lna
 xmixi2 port2 lo2 lo2 if_i_p2 if_i_n2 ib_mix_i2 vdd_mix vss mixer
 xmixq2 port2 lo2 lo2 if_q_p2 if_q_n2 ib_mix_q2 vdd_mix vss mixer
-imixi2 biasvdd ib_mix_i2 100u
-imixq2 biasvdd ib_mix_q2 100u
 rlo2 lo_level lo2 205
 xcpout2 port2 vss cparasitic c=20f
 cblock2 port2 port2b 10n

@@ -1,12 +1,18 @@
 * lna noise at 5.2 GHz
 .include ../circuits/lna.sp
 
-* supply, bias currents and sinker code 111
+* supply and sinker code 111
 vdd vdd 0 {vdd}
 vss vss 0 0
 vsink sink vss {vdd}
-ilna vdd ib_lna 100u
-isink vdd ib_sink 100u
+
+* bias block from the bench reference, as in the channel
+ven en vss {vdd}
+iref vdd ibias 100u
+xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div vdd vss bias
+rifi ib_if_i vss 4k
+rifq ib_if_q vss 4k
+rdiv ib_div vss 4k
 
 * 50 ohm port, noiseless so that noise refers to a source at 290 K
 vsource emf 0 dc 0 ac 1
@@ -16,8 +22,6 @@ xdut rf_in lna_out ib_lna ib_sink sink sink sink vdd vss lna
 * load: both mixers at transistor level, LO held at the divider's balanced output level
 xmixi lna_out lo lo if_i_p if_i_n ib_mix_i vdd_mix vss mixer
 xmixq lna_out lo lo if_q_p if_q_n ib_mix_q vdd_mix vss mixer
-imixi vdd ib_mix_i 100u
-imixq vdd ib_mix_q 100u
 rlo lo_level lo 205
 xcpout lna_out vss cparasitic c=20f
 

@@ -12,7 +12,8 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
 from measure.errors import MeasureError, SlopeError  # noqa: E402
-from measure.intercept import best_code, iip3_two_levels  # noqa: E402
+from measure.intercept import (candidate_codes, choose_code, iip3_one_level, iip3_two_levels,  # noqa: E402
+                               rank_codes)
 from measure.ngspice import run_batch  # noqa: E402
 from measure.noise import nf_db  # noqa: E402
 from measure.spectrum import phasor, read_wrdata  # noqa: E402
@@ -48,7 +49,7 @@ def environment():
         fail(f"{netlist} holds no lna_core")
     # schematics of the cells around the core that the netlist lacks
     around = "\n".join(".include " + os.path.join(ROOT, "circuits", cell + ".sp")
-                       for cell in ("inductor", "mixer") if cell not in {name.lower() for name in cells})
+                       for cell in ("inductor", "mixer", "bias") if cell not in {name.lower() for name in cells})
 
     # IM3 sits 60 to 80 dB under the tones, so the default tolerance is too loose
     reltol = os.environ.get("LNA_TRIM_RELTOL", "1e-5")
@@ -148,39 +149,75 @@ def code_intercept(code, levels):
                   f"upper {sides[1][0]:.2f} dBm, slope {sides[1][1]:.2f})")
 
 
+def level_intercepts(amplitudes, pin):
+    """Single-level IIP3 of the lower and upper IM3 sides at one level."""
+    return [iip3_one_level(pin, pin, pin - db(amplitudes[tone] / amplitudes[im3]))
+            for im3, tone in ((IM3[0], TONES[0]), (IM3[1], TONES[1]))]
+
+
+def two_tone(values, folder, code, pin):
+    """Tone and IM3 amplitudes of one two-tone run."""
+    name = f"two_tone_code{code}_{abs(int(pin))}dbm"
+    run_deck("lna_two_tone.sp", name, dict(values, **bits(code), **{"@pin@": f"{pin:g}"}), folder)
+    try:
+        return tone_levels(folder, name)
+    except MeasureError as error:
+        fail(f"{name}: {error}")
+
+
 def wrapped(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
 def trim(values, folder):
-    """Two-tone runs at every code and level, the chosen code, and its phase, gain and noise run."""
-    # two-tone runs at every code and level
-    results = {}
+    """Sinker code search, and the phase, gain and noise run at the chosen code."""
+    lower_pin, upper_pin = LEVELS_DBM
+
+    # rank every code by its worse IM3 side at the upper level
+    upper, spectra = {}, {}
     for code in CODES:
-        levels = []
-        for pin in LEVELS_DBM:
-            name = f"two_tone_code{code}_{abs(int(pin))}dbm"
-            run_deck("lna_two_tone.sp", name, dict(values, **bits(code), **{"@pin@": f"{pin:g}"}), folder)
-            try:
-                levels.append((pin, tone_levels(folder, name)))
-            except MeasureError as error:
-                fail(f"{name}: {error}")
+        spectra[code] = two_tone(values, folder, code, upper_pin)
+        try:
+            sides = level_intercepts(spectra[code], upper_pin)
+        except MeasureError as error:
+            fail(f"code {code:03b} at {upper_pin:+.0f} dBm: {error}")
+        upper[code] = min(sides)
+        print(f"code {code:03b} at {upper_pin:+.0f} dBm: IIP3 {upper[code]:6.2f} dBm "
+              f"(lower {sides[0]:.2f} dBm, upper {sides[1]:.2f} dBm)", flush=True)
+    try:
+        ranking = rank_codes(upper, CODES)
+        candidates = candidate_codes(ranking)
+    except MeasureError as error:
+        fail(str(error))
+    print(f"ranking at {upper_pin:+.0f} dBm: {' '.join(f'{code:03b}' for code in ranking)}; "
+          f"two-level candidates {' '.join(f'{code:03b}' for code in sorted(candidates))}", flush=True)
+
+    # two-level intercepts of the candidates, the upper level reused
+    results = {}
+    for code in sorted(candidates):
+        levels = [(lower_pin, two_tone(values, folder, code, lower_pin)), (upper_pin, spectra[code])]
         results[code], text = code_intercept(code, levels)
         print(f"code {code:03b}: IIP3 {text}", flush=True)
 
     # choose the code
-    if results[0] is None:
-        fail("code 000 gave no valid intercept, so the benefit has no reference")
     try:
-        chosen = best_code(results)
+        chosen = choose_code(results, candidates)
     except MeasureError as error:
         fail(str(error))
 
     with open(os.path.join(folder, "iip3_vs_code.txt"), "w") as handle:
-        handle.write("# code iip3_dbm (nan where the IM3 slope was refused)\n")
+        handle.write(f"# code upper_iip3_dbm iip3_dbm\n"
+                     f"# upper_iip3_dbm: intercept at {upper_pin:g} dBm alone, worse IM3 side, at every code\n"
+                     f"# iip3_dbm: two-level intercept ({lower_pin:g} and {upper_pin:g} dBm) at codes "
+                     f"{' '.join(f'{code:03b}' for code in sorted(candidates))}, nan where the IM3 slope was refused\n"
+                     f"# codes {' '.join(f'{code:03b}' for code in CODES if code not in results)} ran at "
+                     f"{upper_pin:g} dBm only and have '-' for iip3_dbm\n")
         for code in CODES:
-            value = results[code] if results[code] is not None else float("nan")
-            handle.write(f"{code} {value:.3f}\n")
+            if code not in results:
+                two_level = "-"
+            else:
+                two_level = f"{results[code]:.3f}" if results[code] is not None else "nan"
+            handle.write(f"{code} {upper[code]:.3f} {two_level}\n")
 
     # IM3 against level, for the recorded sweep only
     if os.environ.get("LNA_TRIM_SWEEP"):
@@ -199,6 +236,11 @@ def trim(values, folder):
     if abs(frequency[centre] - CENTRE) > 1e6 or abs(noise_frequency[noise_centre] - CENTRE) > 1e6:
         fail(f"{name}: no point at 5.2 GHz")
     supply = re.search(r"supply current (\S+) A", log)
+    vds = re.search(r"m1 drain-source voltage (\S+) V", log)
+    try:
+        m1_vds = float(vds.group(1))
+    except (AttributeError, ValueError):
+        fail(f"{name}: no M1 drain-source voltage in its log")
     if supply:
         print(f"supply current at code {chosen:03b}, bias inputs excluded: {float(supply.group(1)) * 1e3:.3f} mA")
     for index in range(len(frequency)):
@@ -212,13 +254,16 @@ def trim(values, folder):
         "gain_db": float(gain[centre]),
         "inoise": float(inoise[noise_centre]),
         "sinker_phase_deg": max(abs(wrapped(angle - 180)) for angle in phase_sink),
+        "m1_vds": m1_vds,
+        "upper_iip3": upper,
     }
 
 
 def main():
     values, folder = environment()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"lna_trim at {corner}: codes 0 to 7, tones of {LEVELS_DBM[0]:g} and {LEVELS_DBM[1]:g} dBm")
+    print(f"lna_trim at {corner}: codes 0 to 7 at {LEVELS_DBM[1]:g} dBm per tone, then {LEVELS_DBM[0]:g} dBm "
+          f"at code 000 and the three best")
     found = trim(values, folder)
     chosen, results = found["code"], found["iip3"]
 
@@ -228,6 +273,7 @@ def main():
     print(f"gain_db = {found['gain_db']:.2f}")
     print(f"nf_db = {nf_db(found['inoise']):.2f}")
     print(f"sinker_phase_deg = {found['sinker_phase_deg']:.2f}")
+    print(f"m1_vds = {found['m1_vds']:.3f}")
 
 
 if __name__ == "__main__":

@@ -4,14 +4,21 @@
 @around@
 .include @lna@
 
-* supply, bias currents and sinker code
+* supply and sinker code
 vdd vdd 0 {vdd}
 vss vss 0 0
-ilna vdd ib_lna 100u
-isink vdd ib_sink 100u
+vbias biasvdd 0 {vdd}
 vsink2 sink2 vss {@bit2@*vdd}
 vsink1 sink1 vss {@bit1@*vdd}
 vsink0 sink0 vss {@bit0@*vdd}
+
+* bias block from the bench reference, as in the channel
+ven en vss {vdd}
+iref biasvdd ibias 100u
+xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div biasvdd vss bias
+rifi ib_if_i vss 4k
+rifq ib_if_q vss 4k
+rdiv ib_div vss 4k
 
 * two tones from the 50 ohm port, each of @pin@ dBm available
 .param emf_peak={2*sqrt(2*50*1e-3*10**(@pin@/10))}
@@ -23,8 +30,6 @@ xdut rf_in lna_out ib_lna ib_sink sink2 sink1 sink0 vdd vss lna
 * load: both mixers at transistor level, LO held at the divider's balanced output level
 xmixi lna_out lo lo if_i_p if_i_n ib_mix_i vdd_mix vss mixer
 xmixq lna_out lo lo if_q_p if_q_n ib_mix_q vdd_mix vss mixer
-imixi vdd ib_mix_i 100u
-imixq vdd ib_mix_q 100u
 rlo lo_level lo 205
 xcpout lna_out vss cparasitic c=20f
 

@@ -14,8 +14,8 @@ xmnturn pref ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 xmpref pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4           ; wide to keep vsg near 0.7 v
 xmpoff pref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; gate to vdd when off
 
-* 100 uA into each block's diode
-xmplna ib_lna pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+* 840 uA into the lna replica, 100 uA into every other block's diode
+xmplna ib_lna pref vdd vdd sg13_lv_pmos w=168u l=1u ng=32
 xmpsink ib_sink pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xmpmixi ib_mix_i pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xmpmixq ib_mix_q pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4

@@ -17,6 +17,6 @@ xrdq vdd lna_out vss rppd w=2u l=1.3u b=0               ; 200 ohm, about 17 dB f
 xcpout lna_out vss cparasitic c=10f
 
 * sinker feed: resonates the cascode node through Cc, near short at 100 MHz, tapped at 0.8 for M3
-xlsk1 sink tap inductor l=1.22n q=15
-xlsk2 tap vdd inductor l=4.88n q=15
+xlsk1 sink tap inductor l=1.2n q=15
+xlsk2 tap vdd inductor l=4.8n q=15
 .ends lna

@@ -7,8 +7,8 @@ xcex g1 source cap_cmim w=7u l=7u                         ; 74 fF, Cgs1 + Cex ne
 xm1 x g1 source vss sg13_lv_nmos w=40u l=0.13u ng=10      ; 1 mA, gm/Id near 10, below the g3 zero
 xm2 out vdd x vss sg13_lv_nmos w=40u l=0.13u ng=10        ; gm2 near gm1
 
-* input bias replica, one finger of M1
-xmb ib_lna ib_lna vss vss sg13_lv_nmos w=4u l=0.13u ng=1  ; 100 uA sets M1 at 1 mA
+* input bias replica, eight fingers of M1
+xmb ib_lna ib_lna vss vss sg13_lv_nmos w=32u l=0.13u ng=8 ; 840 uA sets M1 at 1.0 mA, a third of a finger's threshold spread
 xcb ib_lna vss cap_cmim w=14.1u l=14.1u                   ; keeps replica noise off the gate
 xrb ib_lna g1 vss rhigh w=0.5u l=4u b=0                   ; 12 kohm, 6 ns with the dc block
 

@@ -90,6 +90,44 @@ Sinker DAC too narrow for the mismatch spread
 No sinker current meets 6 dB in three mismatch samples
   To tell a DAC that is too narrow from a row that no trim can meet, exploration runs swept the sinker current continuously past both ends of the DAC in the samples at its ends. They are lna_two_tone decks on the merged extraction at tt with the kit's mismatch models and the row's seeds, with only the bench's ib_sink current scaled, and lna_trim's own intercept code (about 150 runs at reltol 1e-5). They first reproduced the record: sample 3 gave 0.51 dBm at code 000 and 2.88 dBm at code 001, and samples 1, 6, 8 and 10 agreed within 0.01 dB at their recorded codes. The best benefit at any current was 5.92 dB in sample 1 (at 7.7 units, 5.87 dB at reltol 1e-6), 3.93 dB in sample 3 (5.8 to 5.9 units) and 4.85 dB in sample 6 (7.4 units). In samples 3 and 6 the upper IM3 side's own best lies under the target (4.45 and 4.90 dBm against 6.51 and 6.05 dBm), and in sample 1 the lower and upper sides peak about 3.5 units apart. Above code 111, samples 8 and 10 gain at most 0.11 and 0.27 dB before the upper IM3 slope passes 3.5 and the intercept is refused. A wider or finer DAC therefore cannot meet the row. Meeting it needs a second setting that moves the upper-side cancellation apart from the lower side, or less mismatch in whatever sets the asymmetry between the sides, which these runs did not identify. The row stays open with its recorded worst sample.
 
+Sinker benefit follows M1's current
+  With the LNA benches fed from the bias block in place of ideal 100 uA sources, M1 ran at 0.968 mA at tt and the trim chose code 110 at 7.23 dB (signoff sim of lna_trim at tt, extracted core with a one-finger replica). Exploration runs of lna_two_tone on that extraction at tt, with a small current added to or taken from ib_lna and every code at both levels, gave the benefit against M1's current:
+
+  ========== ========== =========== ============
+  M1 (mA)    best code  IIP3 (dBm)  benefit (dB)
+  ========== ========== =========== ============
+  0.910      111        2.69        5.79
+  1.026      100        6.03        7.59
+  1.084      010        5.89        6.67
+  1.142      001        4.43        4.45
+  ========== ========== =========== ============
+
+  Below the plateau the lower IM3 side stops near +3.4 dBm at every code, and above it both sides peak at or under code 001 with a low peak. A run of sample 2 with 25 and 45 % less DAC current peaked at 5.08 and 4.14 dBm, so a DAC reaching lower does not help there. The plateau is about 12 % of M1's current wide, and the operating points of the row's ten samples spread M1's current from 0.873 to 1.047 mA with the one-finger replica, with samples 3 and 6 lowest. The replica now has eight fingers of M1's width (32 um, 840 uA from the bias block), which narrows the spread and centres M1 at 1.0 mA. The kit draws a 2 nm length error per instance whatever its size, and at L = 0.13 um that part of the spread between M1 and its replica does not shrink with the replica's area.
+
+Replica cascode copy does not fit at 1.2 V
+  A replica that sees M1's drain voltage needs a copy of M2 between the replica's drain and its diode node, so the diode node sits at M1's Vgs while the copy's source sits at vdd less M2's Vgs. At tt these are 0.60 and 0.55 V (0.63 V with a wider M2), so the copy would have no drain-source voltage. The replica stays a plain diode, and M1's current at ss_cold (0.84 mA against 1.0 mA at tt) comes partly from the difference between the replica's Vds of 0.67 V and M1's of 0.38 V.
+
+Wider cascode device defeats the sinker
+  M1 keeps only 0.38 V of Vds at ss_cold, and a wider M2 at lower overdrive raises node x. A DC run at ss_cold gave node x at 0.364, 0.405, 0.432 and 0.467 V for M2 at 40, 60, 80 and 120 um with an ideal 0.97 mA sink, and an M2 whose body is tied to its source gave 0.399 V at 40 um. Three recorded attempts, each an exploration run of lna_two_tone on the merged extraction at tt with M2 widened in the netlist, Lsk retuned for the sinker phase and the DAC current scaled to the lower drive at node x, lost the sinker:
+
+  1. M2 at 120 um, Lsk 4.5 nH (sinker phase 4.9 degrees, node x 0.453 V at ss_cold), DAC current doubled: benefit 2.21 dB at code 111. Every code from 001 to 111 lay within 0.35 dB.
+  2. M2 at 120 um with the old Lsk of 6.1 nH: benefit 1.03 dB.
+  3. M2 at 80 um, Lsk 5.6 nH (phase 3.1 degrees), DAC current 1.5 times: benefit 2.35 dB.
+
+  The intercept hardly moves with the sinker current, so the LNA's IM3 no longer lies along the sinker's. A narrower M2 (20 um, Lsk 7.2 nH) put node x at 0.31 V at ss_cold and made every code add IM3 at tt, as at ss_cold. The cascode device stays at 40 um, M1's Vds at ss_cold stays at 0.38 V, and the lna_headroom row is open with that figure. A triple-well M2 with its body on node x gains only 35 mV, and Magic's extraction of the kit's isolated well was not tried.
+
+Longer sinker mirror devices cancelled less
+  M3 and its reference at L = 0.16 and 0.2 um, with the DAC current raised to keep the optimum inside the codes, gave 6.34 and 5.14 dB at tt against 7.65 dB at L = 0.13 um (exploration runs on the extraction with the four-finger replica). Both IM3 sides stopped lower. M3 stays at 0.13 um, where the DAC covers its mismatch, because the DAC step of 1.11 is three times the sinker current's spread.
+
+Sinker over mismatch after the replica change
+  Three recorded attempts at the sinker_benefit_mismatch row, each over the row's seeds 1 to 10 at tt with every code at both levels, on the merged extraction with the bias block:
+
+  1. Replica of four fingers (420 uA), Lsk 6.0 nH, with the bias block's reference devices at four times their area: nominal 7.69 dB, eight of ten samples met, worst 5.26 dB (sample 2, code 001, M1 at 1.080 mA) and 5.85 dB (sample 3, code 110, 0.944 mA).
+  2. The same with M1 4 % higher and the DAC 10 % lower: samples 0, 2, 3, 5 and 7 gave 7.16, 3.78, 6.77, 7.38 and 7.63 dB, so the high-current sample fell as the low one rose.
+  3. Replica of eight fingers (840 uA), Lsk 6.0 nH: nominal 7.81 dB, nine of ten met, worst 5.42 dB (sample 8, code 110, IIP3 2.11 dBm), samples 6 and 10 at code 001.
+
+  The larger bias reference left the spread of M1's current as it was (0.944 to 1.080 mA against 0.942 to 1.065 mA, operating points of the ten samples), so it was not kept. Attempt 3 is the design. Its own signoff run over the row's samples, which draw differently from the exploration runs because the netlist changed, met eight of ten, with sample 5 at 4.17 dB and sample 8 at 5.45 dB (``make sinker-mismatch``, doc/results/sinker_mismatch.txt). The spread of M1's current still reaches both edges of the plateau, and the trim cannot move the floor at either edge. Meeting the row needs a plateau wider than M1's current spread, which the sizes tried here did not give.
+
 Extraction needed its merged netlist first
   With the merged netlist as the extracted key of signoff/lna_core.toml, ``signoff extract`` on that configuration checks the merged file before it writes Magic's netlist, so a changed layout failed with "is not an extraction of this cell" and a clean build failed with "there is no file". ``make extract`` now runs Magic's extraction through layout/extract.toml, which lists the core without the key, and merges its fingers afterwards.
 

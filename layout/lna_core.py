@@ -13,7 +13,7 @@ DEVICES = {
     "xm1": ("nmos", 40.0, 0.13, 10),
     "xm2": ("nmos", 40.0, 0.13, 10),
     # input bias replica
-    "xmb": ("nmos", 4.0, 0.13, 1),
+    "xmb": ("nmos", 32.0, 0.13, 8),
     "xcb": ("cmim", 14.1, 14.1, 1),
     "xrb": ("rhigh", 0.5, 4.0, 0),
     # sinker

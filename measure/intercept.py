@@ -42,3 +42,51 @@ def best_code(results):
     if not valid:
         raise MeasureError("no code gave a valid intercept")
     return max(sorted(valid), key=lambda code: valid[code])
+
+
+def _checked(results, codes, refused_allowed):
+    """Intercepts of exactly the given codes, each a finite number (or None where allowed)."""
+    expected = set(codes)
+    if not expected:
+        raise MeasureError("no codes to compare")
+    unknown = set(results) - expected
+    missing = expected - set(results)
+    if unknown:
+        raise MeasureError(f"intercepts for codes {sorted(unknown, key=str)} that were not run")
+    if missing:
+        raise MeasureError(f"no intercept for codes {sorted(missing)}")
+    for code in expected:
+        value = results[code]
+        if value is None and refused_allowed:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"intercept {value!r} of code {code} is not a number")
+    return {code: results[code] for code in expected}
+
+
+def rank_codes(results, codes):
+    """Codes from the highest single-level intercept down, the lower code first on a tie."""
+    checked = _checked(results, codes, refused_allowed=False)
+    return sorted(checked, key=lambda code: (-checked[code], code))
+
+
+def candidate_codes(ranking, reference=0, count=3):
+    """The count best-ranked codes and the reference, best first, the reference last unless it ranks."""
+    if len(set(ranking)) != len(ranking) or reference not in ranking or len(ranking) < count:
+        raise MeasureError(f"ranking {ranking} does not hold {count} distinct codes and code {reference}")
+    best = list(ranking[:count])
+    return best if reference in best else best + [reference]
+
+
+def choose_code(results, candidates, reference=0):
+    """Candidate with the highest two-level intercept, from {code: iip3_dbm or None where refused}.
+
+    The reference is always a candidate, so where every other candidate is
+    refused or lower, the reference is chosen.
+    """
+    if reference not in candidates:
+        raise MeasureError(f"code {reference} is not among the candidates {candidates}")
+    checked = _checked(results, candidates, refused_allowed=True)
+    if checked[reference] is None:
+        raise MeasureError(f"code {reference:03b} gave no valid intercept, so the benefit has no reference")
+    return best_code(checked)

@@ -91,13 +91,9 @@ The file `signoff/pending` lists every row and part that is not met or not built
 
 ## Getting started
 
+`make channel` and `make test` build the layout of the LNA core and the merged extraction that they simulate.
+
 You need ngspice 45, Icarus Verilog 12 or later, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3 with NumPy, pytest and Matplotlib, GNU make, and the sign-off command `signoff`. The project judges every figure with `signoff`, and only its verdict SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
-
-Build the layout of the LNA core and its merged extraction, which every bench simulates:
-
-```
-make layout extract
-```
 
 Run the whole channel at the typical corner:
 
