@@ -66,7 +66,7 @@ divider-startup:
 # receiver records from the chain model, its coefficients from one model bench run
 MODEL_PARAMS := build/model_records/$(CORNER)/spec/model/$(CORNER)/model_params.json
 
-$(MODEL_PARAMS): circuits/*.sp benches/model.py benches/model_*.sp benches/lna_trim.py benches/lna_two_tone.sp benches/lna_phase.sp $(EXTRACTED)
+$(MODEL_PARAMS): circuits/*.sp benches/sinker_codes.toml benches/model.py benches/model_*.sp benches/lna_trim.py benches/lna_two_tone.sp benches/lna_phase.sp $(EXTRACTED)
 	$(PYTHON) scripts/model_records.py params $(CORNER)
 
 model-im3: $(MODEL_PARAMS)

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -25,6 +26,7 @@ IM3 = (5.05e9, 5.35e9)
 EMPTY = (5.10e9, 5.30e9)
 WINDOW = (10e-9, 30e-9)
 CENTRE = 5.2e9
+RECORDED = os.path.join(ROOT, "benches", "sinker_codes.toml")
 
 def fail(message):
     print(f"lna_trim: {message}", file=sys.stderr)
@@ -58,13 +60,33 @@ def environment():
     except ValueError:
         fail(f"LNA_TRIM_RELTOL {reltol!r} is not a number")
 
+    # the fixed step, halved by the convergence record
+    step = os.environ.get("LNA_TRIM_STEP", "1p")
+    if not re.fullmatch(r"\d+(\.\d+)?p", step):
+        fail(f"LNA_TRIM_STEP {step!r} is not a step in ps such as 1p")
+
     return {
         "@reltol@": reltol,
+        "@step@": step,
         "@header@": header,
         "@netlist@": netlist,
         "@around@": around,
         "@lna@": os.path.join(ROOT, "circuits", "lna.sp"),
     }, folder
+
+
+def recorded_code(corner):
+    """The sinker code that the design records for a corner."""
+    try:
+        with open(RECORDED, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"{RECORDED}: {error}")
+    codes = table.get("code")
+    text = codes.get(corner) if isinstance(codes, dict) else None
+    if not isinstance(text, str) or not re.fullmatch(r"[01]{3}", text):
+        fail(f"{RECORDED} records no three-bit code for corner {corner!r}")
+    return int(text, 2)
 
 
 def bits(code):
@@ -163,6 +185,17 @@ def two_tone(values, folder, code, pin):
         return tone_levels(folder, name)
     except MeasureError as error:
         fail(f"{name}: {error}")
+
+
+def intercepts(values, folder, codes):
+    """Two-level intercepts of the given codes, each with its text."""
+    lower_pin, upper_pin = LEVELS_DBM
+    found = {}
+    for code in codes:
+        levels = [(pin, two_tone(values, folder, code, pin)) for pin in (lower_pin, upper_pin)]
+        found[code] = code_intercept(code, levels)
+        print(f"code {code:03b}: IIP3 {found[code][1]}", flush=True)
+    return found
 
 
 def wrapped(angle):
@@ -274,6 +307,14 @@ def main():
     print(f"nf_db = {nf_db(found['inoise']):.2f}")
     print(f"sinker_phase_deg = {found['sinker_phase_deg']:.2f}")
     print(f"m1_vds = {found['m1_vds']:.3f}")
+
+    # the code against the one recorded for the corner, in the nominal run only
+    if os.environ.get("SIGNOFF_SEED"):
+        print(f"lna_trim: mismatch sample {os.environ['SIGNOFF_SEED']}, its code is not compared with the recorded one")
+    else:
+        recorded = recorded_code(corner)
+        print(f"recorded code at {corner}: {recorded:03b}")
+        print(f"code_offset = {chosen - recorded}")
 
 
 if __name__ == "__main__":

@@ -21,9 +21,12 @@ rifq ib_if_q vss 4k
 rdiv ib_div vss 4k
 
 * two tones from the 50 ohm port, each of @pin@ dBm available
+* Start the tones in antiphase, so that their low-frequency content at switch-on nearly cancels.
+* In phase they kick the 6 ns gate bias network, and the intercepts read in a window from 10 ns
+* were up to 0.7 dB off.
 .param emf_peak={2*sqrt(2*50*1e-3*10**(@pin@/10))}
 vtone1 emf1 0 dc 0 sin(0 {emf_peak} 5.15g)
-vtone2 emf emf1 dc 0 sin(0 {emf_peak} 5.25g)
+vtone2 emf emf1 dc 0 sin(0 {emf_peak} 5.25g 0 0 180)
 rsource emf rf_in 50
 
 xdut rf_in lna_out ib_lna ib_sink sink2 sink1 sink0 vdd vss lna
@@ -42,7 +45,9 @@ vmix vdd_mix 0 {vdd}
 .control
 set num_threads=1
 save lna_out
-tran 0.5p 30.05n 9.95n 0.5p
+* Keep the step fixed, because step control that follows the signal fakes IM3.
+* The 1 ps default reads every intercept within 0.1 dB of 0.5 ps at half the CPU time.
+tran @step@ 30.05n 9.95n @step@
 set wr_singlescale
 set wr_vecnames
 wrdata @data@ lna_out

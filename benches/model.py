@@ -202,13 +202,19 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"model at {corner}: block runs, the chain model and the transistor chain", flush=True)
 
-    # lna: trim, then gain, resonance and noise at the chosen code and with the sinker off
-    trimmed = lna_trim.trim(values, folder)
-    code = trimmed["code"]
+    # lna: intercepts at the corner's recorded code and with the sinker off, which lna_trim's search
+    # confirms in its own run, then gain, resonance and noise at both
+    code = lna_trim.recorded_code(corner)
+    print(f"model: sinker code {code:03b} recorded for {corner}", flush=True)
+    iip3 = {}
+    for each, (value, text) in lna_trim.intercepts(values, folder, sorted({code, 0})).items():
+        if value is None:
+            fail(f"code {each:03b} gave no intercept: {text}")
+        iip3[each] = value
     lna_on, freq, gain = lna(values, folder, code)
     lna_off, freq_off, gain_off = lna(values, folder, 0)
-    lna_on["a3"] = lna_cubic(folder, code, trimmed["iip3"][code], freq, gain, lna_on["a1"])
-    lna_off["a3"] = lna_cubic(folder, 0, trimmed["iip3"][0], freq_off, gain_off, lna_off["a1"])
+    lna_on["a3"] = lna_cubic(folder, code, iip3[code], freq, gain, lna_on["a1"])
+    lna_off["a3"] = lna_cubic(folder, 0, iip3[0], freq_off, gain_off, lna_off["a1"])
 
     # mixer and IF amplifier driven by the divider, then held for noise
     found = mixer(values, folder)

@@ -392,63 +392,67 @@ Sinker trim
 
 The sinker M3 is a narrow PMOS common-gate device in weak inversion, AC-coupled to the cascode node through Cc. Its third-order current cancels part of M1's before it reaches the cascode device. The code on sink[2:0] sets only the magnitude of that current. Code 000 pulls the sinker gate reference to vdd and turns M3 off. Any other code switches in eight offset units and then 1, 2 and 4 units for sink0, sink1 and sink2, which gives 9 to 15 units of nominally 2.5 uA into the gate reference. M3 then carries 3.9 to 6.5 uA at tt. The steps are 1.11 at most, over a span of 1.67, centred on the tt optimum.
 
-The chosen codes of the sign-off run are the following (extracted, lna_trim).
+The chosen codes of the sign-off run are the following (extracted, lna_trim, sign-off 2026-12-23). They are also the codes that benches/sinker_codes.toml records for each corner, which the model bench runs at, and the project's own row sinker_code holds the search to them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 22 22 22
+   :widths: 16 14 22 22 22 22
 
    * - Corner
      - Code
      - IIP3 at the code (dBm)
      - IIP3 at code 000 (dBm)
      - Benefit (dB)
+     - M1 Vds (V)
    * - tt
-     - 100
-     - 5.60
-     - -1.88
-     - 7.48
+     - @tt_code@
+     - @tt_iip3@
+     - @tt_off@
+     - @tt_benefit@
+     - @tt_vds@
    * - ss_cold
-     - 000
-     - 1.27
-     - 1.27
-     - 0.00
+     - @ss_code@
+     - @ss_iip3@
+     - @ss_off@
+     - @ss_benefit@
+     - @ss_vds@
    * - ff_hot
-     - 011
-     - 5.86
-     - -0.29
-     - 6.15
+     - @ff_code@
+     - @ff_iip3@
+     - @ff_off@
+     - @ff_benefit@
+     - @ff_vds@
 
-At ss_cold every code lowers the intercept, so the trim keeps code 000. There M1 runs at a Vds of about 0.37 V, where its own IM3 turns by about 140 degrees and the cascode device M2 carries the largest share, and the sinker's IM3 then adds instead of cancelling (design review, case F3). The DAC covers tt and its mismatch spread, because the sinker current needed moves about 3.6 times from -40 to 85 C, which seven codes cannot span together with mismatch.
+At ss_cold every code lowers the intercept, so the trim keeps code 000. There M1 runs at a Vds of about 0.38 V, where its own IM3 turns by about 140 degrees and the cascode device M2 carries the largest share, and the sinker's IM3 then adds instead of cancelling (design review, cases F3 and H2). At ff_hot the trim chooses the lowest code, 001, so the sinker current that the hot corner wants lies at or below the DAC's least current (case K3). The DAC covers tt and its mismatch spread, because the sinker current needed moves about 3.6 times from -40 to 85 C, which seven codes cannot span together with mismatch.
 
-The intercept at every code at tt is given below (extracted core, ``make trim-convergence``). Tightening reltol from 1e-5 to 1e-6 moves no code by more than 0.05 dB.
+The intercept at -30 dBm per tone, on the worse IM3 side, at every code at tt is given below (extracted core, ``make trim-convergence``). This is the figure by which the trim ranks the codes. Tightening reltol from 1e-5 to 1e-6 moves no figure of the search by more than 0.30 dB, halving the 1 ps step moves none by more than 0.07 dB, and neither changes the chosen code.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 20
 
    * - Code
-     - IIP3 (dBm)
+     - IIP3 at -30 dBm (dBm)
    * - 000
-     - -1.88
+     - -1.63
    * - 001
-     - 3.57
+     - 4.42
    * - 010
-     - 4.24
+     - 5.27
    * - 011
-     - 5.06
+     - 6.39
    * - 100
-     - 5.60
+     - 6.17
    * - 101
-     - 4.97
+     - 5.19
    * - 110
-     - 4.17
+     - 4.56
    * - 111
-     - 3.48
+     - 4.01
 
-To choose a code, run the two tones (5.15 and 5.25 GHz) at two levels 6 dB apart at every code and read the IM3 at 5.05 and 5.35 GHz. A code counts only where the IM3 slope between the levels is 3 +/- 0.5 on both sides. Take the lower of the intercepts from the two sides and the two levels, and keep the code with the highest intercept. This is the rule that lna_trim applies. The lower extrapolation is kept because near the cancellation null a fifth-order term can fake a high intercept at one level. The sinker benefit is the intercept at the chosen code less the intercept at code 000. The gain, S11 and noise figure are specified at code 111, the largest sinker current, so they hold at whichever code you choose.
+To choose a code, run the two tones (5.15 and 5.25 GHz) at every code at -30 dBm per tone and read the IM3 at 5.05 and 5.35 GHz. Take the three codes with the highest intercept on the worse side, and run them and code 000 again 6 dB lower. A code counts only where the IM3 slope between the levels is 3 +/- 0.5 on both sides. Take the lower of the intercepts from the two sides and the two levels, and keep the code with the highest intercept. This is the rule that lna_trim applies. The lower extrapolation is kept because near the cancellation null a fifth-order term can fake a high intercept at one level. The sinker benefit is the intercept at the chosen code less the intercept at code 000. The gain, S11 and noise figure are specified at code 111, the largest sinker current, so they hold at whichever code you choose.
 
-Mismatch moves the optimum code. Over 10 fixed-seed mismatch samples at tt on the extracted core (``make sinker-mismatch``), 3 of the 10 samples miss the 6 dB benefit, and the project's row on it is open. The chosen codes span the whole DAC, from 001 to 111. Exploration runs that swept the sinker current continuously below code 001 in those three samples reached at best 5.92, 3.93 and 4.85 dB, because in two of them the upper IM3 side never cancels deeply enough and in the third the two sides cancel at currents too far apart, so no DAC range would meet 6 dB there. The intercept itself stays far above the -8 dBm limit in every sample.
+Mismatch moves the optimum code. Over 10 fixed-seed mismatch samples at tt on the extracted core (``make sinker-mismatch``, which gives the same figures as the sinker_benefit_mismatch row of the sign-off run), 2 of the 10 samples miss the 6 dB benefit, and the project's row on it is open. Six of the ten chosen codes sit at an end of the DAC. The optimum follows M1's current, which the kit's 2 nm length draw spreads by about 4 % at one sigma, and at both ends of that spread the trim cannot move the IM3 floor (design review, cases H1 and K2). The intercept itself stays far above the -8 dBm limit in every sample.
 
 .. list-table::
    :header-rows: 1
@@ -461,54 +465,56 @@ Mismatch moves the optimum code. Over 10 fixed-seed mismatch samples at tt on th
      - Result
    * - 1
      - 001
-     - 4.44
-     - 4.91
-     - missed
+     - 6.02
+     - 6.89
+     - met
    * - 2
-     - 101
-     - 5.36
-     - 7.12
+     - 011
+     - 6.26
+     - 7.58
      - met
    * - 3
-     - 001
-     - 2.88
-     - 2.37
-     - missed
-   * - 4
-     - 001
-     - 5.66
-     - 6.71
-     - met
-   * - 5
      - 011
-     - 6.04
+     - 6.59
+     - 8.08
+     - met, code 101 refused for its slope
+   * - 4
+     - 011
+     - 5.65
      - 7.32
-     - met
+     - met, code 100 refused for its slope
+   * - 5
+     - 001
+     - 4.08
+     - 4.23
+     - missed
    * - 6
      - 001
-     - 3.90
-     - 3.85
-     - missed
+     - 5.88
+     - 6.64
+     - met
    * - 7
-     - 110
-     - 3.50
-     - 6.37
-     - met, code 111 refused for its slope
+     - 001
+     - 6.10
+     - 7.22
+     - met
    * - 8
      - 111
-     - 4.10
-     - 6.78
-     - met
+     - 2.19
+     - 5.50
+     - missed
    * - 9
-     - 100
-     - 5.42
-     - 7.28
+     - 101
+     - 4.24
+     - 6.72
      - met
    * - 10
-     - 111
-     - 3.07
-     - 6.11
+     - 001
+     - 6.54
+     - 7.06
      - met
+
+``make sinker-sensitivity`` gives each device's share of the spread (doc/results/sinker_sensitivity.txt). @sensitivity@
 
 LO and I/Q
 ----------
@@ -659,7 +665,7 @@ model/ holds a timed real-number SystemVerilog model of the chain, which runs in
 
 The model bench (benches/model.py) takes every coefficient from block simulations at the corner it runs in, runs the model, and compares its conversion gain with the transistor chain at that corner. The difference must be 1 dB or less. The receiver IIP3 and the cascaded noise figure come from the model only. The block runs are the following.
 
-* LNA. The trim search of lna_trim finds the code. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the chosen code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
+* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs at that code and at code 000, at -36 and -30 dBm per tone, give their intercepts by lna_trim's rule. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
 * Mixer and IF amplifier. Two transient runs drive both mixers from the divider at transistor level (10.38 GHz bench LO) with the bias block, the IF amplifiers and their loads. Two tones at 5.21 and 5.22 GHz, 10 and 20 mV each, reach the mixer input from a 150 ohm stand-in for the LNA output. They give the mixer and IF amplifier gains at 20 MHz, the I/Q phase error at the switch gates and the pair's intercept, which the model carries as c3 at the mixer input. An .ac and .noise run with the I mixer's LO held at its peak gives both poles and the output noise at 20 MHz, referred to the mixer input as en. That noise is an estimate, because ngspice has no periodic noise analysis.
 * Chain. The transistor chain at the trimmed code gives the conversion gain that the model is compared with.
 

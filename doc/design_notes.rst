@@ -39,6 +39,12 @@ Mixer gate node singular in the operating point
 Two-tone step too coarse for the IM3
   With a 2 ps step, a copy of the LNA with every nonlinear part replaced by its small-signal equivalent showed an IM3 of -105 dBV at -30 dBm per tone, against -157 dBV with a fixed 0.5 ps step (``make im3-contributors`` at tt), because the step control follows the signal. At reltol 1e-6 the 2 ps runs moved again by up to 1.7 dB. The trimmed LNA at 2 ps and 0.5 ps differed by 0.3 dB on the lower side and 0.4 dB on the upper side at code 100. lna_two_tone now runs at a fixed 0.5 ps step, which costs four times the CPU (about 30 s a run).
 
+Two-tone run slowed by the bias block
+  Once the LNA benches took their currents from the bias block, one lna_two_tone run took 55 s against 37 s for the same deck with ideal sources, both run side by side at tt (code 000, -30 dBm). Both took 60111 time points and about 157000 iterations, so the 14 MOS devices of the bias block, on top of the 33 of the core and both mixers, account for the difference, and a loaded machine in CI stretched each run to about 60 s. A fixed 1 ps step halves the time points. Over every code at both levels it moved no intercept by more than 0.08 dB against 0.5 ps (exploration runs at tt, tones in phase), where a 2 ps step had moved them by 0.3 to 0.4 dB, and ``make trim-convergence`` now records the halved step beside the tighter tolerance. One run takes about 20 s alone, and lna_trim about 4 minutes at a corner. The model bench also ran its own search at every corner, 20 to 21 minutes a corner in CI. It now takes the code that benches/sinker_codes.toml records for the corner and runs only that code and code 000 at both levels, and the sinker_code row fails when lna_trim's search no longer lands on the recorded code.
+
+Tones started in phase kicked the gate bias network
+  Both tones started as sines at zero phase, whose first half cycles carry a net low-frequency charge. That charge excites the 6 ns time constant of M1's gate bias network, and the transient's tail still stood at -115 dBV in the empty bins at 5.10 and 5.30 GHz in a window from 10 ns, against -130 dBV from 20 ns and -143 dBV from 25 ns (one 50 ns run at tt, code 100, -30 dBm, windows slid by 1 ns). The intercepts read from 10 ns were off by about 0.2 dB near the chosen code and by 0.7 dB on the upper side of code 111 (10.27 against 10.99 dBm from 20 ns). The second tone now starts in antiphase, so their low-frequency content nearly cancels. The empty bins then sit at -134 dBV from 10 ns, and both sides of code 100 read within 0.02 dB of a window from 20 ns. The window still opens at 10 ns, because from 5 ns code 100 read 0.15 and 0.24 dB low, and the gate's time constant is 9.3 ns at ss_cold.
+
 Input match near 38 ohm
   With the mixers as load (lna_ac at the three corners), S11 was -13.3, -11.5 and -8.8 dB at tt, ss_cold and ff_hot, and the S11 minimum sat at 5.1, 5.3 and 5.45 GHz. Ls rose from 0.5 to 0.7 nH, which brings the real part near 50 ohm with Lg's loss, and Lg from 8.5 to 8.7 nH, which puts the two capacitor corners on either side of 5.2 GHz. S11 is then -23.5, -12.4 and -12.9 dB on the schematic, and the LNA gain falls by 0.9 dB.
 
@@ -127,6 +133,9 @@ Sinker over mismatch after the replica change
   3. Replica of eight fingers (840 uA), Lsk 6.0 nH: nominal 7.81 dB, nine of ten met, worst 5.42 dB (sample 8, code 110, IIP3 2.11 dBm), samples 6 and 10 at code 001.
 
   The larger bias reference left the spread of M1's current as it was (0.944 to 1.080 mA against 0.942 to 1.065 mA, operating points of the ten samples), so it was not kept. Attempt 3 is the design. Its own signoff run over the row's samples, which draw differently from the exploration runs because the netlist changed, met eight of ten, with sample 5 at 4.17 dB and sample 8 at 5.45 dB (``make sinker-mismatch``, doc/results/sinker_mismatch.txt). The spread of M1's current still reaches both edges of the plateau, and the trim cannot move the floor at either edge. Meeting the row needs a plateau wider than M1's current spread, which the sizes tried here did not give.
+
+Device shares leave most of the spread unexplained
+  ``make sinker-sensitivity`` on the final design (doc/results/sinker_sensitivity.txt, 304 two-tone runs on the bench with the 1 ps step and antiphase tones) gave each device its own spread over four seeds. The largest shares of the IM3 at code 011 are the bias block's reference mirror (0.75 dB), both mixers (0.80 dB), M1 (0.64 dB) and its replica (0.56 dB). Their root-sum-square is 1.55 dB against a spread of 3.36 dB over the row's ten samples, and 2.78 dB once the single-device shares are scaled to a one-sigma threshold draw, so the shares do not explain the spread on their own. The replays do. Moving the bias mirror, M1 and the replica together by their drawn threshold, mobility, width and length reproduced both misses (5.01 against 4.23 dB in sample 5, 5.09 against 5.50 dB in sample 8), while each alone met 6 dB in sample 5. All three set M1's current, and the mismatch record shows the chosen code falling as that current rises (code 111 at 0.931 mA, 011 at 1.005 to 1.020 mA, 001 at 1.027 to 1.081 mA), with the misses at both ends. What moves the optimum is therefore M1's current, through whichever device draws it. The mixers' draws, which the script cannot replay, and the passives (0.41 dB) add to the residual. Making M1 less sensitive to its own current is left to the stage that brings the sinker to every corner.
 
 Extraction needed its merged netlist first
   With the merged netlist as the extracted key of signoff/lna_core.toml, ``signoff extract`` on that configuration checks the merged file before it writes Magic's netlist, so a changed layout failed with "is not an extraction of this cell" and a clean build failed with "there is no file". ``make extract`` now runs Magic's extraction through layout/extract.toml, which lists the core without the key, and merges its fingers afterwards.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
+The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The built specification was read as a whole (H1 to H8, with J1 to J5 from the plan's new sections), and the sinker rework after it (K1 to K5). Cases that a later stage closes name that stage and the run planned for them. The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,93 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - serious
      - The project's own row sinker_benefit_mismatch in signoff/giebel_rx.toml.
      - The sinker_benefit_mismatch row.
+   * - H1
+     - The sinker's spread over mismatch came from its sizes. M1 was mirrored 10:1 from one 4/0.13 um finger, whose threshold spread is three times M1's, at a Vds of 0.61 to 0.69 V while M1 sits at 0.55 V, and M1 is biased 50 to 65 mV below its g3 zero. Three of ten samples missed 6 dB, and six sat at an end code.
+     - serious
+     - ``make sinker-sensitivity`` attributes the spread device by device. The replica is now eight fingers of M1's width at 840 uA from the bias block, which centres M1 at 1.0 mA. A replica that sees M1's drain through a cascode copy does not fit at 1.2 V, and longer sinker mirror devices cancelled less (design notes). The row is still missed in two samples, because the optimum code follows M1's current, whose spread is set by the kit's length draw (K2). Making M1 less sensitive belongs to the stage that brings the sinker to every corner.
+     - The sinker_benefit_mismatch row, pending with its worst sample and three recorded attempts. doc/results/sinker_sensitivity.txt and doc/results/sinker_mismatch.txt.
+   * - H2
+     - At ss_cold M2's gate at vdd left M1 about 0.37 V of Vds, where its IM3 turns, and the trim kept code 000.
+     - serious
+     - Not fixed. M2 at 80 and 120 um with Lsk retuned raised M1's Vds to 0.453 V at ss_cold but cut the tt benefit to 1.0 to 2.4 dB in three recorded attempts, so M2 stays at 40 um. The sinker at ss_cold belongs to the stage that brings the sinker to every corner (K3).
+     - The project's own row lna_headroom (lna_trim.m1_vds, 0.45 V at every corner), pending at 0.379 V. lna_trim prints the benefit at every corner.
+   * - H3
+     - The model was compared with transistors on conversion gain only. Its LNA cubic was fitted at 100 MHz tone spacing, the mixer noise came from a held-LO .noise that leaves out the switching pair near the crossings, and the noise figure was double sideband without that label.
+     - serious
+     - Closed in the receiver intercept and noise stage: a transistor two-tone of the whole chain at 5.21 and 5.22 GHz, the LNA cubic fitted at the receiver's spacing, and the noise estimate labelled. The model's LNA already runs on the bias block.
+     - Planned: a project row on the model's receiver intercept against the transistor two-tone at tt.
+   * - H4
+     - lna_ac, lna_noise, lna_two_tone and lna_phase biased the core with ideal 100 uA sources, where the bias block gives 97 uA at tt and 89 to 91 uA at the ss crossings.
+     - serious
+     - Every LNA bench takes ib_lna, ib_sink and both mixers' currents from the bias block, as model_lna.sp does.
+     - The s11, lna_nf, lna_stability, lna_iip3, sinker_benefit and sinker_benefit_mismatch rows.
+   * - H5
+     - The sideband figures came from runs without mismatch, while the worst I/Q phase error alone limits image rejection to about 42 dB.
+     - moderate
+     - The README and the datasheet label the sideband figures as nominal function checks.
+     - function_typical and function_corners.
+   * - H6
+     - The latch tail is mirrored to 2.5 mA, but the clock-bias replica pins its tail node near 0.14 to 0.18 V, so at ss and 1.08 V the tail runs in triode and the latch draws about 1.3 mA.
+     - serious
+     - Closed in the on-chip LO stage: one bias definition for the latch current, and the divider's least input amplitude recorded at every corner before the VCO is sized.
+     - Planned: divider_iq and ``make divider-sensitivity``.
+   * - H7
+     - The IF fault's effect on the model was claimed but no run showed it, and the Ls fault's patch also rewrote the device comment.
+     - minor
+     - Closed in the receiver intercept and noise stage: the model bench under the IF fault recorded at tt, and the Ls patch keeps the comment.
+     - Planned: the fault entries and a record under doc/results.
+   * - H8
+     - The same figures were repeated in many places, and the README repeated the datasheet's whole results table.
+     - minor
+     - Closed in the receiver intercept and noise stage: each figure stands once, in the datasheet's table, and the README summarises.
+     - Reading.
+   * - J1
+     - The receiver's noise budget was set at tt, but at ff_hot the LNA alone gives 3.15 dB, so the stages behind it may add only 0.17 of noise factor there.
+     - serious
+     - Closed in the receiver intercept and noise stage: noise and intercept budgeted together at ff_hot.
+     - Planned: the model's cascaded_nf and rx_iip3 at every corner.
+   * - J2
+     - A trim that picks the code with the least IM3 at one level brings back the fake intercept of R7, and a refused slope at the one chosen code leaves nothing to fall back on.
+     - serious
+     - lna_trim ranks every code by its intercept at -30 dBm, runs -36 dBm at code 000 and the three best, and keeps the best of those whose slope holds. The lower extrapolation is kept.
+     - tests/test_trim.py (unequal values in both orders, a refused best-ranked code, all three refused). ``make trim-convergence`` records doc/results/trim_convergence_tt.txt: largest change 0.30 dB at reltol 1e-6 and 0.07 dB at half the step, the same chosen code.
+   * - J3
+     - A threshold-only attribution of the mismatch leaves out the kit's 2 nm length draw, which moves W/L of a 0.13 um device by 1.5 %.
+     - serious
+     - ``make sinker-sensitivity`` gives each device its own spread over four seeds with mm_ok = 1 on it alone, over every drawn parameter, and replays the samples that miss by moving the ranked devices by their drawn threshold, mobility, width and length.
+     - doc/results/sinker_sensitivity.txt.
+   * - J4
+     - The simulated frequency of a 10.38 GHz tank moves with the time step, so a search bench and a chain with other steps would put the IF half a bin apart.
+     - serious
+     - Closed in the on-chip LO stage: one fixed step of 0.25 ps or less in every deck that runs the VCO, checked by halving it.
+     - Planned: the VCO benches and ``make vco-step``.
+   * - J5
+     - The tail device injects at the common-source node, so weighting its noise by the tank node's ISF counts the noise that the shaping removes, and the inductor cell's default f0 doubles a VCO inductor's Q.
+     - serious
+     - Closed in the on-chip LO stage: the tail noise weighted by an ISF measured at the common-source node, and the VCO's inductors at f0 = 10.38 GHz.
+     - Planned: the phase-noise bench and its tests.
+   * - K1
+     - A clean clone's .ci/run took 42.1 minutes and 264.7 CPU-minutes. One lna_trim took 12.5 to 13.4 minutes, and the model bench 20 to 21 minutes a corner because it ran its own trim.
+     - serious
+     - The bias block's 14 MOS devices made each two-tone run 1.5 times longer. The two-tone now runs at a fixed 1 ps step with its tones started in antiphase, which also removed a settling error of about 0.2 dB near the chosen code. The model bench runs at the code that benches/sinker_codes.toml records for its corner, and the project's own row sinker_code holds lna_trim's choice to it. The window still opens at 10 ns, because the gate bias network settles with 9.3 ns at ss_cold.
+     - @CI@
+   * - K2
+     - The sinker's optimum code follows M1's current: one percent more current moves it by two codes, and the misses sit at both ends of the current spread, which the kit's length draw sets.
+     - serious
+     - Closed in the stage that brings the sinker to every corner: M1 further below its g3 zero.
+     - Planned: sinker_benefit_mismatch, and a record of the optimum code against M1's current. lna_trim prints the supply current at the chosen code.
+   * - K3
+     - The sinker's least current is above what the outer corners need: ss_cold keeps code 000, ff_hot chooses the end code 001, and holding M1's current does not bring the sinker back at ss_cold.
+     - serious
+     - Closed in the stage that brings the sinker to every corner: a sinker current that follows the need over temperature and process.
+     - lna_trim at every corner prints code and benefit, against the project's own target of 3 dB at ss_cold and ff_hot.
+   * - K4
+     - At the chosen code the two IM3 sides cross, so any draw that tilts one side moves the trimmed figure below the target.
+     - serious
+     - Closed in the stage that brings the sinker to every corner: the reactance that turns the sinker's IM3 against M1's between the sides is found and corrected.
+     - lna_trim prints both sides at every code. Planned: a record of the side difference at the chosen code.
+   * - K5
+     - The mixers' MOS draws alone spread the LNA's IM3 at the trimmed code by about 1 dB, so the mixer input takes part in the residual that the sinker leaves.
+     - moderate
+     - Closed in the receiver intercept and noise stage: the rebuilt mixer is judged with the sinker rows, and the codes are re-centred if they move.
+     - sinker_benefit, lna_iip3 and sinker_benefit_mismatch with the new mixer.

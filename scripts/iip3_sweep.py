@@ -36,7 +36,7 @@ def main():
     for code, pin, tone, lower, upper, floor in data:
         notes = [side for side, value in (("lower", lower), ("upper", upper)) if value < floor + FLOOR_MARGIN_DB]
         iip3 = [pin + (tone - value) / 2 for value in (lower, upper)]
-        lines.append(f"{int(code):>05b} {pin:>8.1f} {tone:>9.2f} {lower:>12.2f} {upper:>11.2f} {floor:>10.2f}"
+        lines.append(f"{format(int(code), '03b'):>5} {pin:>8.1f} {tone:>9.2f} {lower:>12.2f} {upper:>11.2f} {floor:>10.2f}"
                      f" {iip3[0]:>9.2f} {iip3[1]:>8.2f}  " + (f"floor ({', '.join(notes)})" if notes else ""))
     write_record(f"iip3_sweep_{corner}.txt", lines)
 

@@ -175,9 +175,9 @@ def test_record_rows_and_a_record_without_rows():
     rows = read_record(case("sinker_record.txt"))
     assert rows == {1: (1, 4.44, 4.91), 2: (5, 5.36, 7.12), 7: (6, 3.50, 6.37)}
     with pytest.raises(MeasureError, match="no sample rows"):
-        read_record("sample  code  iip3_dbm  benefit_db  result\n")
+        read_record("sample  code supply_ma  iip3_dbm  benefit_db  result\n")
     with pytest.raises(MeasureError, match="unreadable"):
-        read_record("     1 00001      4.4x4        4.91  missed\n")
+        read_record("     1   001     1.044      4.4x4        4.91  missed\n")
 
 
 def test_draws_in_sigmas_of_the_kit_model():

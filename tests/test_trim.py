@@ -133,3 +133,38 @@ def test_trim_log_gives_ranking_candidates_and_choice():
 def test_garbled_trim_log_fails(case):
     with pytest.raises(SystemExit):
         parse_trim_log(read_case(case), case)
+
+
+# Code recorded for each corner
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import lna_trim  # noqa: E402
+
+
+def test_recorded_codes_read_for_every_corner():
+    codes = {corner: lna_trim.recorded_code(corner) for corner in ("tt", "ss_cold", "ff_hot")}
+    print(f"recorded codes {codes}")
+    assert all(code in range(8) for code in codes.values())
+
+
+def test_recorded_code_reads_the_bits_in_order(tmp_path, monkeypatch):
+    table = tmp_path / "codes.toml"
+    table.write_text('[code]\ntt = "110"\nss_cold = "011"\n')
+    monkeypatch.setattr(lna_trim, "RECORDED", str(table))
+    assert lna_trim.recorded_code("tt") == 6
+    assert lna_trim.recorded_code("ss_cold") == 3
+
+
+@pytest.mark.parametrize("text", ['[code]\ntt = "11"\n', '[code]\ntt = "012"\n', '[code]\ntt = 3\n',
+                                  '[code]\nss_cold = "011"\n', 'code = "011"\n', '[code\ntt = "011"\n'])
+def test_missing_or_garbled_recorded_code_fails(tmp_path, monkeypatch, text):
+    table = tmp_path / "codes.toml"
+    table.write_text(text)
+    monkeypatch.setattr(lna_trim, "RECORDED", str(table))
+    with pytest.raises(SystemExit):
+        lna_trim.recorded_code("tt")
+
+
+def test_absent_code_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lna_trim, "RECORDED", str(tmp_path / "none.toml"))
+    with pytest.raises(SystemExit):
+        lna_trim.recorded_code("tt")

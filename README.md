@@ -58,17 +58,18 @@ Design runs outside CI are recorded under doc/results/, each file naming its gen
 
 | Record | Make target | Result |
 |---|---|---|
-| doc/results/sinker_mismatch.txt | `make sinker-mismatch` | lna_trim over 10 fixed-seed mismatch samples at tt, each sample's code and benefit: 7 of 10 meet 6 dB, worst 2.37 dB (sample 3, code 001) |
-| doc/results/trim_convergence_tt.txt | `make trim-convergence` | every code's intercept at reltol 1e-5 and 1e-6: largest change 0.05 dB |
-| doc/results/iip3_sweep_tt.txt | `make iip3-sweep` | IM3 against level, -42 to -21 dBm per tone, codes 000 and 100, both sides, with the simulation floor |
+| doc/results/sinker_mismatch.txt | `make sinker-mismatch` | lna_trim over 10 fixed-seed mismatch samples at tt, each sample's code, benefit and supply current: 8 of 10 meet 6 dB, worst 4.23 dB (sample 5, code 001), and the chosen code falls as M1's current rises |
+| doc/results/trim_convergence_tt.txt | `make trim-convergence` | the trim at the design's reltol 1e-5 and 1 ps step, at reltol 1e-6 and at a 0.5 ps step: largest change 0.30 and 0.07 dB, code 011 in all three |
+| doc/results/sinker_sensitivity.txt | `make sinker-sensitivity` | each device's share of the sinker's spread over mismatch at tt, and replays of the two missed samples: M1's current, through the bias mirror, M1 and its replica, moves the optimum |
+| doc/results/iip3_sweep_tt.txt | `make iip3-sweep` | IM3 against level, -42 to -21 dBm per tone, codes 000 and 011, both sides, with the simulation floor |
 | doc/results/divider_startup.txt | `make divider-startup` | divider_iq from the supply ramp with no initial condition, nominal and 20 samples at each corner: all 63 runs divide |
 | doc/results/crossings.txt | `make crossings` | the shortest bench of each block at ss 85 C 1.08 V, ff 85 C 1.08 V, ss with bcs passives and ff with wcs passives: no row missed |
 | doc/results/im3_contributors.txt | `make im3-contributors` | each device's share of the LNA's IM3, with runs that hold one part linear at a time (schematic core with an earlier sinker DAC, first-cut 80 fF load) |
 | doc/results/g3_sweep.txt | `make g3` | M1's g3 at its bias, positive at the three corners |
-| doc/results/standby.txt | `make standby` | supply current with en low: 0.40, 0.003 and 14.3 uA at tt, ss_cold and ff_hot (DC), the reference current aside |
-| doc/results/enable_settle.txt | `make enable-settle` | from en rising to an IF within 1 %: 35, 45 and 20 ns; every bias node within 1 mV after 47, 68 and 32 ns |
-| doc/results/model_im3_tt.txt | `make model-im3` | receiver IM3 against level from the model, sinker trimmed and off: receiver IIP3 -18.6 dBm either way, set by the mixer and IF amplifier |
-| doc/results/model_cg_frequency_tt.txt | `make model-cg-frequency` | conversion gain against RF frequency from the model, 5.10 to 5.30 GHz: 27.5 to 34.3 dB |
+| doc/results/standby.txt | `make standby` | supply current with en low: 0.40, 0.003 and 14.4 uA at tt, ss_cold and ff_hot (DC), the reference current aside |
+| doc/results/enable_settle.txt | `make enable-settle` | from en rising to an IF within 1 %: 40, 45 and 35 ns; every bias node within 1 mV after 49, 68 and 40 ns |
+| doc/results/model_im3_tt.txt | `make model-im3` | receiver IM3 against level from the model, sinker trimmed and off: receiver IIP3 -18.8 dBm either way, set by the mixer and IF amplifier |
+| doc/results/model_cg_frequency_tt.txt | `make model-cg-frequency` | conversion gain against RF frequency from the model, 5.10 to 5.30 GHz: 27.6 to 34.4 dB |
 | doc/results/mixer_vds.txt | `make mixer-vds` | the mixer transconductor's Vds less Vdsat at the LO crossing |
 
 The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), the LNA's IM3 against level with the sinker off and trimmed (`make iip3-sweep`), the layout of the core (`make layout-plot`), and, from the model with coefficients of the extracted core at tt, the conversion gain against RF frequency (`make model-cg-frequency`) and the receiver's IM3 against level with the sinker trimmed and off (`make model-im3`). The first three come from transistor runs at tt on the extracted core. doc/datasheet.rst is the datasheet, with every figure's source and run.
@@ -107,7 +108,7 @@ Run the measurement tests, the layout and extraction, and both sign-off configur
 make test
 ```
 
-`make channel CORNER=ss_cold` runs another corner. `make s11`, `make if-tone`, `make iip3-sweep` and `make layout-plot` write the plots under `doc/plots/`. `make sinker-mismatch`, `make trim-convergence`, `make divider-startup`, `make crossings`, `make im3-contributors`, `make g3`, `make mixer-vds`, `make standby`, `make enable-settle`, `make model-im3` and `make model-cg-frequency` repeat the recorded design runs under `doc/results/`. The last two run the model bench at tt once for the model's coefficients (about 13 minutes) and then sweep the model.
+`make channel CORNER=ss_cold` runs another corner. `make s11`, `make if-tone`, `make iip3-sweep` and `make layout-plot` write the plots under `doc/plots/`. `make sinker-mismatch`, `make sinker-sensitivity`, `make trim-convergence`, `make divider-startup`, `make crossings`, `make im3-contributors`, `make g3`, `make mixer-vds`, `make standby`, `make enable-settle`, `make model-im3` and `make model-cg-frequency` repeat the recorded design runs under `doc/results/`. The last two run the model bench at tt once for the model's coefficients (about 6 minutes) and then sweep the model. `make sinker-sensitivity` takes about 100 CPU-minutes on three ngspice runs at a time, and `python3 scripts/sinker_sensitivity.py --workers N` runs N at a time.
 
 ## Ports
 
