@@ -9,7 +9,7 @@ xdut ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div vdd 0 bias
 
 * each output into a copy of its block's reference diode, through a 0 V source
 vlna ib_lna lna_d 0
-xdlna lna_d lna_d 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xdlna lna_d lna_d 0 0 sg13_lv_nmos w=32u l=0.13u ng=8
 vsink ib_sink sink_d 0
 xdsink sink_d sink_d 0 0 sg13_lv_nmos w=80u l=1u ng=16
 vmixi ib_mix_i mix_i_d 0

@@ -8,15 +8,15 @@ Features
 
 The figures below are from the sign-off run of 2026-12-23 at the three corners, with the extracted LNA core.
 
-* Conversion gain of 31.8 to 34.9 dB, against the 20 dB that the specification requires.
-* S11 at 5.2 GHz of -12.7 dB or better.
-* LNA noise figure of 3.15 dB or less (.noise estimate).
-* LNA IIP3 after trim of +1.27 dBm or better, with 7.48 dB of sinker benefit at tt.
+* Conversion gain of 32.0 to 35.1 dB, against the 20 dB that the specification requires.
+* S11 at 5.2 GHz of -12.6 dB or better.
+* LNA noise figure of 3.09 dB or less (.noise estimate).
+* LNA IIP3 after trim of +0.09 dBm or better, with 8.01 dB of sinker benefit at tt.
 * I/Q phase error under 0.9 degrees, worst of 20 mismatch samples at each corner.
-* 15.0 mW at tt, bench reference current included.
+* 15.9 mW at tt, bench reference current included.
 * Enable and a 3-bit sinker trim as pins, with no control logic.
-* Drawn LNA core of 8898 um2, DRC and LVS clean.
-* A timed real-number SystemVerilog model whose conversion gain agrees with the transistors within 0.15 dB at every corner.
+* Drawn LNA core of 8987 um2, DRC and LVS clean.
+* A timed real-number SystemVerilog model whose conversion gain agrees with the transistors within 0.16 dB at every corner.
 
 Block diagram
 -------------
@@ -160,7 +160,7 @@ Set the sinker code for your part and temperature with a two-tone measurement, a
 Electrical characteristics
 --------------------------
 
-Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-23" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit f60b473 on 2026-12-23.
+Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-23" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit 4c0b059 on 2026-12-23.
 
 The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise. At the chosen codes lna_trim gives 0.03 to 0.13 dB more LNA gain and 0.01 to 0.04 dB less NF than code 111 in the same run. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, and lna_trim picks one sinker code per corner. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
 
@@ -179,79 +179,79 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Conversion gain, 5.21 GHz incident voltage to 20 MHz differential I output
      - min 20
      - dB
-     - 34.0
-     - 34.9
-     - 31.8
+     - 34.2
+     - 35.1
+     - 32.0
      - extracted
      - chain, sign-off 2026-12-23
    * - S11 at 5.2 GHz
      - max -8
      - dB
-     - -26.4
-     - -12.7
+     - -26.9
+     - -12.6
      - -12.8
      - extracted
      - lna_ac, sign-off 2026-12-23
    * - LNA gain, lna_out over incident voltage at 5.2 GHz
      -
      - dB
-     - 15.4
-     - 15.1
-     - 15.1
+     - 15.5
+     - 14.9
+     - 15.3
      - extracted
      - lna_ac, sign-off 2026-12-23
    * - LNA stability, least mu from 0.1 to 20 GHz
      - min 1
      -
      - 1.27
-     - 1.23
+     - 1.22
      - 1.32
      - extracted
      - lna_ac, sign-off 2026-12-23
    * - LNA noise figure at 5.2 GHz, .noise estimate with the source at 290 K
      - max 4.5
      - dB
-     - 2.56
-     - 2.12
-     - 3.15
+     - 2.55
+     - 2.17
+     - 3.09
      - extracted
      - lna_noise, sign-off 2026-12-23
    * - LNA IIP3 after trim
      - min -8
      - dBm
-     - 5.60
-     - 1.27
-     - 5.86
+     - 6.39
+     - 0.09
+     - 7.57
      - extracted
      - lna_trim, sign-off 2026-12-23
    * - Chosen sinker code
      -
      -
-     - 100
-     - 000
      - 011
+     - 000
+     - 001
      - extracted
      - lna_trim, sign-off 2026-12-23
    * - LNA IIP3 with the sinker off (code 000)
      -
      - dBm
-     - -1.88
-     - 1.27
-     - -0.29
+     - -1.63
+     - 0.09
+     - 0.91
      - extracted
      - lna_trim, sign-off 2026-12-23
    * - Sinker benefit, IIP3 at the chosen code less IIP3 at code 000
      - min 6 at tt
      - dB
-     - 7.48
+     - 8.01
      - 0.00
-     - 6.15
+     - 6.66
      - extracted
      - lna_trim, sign-off 2026-12-23
    * - Sinker benefit, worst of 10 mismatch samples
      - min 6 at tt
      - dB
-     - 2.37 (missed)
+     - 4.23 (missed)
      -
      -
      - extracted
@@ -259,9 +259,17 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Sinker source phase error against the inverted M1 gate-source voltage, 5.05 to 5.35 GHz
      - max 14.5
      - deg
-     - 6.77
-     - 6.54
-     - 7.44
+     - 7.16
+     - 7.42
+     - 7.52
+     - extracted
+     - lna_trim, sign-off 2026-12-23
+   * - M1 drain-source voltage at the chosen sinker code
+     - min 0.45
+     - V
+     - 0.546
+     - 0.379 (missed)
+     - 0.712
      - extracted
      - lna_trim, sign-off 2026-12-23
    * - I/Q phase error at the mixer LO inputs, worst of 20 mismatch samples
@@ -296,18 +304,18 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 10.67
      - schematic
      - mixer_ifamp, sign-off 2026-12-23
-   * - 20 MHz tone over its image in I + jQ, from power-up
+   * - 20 MHz tone over its image in I + jQ, from power-up, a nominal function check without mismatch
      - min 20
      - dB
-     - 91.3
-     - 84.0
-     - 87.4
+     - 91.5
+     - 84.4
+     - 87.2
      - extracted
      - chain, sign-off 2026-12-23
-   * - Weaker IF tone over its image in I + jQ, tones at 5.21 and 5.22 GHz
+   * - Weaker IF tone over its image in I + jQ, tones at 5.21 and 5.22 GHz, a nominal function check without mismatch
      - min 20 at tt
      - dB
-     - 91.7
+     - 90.7
      -
      -
      - extracted
@@ -315,7 +323,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Total power, bench reference current included
      - max 30 at tt
      - mW
-     - 15.0
+     - 15.9
      -
      -
      - extracted
@@ -325,67 +333,67 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - uA
      - 0.40
      - 0.003
-     - 14.3
+     - 14.4
      - extracted
      - standby, ``make standby``
    * - Time from en rising to an IF within 1 % of its final amplitude
      -
      - ns
-     - 35
+     - 40
      - 45
-     - 20
+     - 35
      - extracted
      - enable_settle, ``make enable-settle``
    * - Largest bias drift across the chain window
      - max 1
      - mV
      - 0.002
-     - 0.026
+     - 0.017
      - 0.003
      - extracted
      - chain, sign-off 2026-12-23
    * - Model conversion gain, 5.21 GHz to 20 MHz differential I output
      -
      - dB
-     - 33.94
-     - 34.88
-     - 31.82
+     - 34.10
+     - 35.04
+     - 31.97
      - model
      - model, sign-off 2026-12-23
    * - Transistor chain conversion gain at the trimmed code, as the model bench runs it
      -
      - dB
-     - 34.04
-     - 35.04
-     - 31.85
+     - 34.20
+     - 35.20
+     - 32.01
      - extracted
      - model, sign-off 2026-12-23
    * - Model conversion gain less transistor chain conversion gain, magnitude
      - max 1
      - dB
      - 0.10
-     - 0.15
+     - 0.16
      - 0.03
      - model
      - model, sign-off 2026-12-23
    * - Receiver IIP3, tones at 5.21 and 5.22 GHz, LO 5.19 GHz (stretch row, printed and not binding)
      - min -10
      - dBm
-     - -18.64
-     - -20.21
-     - -17.63
+     - -18.79
+     - -20.35
+     - -17.82
      - model
      - model, sign-off 2026-12-23
    * - Cascaded noise figure, double sideband, a .noise estimate carried through the model (stretch row, printed and not binding)
      - max 3.5
      - dB
-     - 4.86
-     - 5.15
-     - 6.37
+     - 4.77
+     - 5.05
+     - 6.20
      - model
      - model, sign-off 2026-12-23
 
-The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model.
+The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. With mismatch, an I/Q phase error of 0.87 degrees alone limits the image rejection to about 42 dB. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model.
 
 Sinker trim
 -----------
@@ -405,23 +413,23 @@ The chosen codes of the sign-off run are the following (extracted, lna_trim, sig
      - Benefit (dB)
      - M1 Vds (V)
    * - tt
-     - @tt_code@
-     - @tt_iip3@
-     - @tt_off@
-     - @tt_benefit@
-     - @tt_vds@
+     - 011
+     - 6.39
+     - -1.63
+     - 8.01
+     - 0.546
    * - ss_cold
-     - @ss_code@
-     - @ss_iip3@
-     - @ss_off@
-     - @ss_benefit@
-     - @ss_vds@
+     - 000
+     - 0.09
+     - 0.09
+     - 0.00
+     - 0.379
    * - ff_hot
-     - @ff_code@
-     - @ff_iip3@
-     - @ff_off@
-     - @ff_benefit@
-     - @ff_vds@
+     - 001
+     - 7.57
+     - 0.91
+     - 6.66
+     - 0.712
 
 At ss_cold every code lowers the intercept, so the trim keeps code 000. There M1 runs at a Vds of about 0.38 V, where its own IM3 turns by about 140 degrees and the cascode device M2 carries the largest share, and the sinker's IM3 then adds instead of cancelling (design review, cases F3 and H2). At ff_hot the trim chooses the lowest code, 001, so the sinker current that the hot corner wants lies at or below the DAC's least current (case K3). The DAC covers tt and its mismatch spread, because the sinker current needed moves about 3.6 times from -40 to 85 C, which seven codes cannot span together with mismatch.
 
@@ -514,7 +522,7 @@ Mismatch moves the optimum code. Over 10 fixed-seed mismatch samples at tt on th
      - 7.06
      - met
 
-``make sinker-sensitivity`` gives each device's share of the spread (doc/results/sinker_sensitivity.txt). @sensitivity@
+``make sinker-sensitivity`` gives each device's share of the spread (doc/results/sinker_sensitivity.txt). The largest shares at code 011 are the bias block's reference mirror, both mixers, M1 and its replica, between 0.56 and 0.80 dB each, against a spread of 3.36 dB over the ten samples. Moving the bias mirror, M1 and the replica together by their drawn values reproduces both misses within 0.8 dB, and all three act through M1's current.
 
 LO and I/Q
 ----------
@@ -555,9 +563,9 @@ Every run starts from a supply ramp of 2 ns with no initial condition on any nod
 Enable and standby
 ------------------
 
-With en low the bias block takes the reference current into its own switch and pulls every mirror gate to its rail, so every block is off. The supply current from vdd is then 0.40 uA at tt, 0.003 uA at ss_cold and 14.3 uA at ff_hot, where it is the off-state leakage of the wide tail devices (``make standby``, doc/results/standby.txt, extracted core). The 100 uA into ibias still flows unless you switch the reference off. Nothing oscillates with the LO running while en is low.
+With en low the bias block takes the reference current into its own switch and pulls every mirror gate to its rail, so every block is off. The supply current from vdd is then 0.40 uA at tt, 0.003 uA at ss_cold and 14.4 uA at ff_hot, where it is the off-state leakage of the wide tail devices (``make standby``, doc/results/standby.txt, extracted core). The 100 uA into ibias still flows unless you switch the reference off. Nothing oscillates with the LO running while en is low.
 
-When en rises, the IF I output is within 1 % (0.09 dB) of its final amplitude 35 ns later at tt, 45 ns at ss_cold and 20 ns at ff_hot. Every bias node is within 1 mV of its final value after 47, 68 and 32 ns, and M1's gate, behind its 12 kohm bias resistor, is the last (``make enable-settle``, doc/results/enable_settle.txt, extracted core). Both runs start from the DC state with en low. After a supply ramp with en low the bias outputs float and take microseconds to drain, so keep the supply up for several microseconds before you rely on these times.
+When en rises, the IF I output is within 1 % (0.09 dB) of its final amplitude 40 ns later at tt, 45 ns at ss_cold and 35 ns at ff_hot. Every bias node is within 1 mV of its final value after 49, 68 and 40 ns, and M1's gate, behind its 12 kohm bias resistor, is the last (``make enable-settle``, doc/results/enable_settle.txt, extracted core). Both runs start from the DC state with en low. After a supply ramp with en low the bias outputs float and take microseconds to drain, so keep the supply up for several microseconds before you rely on these times.
 
 Corner crossings
 ----------------
@@ -592,7 +600,7 @@ No row was missed. The worst figure of each row over the four crossings is given
      - Bench
    * - S11 at 5.2 GHz (dB)
      - max -8
-     - -12.8
+     - -12.6
      - ss_hot_low
      - lna_ac
    * - Least mu, 0.1 to 20 GHz
@@ -602,8 +610,8 @@ No row was missed. The worst figure of each row over the four crossings is given
      - lna_ac
    * - LNA noise figure, .noise estimate (dB)
      - max 4.5
-     - 3.26
-     - ff_hot_low
+     - 3.29
+     - ss_hot_low
      - lna_noise
    * - I/Q phase error, worst of 5 samples (deg)
      - max 3
@@ -617,7 +625,7 @@ No row was missed. The worst figure of each row over the four crossings is given
      - mixer_vds
    * - LNA gain (dB)
      -
-     - 14.5
+     - 14.2
      - ss_hot_low
      - lna_ac
    * - Mixer and IF amplifier gain, IF output over the transconductor gate voltage at 20 MHz (dB)
@@ -625,9 +633,14 @@ No row was missed. The worst figure of each row over the four crossings is given
      - 15.3
      - ff_hot_low
      - mixer_ifamp
-   * - Bias output current (uA)
+   * - Bias output current, 100 uA outputs (uA)
      -
      - 88.8
+     - ss_hot_low
+     - bias_outputs
+   * - Bias output current into the LNA replica, 812 uA at tt (uA)
+     -
+     - 748
      - ss_hot_low
      - bias_outputs
 
@@ -656,7 +669,7 @@ Typical performance curves
 
    IF spectrum of I and Q for a 5.21 GHz tone at tt, extracted LNA core (chain, ``make if-tone``).
 
-Away from the LO the conversion gain falls mostly through the IF poles (77 MHz at the mixer output and 162 MHz at the IF amplifier at tt), because the IF is the distance from 5.19 GHz. It stays above 27.4 dB from 5.10 to 5.30 GHz at tt (doc/results/model_cg_frequency_tt.txt). The receiver IM3 curves stop at -30 dBm per tone, because a cubic model holds only below its 1 dB compression point.
+Away from the LO the conversion gain falls mostly through the IF poles (77 MHz at the mixer output and 162 MHz at the IF amplifier at tt), because the IF is the distance from 5.19 GHz. It stays above 27.6 dB from 5.10 to 5.30 GHz at tt (doc/results/model_cg_frequency_tt.txt). The receiver IM3 curves stop at -30 dBm per tone, because a cubic model holds only below its 1 dB compression point.
 
 Behavioural model
 -----------------
@@ -669,7 +682,7 @@ The model bench (benches/model.py) takes every coefficient from block simulation
 * Mixer and IF amplifier. Two transient runs drive both mixers from the divider at transistor level (10.38 GHz bench LO) with the bias block, the IF amplifiers and their loads. Two tones at 5.21 and 5.22 GHz, 10 and 20 mV each, reach the mixer input from a 150 ohm stand-in for the LNA output. They give the mixer and IF amplifier gains at 20 MHz, the I/Q phase error at the switch gates and the pair's intercept, which the model carries as c3 at the mixer input. An .ac and .noise run with the I mixer's LO held at its peak gives both poles and the output noise at 20 MHz, referred to the mixer input as en. That noise is an estimate, because ngspice has no periodic noise analysis.
 * Chain. The transistor chain at the trimmed code gives the conversion gain that the model is compared with.
 
-The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds. At tt the mixer and IF amplifier's intercept is about -13 dBV at the mixer input, which the LNA's gain of 15.3 dB brings to about -18.6 dBm at the RF port, far below the LNA's own intercept. The receiver IIP3 is therefore the same with the sinker trimmed or off (doc/results/model_im3_tt.txt), and it misses the -10 dBm stretch goal.
+The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds. At tt the mixer and IF amplifier's intercept is about -13 dBV at the mixer input, which the LNA's gain of 15.7 dB at 5.21 GHz brings to about -18.8 dBm at the RF port, far below the LNA's own intercept. The receiver IIP3 is therefore the same with the sinker trimmed or off (doc/results/model_im3_tt.txt), and it misses the -10 dBm stretch goal.
 
 .. list-table::
    :header-rows: 1
@@ -684,33 +697,33 @@ The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds
    * - LNA
      - a1, gain at f0 from the incident voltage
      - V/V
-     - 6.010
-     - 6.210
-     - 5.734
+     - 6.118
+     - 6.317
+     - 5.839
    * - LNA
      - a3, cubic term at the trimmed code
      - 1/V^2
-     - -21.9
-     - 66.4
-     - 20.2
+     - -18.6
+     - 88.5
+     - 13.7
    * - LNA
      - en, input-referred noise at the incident voltage
      - nV/sqrt(Hz)
-     - 0.404
-     - 0.361
-     - 0.458
+     - 0.399
+     - 0.357
+     - 0.453
    * - LNA
      - f0, load resonance
      - GHz
      - 5.033
      - 4.906
-     - 5.214
+     - 5.213
    * - LNA
      - Q, load quality factor
      - 
-     - 3.69
-     - 4.32
-     - 3.21
+     - 3.66
+     - 4.28
+     - 3.18
    * - Mixer
      - gc, conversion gain below its pole
      - V/V
@@ -720,9 +733,9 @@ The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds
    * - Mixer
      - c3, cubic term at the mixer input, mixer and IF amplifier together
      - 1/V^2
-     - -27.7
-     - -43.8
-     - -23.1
+     - -27.6
+     - -43.6
+     - -23.3
    * - Mixer
      - fp, output pole
      - MHz
@@ -734,7 +747,7 @@ The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds
      - nV/sqrt(Hz)
      - 2.59
      - 2.96
-     - 3.51
+     - 3.46
    * - LO
      - I/Q phase error at the switch gates, nominal
      - deg
@@ -752,7 +765,7 @@ The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds
      - MHz
      - 161.5
      - 143.4
-     - 179.1
+     - 179.0
 
 The coefficients are those that the model bench printed in the sign-off run of 2026-12-23 (trimmed codes 100, 000 and 011). The LNA at ss_cold runs at code 000, where its cubic term has the opposite sign to that at tt.
 
@@ -763,7 +776,7 @@ Layout
 
    The drawn LNA core (``make layout-plot``).
 
-The LNA core (M1, M2, the bias replica, the DC block, Cex, Cc, the sinker M3 with its gate reference and bypass, and the sinker DAC) is drawn by one KLayout script with the kit's PCells. It is 8898 um2 with 311 fF of extracted wiring. signoff/lna_core.toml, of kind analog, checks the core alone. The kit's DRC deck finds no violation, LVS matches 25 devices and 12 ports after parallel fingers are merged and shorted dummies dropped, and the s11 row is met at every corner on the extraction. A planted layout fault (one gate strap drawn across M1 and its bias replica) must fail LVS, and does. The off-core inductors, the load tank and the other blocks are not drawn.
+The LNA core (M1, M2, the bias replica, the DC block, Cex, Cc, the sinker M3 with its gate reference and bypass, and the sinker DAC) is drawn by one KLayout script with the kit's PCells. It is 8987 um2 with 318 fF of extracted wiring. signoff/lna_core.toml, of kind analog, checks the core alone. The kit's DRC deck finds no violation, LVS matches 25 devices and 12 ports after parallel fingers are merged and shorted dummies dropped, and the s11 row is met at every corner on the extraction. A planted layout fault (one gate strap drawn across M1 and its bias replica) must fail LVS, and does. The off-core inductors, the load tank and the other blocks are not drawn.
 
 The core connects to the off-core parts through these pins.
 
@@ -873,7 +886,7 @@ The project judges every figure with the ``signoff`` command, and only its verdi
 
    make test
 
-``make test``, which ``.ci/run`` calls, runs the tests of the measurement, model and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-23 (commit f60b473, 25.7 minutes on 8 cores), signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN, so the channel is not signed off. Its one failing row stands in signoff/pending. Both planted circuit faults were caught in that run: IF amplifier load resistors at half their length fail ifamp_gain, and Ls entered as 7 nH fails s11. The planted layout fault of signoff/lna_core.toml fails LVS.
+``make test``, which ``.ci/run`` calls, runs the tests of the measurement, model and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-23 (commit 4c0b059, 16.0 minutes on 8 cores), signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN, so the channel is not signed off. Its two failing rows stand in signoff/pending. Both planted circuit faults were caught in that run: IF amplifier load resistors at half their length fail ifamp_gain, and Ls entered as 7 nH fails s11. The planted layout fault of signoff/lna_core.toml fails LVS.
 
 .. list-table::
    :header-rows: 1
@@ -883,10 +896,13 @@ The project judges every figure with the ``signoff`` command, and only its verdi
      - Status
      - Best figure
    * - sinker_benefit_mismatch
-     - missed, out of reach by trim
-     - Worst of 10 samples 2.37 dB (sample 3, code 001) on the extracted core. The best of three recorded attempts at the DAC's range was 5.21 dB (schematic, DAC at 13 to 19 units). Exploration runs that swept the sinker current past both ends of the DAC reached at best 5.92, 3.93 and 4.85 dB in samples 1, 3 and 6, so no code of any DAC meets the row there.
+     - missed, pending
+     - Worst of 10 samples 4.23 dB (sample 5, code 001), and 5.50 dB in sample 8 (code 111), on the extracted core with the eight-finger replica. Three recorded attempts after the replica change gave worst 5.26, 3.78 and 5.42 dB (design notes). The optimum code follows M1's current, and a later stage moves M1's bias further from its g3 zero.
+   * - lna_headroom
+     - missed, pending
+     - M1 Vds 0.379 V at ss_cold against 0.45 V. Three recorded attempts with a wider cascode device reached 0.453 V but cut the tt sinker benefit to 1.0 to 2.4 dB.
    * - rx_iip3, cascaded_nf (stretch rows)
      - missed, printed and not binding
-     - -20.21 dBm at ss_cold against -10 dBm, and 6.37 dB at ff_hot against 3.5 dB, from the model
+     - -20.35 dBm at ss_cold against -10 dBm, and 6.20 dB at ff_hot against 3.5 dB, from the model
 
-Design runs that are too long for CI are recorded under doc/results/, each file naming its generator and make target. This datasheet quotes ``make sinker-mismatch``, ``make trim-convergence``, ``make iip3-sweep``, ``make divider-startup``, ``make crossings``, ``make g3``, ``make standby``, ``make enable-settle``, ``make model-im3`` and ``make model-cg-frequency``.
+Design runs that are too long for CI are recorded under doc/results/, each file naming its generator and make target. This datasheet quotes ``make sinker-mismatch``, ``make sinker-sensitivity``, ``make trim-convergence``, ``make iip3-sweep``, ``make divider-startup``, ``make crossings``, ``make g3``, ``make standby``, ``make enable-settle``, ``make model-im3`` and ``make model-cg-frequency``.

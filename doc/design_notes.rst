@@ -12,6 +12,9 @@ Reference switch starved the reference diode
 PMOS mirror in strong inversion
   With 8/1 um PMOS devices, the mirror gate sat 0.88 V below vdd at tt, which left little room for the outputs at ss_cold. The devices are now 20/1 um, which brings Vsg to about 0.7 V and every output within 3% of 100 uA in operating points at the three corners.
 
+Bias output bench kept the one-finger replica
+  The bias_outputs bench loads each output with a copy of its block's reference diode. When the LNA replica grew to eight fingers for 840 uA, the bench kept the one-finger copy, so the LNA output pushed 840 uA into 4 um and ran out of headroom, and ``make crossings`` printed 766 uA at tt and 575 uA at ss_hot_low. The copy now has the replica's eight fingers.
+
 LNA and sinker
 --------------
 
@@ -37,7 +40,7 @@ Mixer gate node singular in the operating point
   With both mixers loading lna_out, every two-tone and phase run printed "singular matrix: check node xmixi.gate" before ngspice fell back to gmin stepping, which the trim bench treats as a failed run. The plain Newton step fails at the mixer's transconductor gate, which is reached only through its coupling capacitor and a 10 kohm rhigh. The decks now set ``noopiter``, so the operating point starts with gmin stepping and no warning is printed. The operating point found is the same.
 
 Two-tone step too coarse for the IM3
-  With a 2 ps step, a copy of the LNA with every nonlinear part replaced by its small-signal equivalent showed an IM3 of -105 dBV at -30 dBm per tone, against -157 dBV with a fixed 0.5 ps step (``make im3-contributors`` at tt), because the step control follows the signal. At reltol 1e-6 the 2 ps runs moved again by up to 1.7 dB. The trimmed LNA at 2 ps and 0.5 ps differed by 0.3 dB on the lower side and 0.4 dB on the upper side at code 100. lna_two_tone now runs at a fixed 0.5 ps step, which costs four times the CPU (about 30 s a run).
+  With a 2 ps step, a copy of the LNA with every nonlinear part replaced by its small-signal equivalent showed an IM3 of -105 dBV at -30 dBm per tone, against -157 dBV with a fixed 0.5 ps step (``make im3-contributors`` at tt), because the step control follows the signal. At reltol 1e-6 the 2 ps runs moved again by up to 1.7 dB. The trimmed LNA at 2 ps and 0.5 ps differed by 0.3 dB on the lower side and 0.4 dB on the upper side at code 100. lna_two_tone then ran at a fixed 0.5 ps step, which cost four times the CPU (about 30 s a run), and now runs at a fixed 1 ps step (below).
 
 Two-tone run slowed by the bias block
   Once the LNA benches took their currents from the bias block, one lna_two_tone run took 55 s against 37 s for the same deck with ideal sources, both run side by side at tt (code 000, -30 dBm). Both took 60111 time points and about 157000 iterations, so the 14 MOS devices of the bias block, on top of the 33 of the core and both mixers, account for the difference, and a loaded machine in CI stretched each run to about 60 s. A fixed 1 ps step halves the time points. Over every code at both levels it moved no intercept by more than 0.08 dB against 0.5 ps (exploration runs at tt, tones in phase), where a 2 ps step had moved them by 0.3 to 0.4 dB, and ``make trim-convergence`` now records the halved step beside the tighter tolerance. One run takes about 20 s alone, and lna_trim about 4 minutes at a corner. The model bench also ran its own search at every corner, 20 to 21 minutes a corner in CI. It now takes the code that benches/sinker_codes.toml records for the corner and runs only that code and code 000 at both levels, and the sinker_code row fails when lna_trim's search no longer lands on the recorded code.
@@ -120,7 +123,7 @@ Wider cascode device defeats the sinker
   2. M2 at 120 um with the old Lsk of 6.1 nH: benefit 1.03 dB.
   3. M2 at 80 um, Lsk 5.6 nH (phase 3.1 degrees), DAC current 1.5 times: benefit 2.35 dB.
 
-  The intercept hardly moves with the sinker current, so the LNA's IM3 no longer lies along the sinker's. A narrower M2 (20 um, Lsk 7.2 nH) put node x at 0.31 V at ss_cold and made every code add IM3 at tt, as at ss_cold. The cascode device stays at 40 um, M1's Vds at ss_cold stays at 0.38 V, and the lna_headroom row is open with that figure. A triple-well M2 with its body on node x gains only 35 mV, and Magic's extraction of the kit's isolated well was not tried.
+  The intercept hardly moves with the sinker current, so the LNA's IM3 no longer lies along the sinker's. The drive at node x does not explain this. In operating points at tt on the merged extraction, gm2 is 9.2, 11.6 and 13.2 mS for M2 at 40, 80 and 120 um, so cancellation needs (gm2'/gm2)^3 = 2.0 and 3.0 times the sinker's g3, close to the 1.5 and 2 times the current that the attempts gave. A scaled sinker alone therefore cannot be the missing piece, and the phase of the wider cascode's own IM3 share is the next suspect. A narrower M2 (20 um, Lsk 7.2 nH) put node x at 0.31 V at ss_cold and made every code add IM3 at tt, as at ss_cold. The cascode device stays at 40 um, M1's Vds at ss_cold stays at 0.38 V, and the lna_headroom row is open with that figure. A triple-well M2 with its body on node x gains only 35 mV, and Magic's extraction of the kit's isolated well was not tried.
 
 Longer sinker mirror devices cancelled less
   M3 and its reference at L = 0.16 and 0.2 um, with the DAC current raised to keep the optimum inside the codes, gave 6.34 and 5.14 dB at tt against 7.65 dB at L = 0.13 um (exploration runs on the extraction with the four-finger replica). Both IM3 sides stopped lower. M3 stays at 0.13 um, where the DAC covers its mismatch, because the DAC step of 1.11 is three times the sinker current's spread.

@@ -75,12 +75,12 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - F1
      - The sinker benefit held only under the default tolerance with tones of -42 and -36 dBm, where the IM3 at lna_out sat about 80 dB under the tones. At reltol 1e-5 and -30/-24 dBm the best valid benefit was 3.1 dB, the upper IM3 limited with the sinker on, and the intercept fell with level.
      - serious
-     - The two-tone deck runs at reltol 1e-5 with a fixed 0.5 ps step, because a 2 ps step moved the intercepts by 0.3 to 0.4 dB (exploration runs of lna_two_tone at tt) and an all-linear copy of the LNA showed a false IM3 of -105 dBV at -30 dBm with it (``make im3-contributors``). The intercept rows are read at -36 and -30 dBm. M3 sits on a tap of Lsk at 0.8 of the sinker node's swing, which lowers its fifth-order share. The input match moved to Ls = 0.7 nH, which also raised the intercept with the sinker off by 1.5 dB. The imbalance between the sides comes from the cascode device M2, whose IM3 share partly cancels M1's on the lower side and adds to it on the upper side. The benefit is 7.48 dB at tt on the extracted core in the sign-off run of the clean-clone CI, against the 8 dB that the plan aimed at.
+     - The two-tone deck runs at reltol 1e-5 with a fixed step, because a 2 ps step moved the intercepts by 0.3 to 0.4 dB (exploration runs of lna_two_tone at tt) and an all-linear copy of the LNA showed a false IM3 of -105 dBV at -30 dBm with step control (``make im3-contributors``). The step is 1 ps, which ``make trim-convergence`` checks against 0.5 ps (K1). The intercept rows are read at -36 and -30 dBm. M3 sits on a tap of Lsk at 0.8 of the sinker node's swing, which lowers its fifth-order share. The input match moved to Ls = 0.7 nH, which also raised the intercept with the sinker off by 1.5 dB. The imbalance between the sides comes from the cascode device M2, whose IM3 share partly cancels M1's on the lower side and adds to it on the upper side. The benefit is 8.01 dB at tt on the extracted core in the sign-off run of the clean-clone CI of commit 4c0b059, against the 8 dB that the plan aimed at.
      - The sinker_benefit and lna_iip3 rows. ``make trim-convergence`` records every code at reltol 1e-5 and 1e-6, ``make iip3-sweep`` records IM3 against level from -42 to -21 dBm, and ``make im3-contributors`` records the runs that hold one part linear at a time.
    * - F2
      - Mismatch moved the optimum out of the DAC's reach, and in two of six samples every sinker code was refused.
      - serious
-     - M3 is 40/0.13 um at 3.9 to 6.5 uA in weak inversion, mirrored 1:16 from a 656 um reference drawn common-centroid around it. The DAC gives 9 to 15 units with steps of 1.11 at most, centred on the tt optimum. Three of ten samples on the extracted core still miss 6 dB (worst 2.37 dB, ``make sinker-mismatch`` and the sign-off run), and exploration runs that swept the sinker current past both ends of the DAC in those samples reached at best 5.92, 3.93 and 4.85 dB, because in two of them the upper IM3 side never cancels deeply enough and in the third the two sides cancel at currents too far apart. No DAC range meets the row, so it stays in signoff/pending with its worst figure.
+     - M3 is 40/0.13 um at 3.9 to 6.5 uA in weak inversion, mirrored 1:16 from a 656 um reference drawn common-centroid around it. The DAC gives 9 to 15 units with steps of 1.11 at most, centred on the tt optimum. With the first one-finger replica, three of ten samples missed 6 dB (worst 2.37 dB), and exploration runs that swept the sinker current past both ends of the DAC in those samples reached at best 5.92, 3.93 and 4.85 dB. H1 and K2 follow the cause to M1's current. Two of ten samples still miss with the eight-finger replica (worst 4.23 dB, ``make sinker-mismatch`` and the sign-off run of commit 4c0b059), so the row stays in signoff/pending with its worst figure.
      - The project's own row sinker_benefit_mismatch (10 fixed-seed samples at tt). ``make sinker-mismatch`` records every sample's code and benefit in doc/results/sinker_mismatch.txt, misses included.
    * - F3
      - At ss_cold every sinker code lowered the intercept, although M1's g3 is positive there as at tt.
@@ -196,7 +196,7 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - A clean clone's .ci/run took 42.1 minutes and 264.7 CPU-minutes. One lna_trim took 12.5 to 13.4 minutes, and the model bench 20 to 21 minutes a corner because it ran its own trim.
      - serious
      - The bias block's 14 MOS devices made each two-tone run 1.5 times longer. The two-tone now runs at a fixed 1 ps step with its tones started in antiphase, which also removed a settling error of about 0.2 dB near the chosen code. The model bench runs at the code that benches/sinker_codes.toml records for its corner, and the project's own row sinker_code holds lna_trim's choice to it. The window still opens at 10 ns, because the gate bias network settles with 9.3 ns at ss_cold.
-     - @CI@
+     - The clean clone's .ci/run of commit 4c0b059 took 16.0 minutes and 103 CPU-minutes on 8 cores, with lna_trim at 4.1 to 4.9 minutes a run and the model bench at 5.9 to 6.5 minutes a corner. ``make trim-convergence`` records the 1 ps step against 0.5 ps.
    * - K2
      - The sinker's optimum code follows M1's current: one percent more current moves it by two codes, and the misses sit at both ends of the current spread, which the kit's length draw sets.
      - serious

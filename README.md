@@ -21,38 +21,39 @@ giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GH
 
 ## Results
 
-Every figure below comes from the signoff run of both configurations that `.ci/run` (`make test`) made on a clean clone of main at commit f60b473 on 2026-12-23, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The LNA core in every bench is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices); every other block is schematic with estimated wire loads. The gain, S11 and NF benches run at sinker code 111. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone from the 50 ohm port, and lna_trim picks one sinker code per corner.
+Every figure below comes from the signoff run of both configurations that `.ci/run` (`make test`) made on a clean clone of main at commit 4c0b059 on 2026-12-23, at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The LNA core in every bench is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices), and every other block is schematic with estimated wire loads. The LNA benches take their currents from the bias block. The gain, S11 and NF benches run at sinker code 111. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone from the 50 ohm port, and lna_trim picks one sinker code per corner. doc/datasheet.rst gives every figure with its source and run, and this table summarises it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | LNA core |
 |---|---|---|---|---|---|---|
-| Conversion gain, 5.21 GHz incident to 20 MHz I (dB) | >= 20 | 34.0 | 34.9 | 31.8 | chain | extracted |
-| S11 at 5.2 GHz (dB) | <= -8 | -26.4 | -12.7 | -12.8 | lna_ac | extracted |
-| S11 on the core alone, signoff/lna_core.toml (dB) | <= -8 | -26.4 | -12.7 | -12.8 | lna_ac | extracted |
-| LNA gain, lna_out over incident voltage, code 111 (dB) | | 15.4 | 15.1 | 15.1 | lna_ac | extracted |
-| LNA NF, .noise estimate, code 111 (dB) | <= 4.5 | 2.56 | 2.12 | 3.15 | lna_noise | extracted |
-| LNA IIP3 after trim, -36 and -30 dBm per tone (dBm) | >= -8 | 5.60 | 1.27 | 5.86 | lna_trim | extracted |
-| Chosen sinker code | | 100 | 000 | 011 | lna_trim | extracted |
-| LNA IIP3 with the sinker off, code 000 (dBm) | | -1.88 | 1.27 | -0.29 | lna_trim | extracted |
-| Sinker benefit, IIP3 at the chosen code less code 000 (dB) | >= 6 at tt | 7.48 | 0.00 | 6.15 | lna_trim | extracted |
-| Sinker benefit, worst of 10 mismatch samples (dB) | >= 6 | 2.37 (missed) | | | lna_trim | extracted |
-| Sinker source phase error, 5.05 to 5.35 GHz (deg) | <= 14.5 | 6.77 | 6.54 | 7.44 | lna_trim | extracted |
+| Conversion gain, 5.21 GHz incident to 20 MHz I (dB) | >= 20 | 34.2 | 35.1 | 32.0 | chain | extracted |
+| S11 at 5.2 GHz (dB) | <= -8 | -26.9 | -12.6 | -12.8 | lna_ac | extracted |
+| LNA gain, lna_out over incident voltage, code 111 (dB) | | 15.5 | 14.9 | 15.3 | lna_ac | extracted |
+| LNA NF, .noise estimate, code 111 (dB) | <= 4.5 | 2.55 | 2.17 | 3.09 | lna_noise | extracted |
+| LNA IIP3 after trim, -36 and -30 dBm per tone (dBm) | >= -8 | 6.39 | 0.09 | 7.57 | lna_trim | extracted |
+| Chosen sinker code, as recorded in benches/sinker_codes.toml | | 011 | 000 | 001 | lna_trim | extracted |
+| LNA IIP3 with the sinker off, code 000 (dBm) | | -1.63 | 0.09 | 0.91 | lna_trim | extracted |
+| Sinker benefit, IIP3 at the chosen code less code 000 (dB) | >= 6 at tt | 8.01 | 0.00 | 6.66 | lna_trim | extracted |
+| Sinker benefit, worst of 10 mismatch samples (dB) | >= 6 | 4.23 (missed) | | | lna_trim | extracted |
+| M1 drain-source voltage at the chosen code (V) | >= 0.45 | 0.546 | 0.379 (missed) | 0.712 | lna_trim | extracted |
+| Sinker source phase error, 5.05 to 5.35 GHz (deg) | <= 14.5 | 7.16 | 7.42 | 7.52 | lna_trim | extracted |
 | I/Q phase error, worst of 20 mismatch samples (deg) | <= 3 | 0.86 | 0.85 | 0.87 | divider_iq | not used |
-| Total power, bench reference included (mW) | <= 30 | 15.0 | | | chain | extracted |
-| Weaker two-tone IF tone over its image in I+jQ (dB) | >= 20 | 91.7 | | | two_tone | extracted |
-| 20 MHz tone over its image from power-up (dB) | >= 20 | 91.3 | 84.0 | 87.4 | chain | extracted |
-| Least stability factor mu, 0.1 to 20 GHz | >= 1 | 1.27 | 1.23 | 1.32 | lna_ac | extracted |
+| Total power, bench reference included (mW) | <= 30 | 15.9 | | | chain | extracted |
+| Weaker two-tone IF tone over its image in I+jQ, nominal (dB) | >= 20 | 90.7 | | | two_tone | extracted |
+| 20 MHz tone over its image from power-up, nominal (dB) | >= 20 | 91.5 | 84.4 | 87.2 | chain | extracted |
+| Least stability factor mu, 0.1 to 20 GHz | >= 1 | 1.27 | 1.22 | 1.32 | lna_ac | extracted |
 | Mixer gain, IF over the transconductor gate, bench LO (dB) | >= 4 | 6.86 | 8.50 | 4.95 | mixer_ifamp | not used |
 | IF amplifier gain into 10 kohm and 1 pF (dB) | >= 10 | 12.09 | 13.78 | 10.67 | mixer_ifamp | not used |
 | Mixer transconductor Vds above Vdsat at the LO crossing (V) | >= 0.1 | 0.30 | 0.15 | 0.45 | mixer_vds | not used |
-| Largest bias drift across the chain window (mV) | <= 1 | 0.002 | 0.026 | 0.003 | chain | extracted |
-| Conversion gain of the chain model (dB) | | 33.94 | 34.88 | 31.82 | model | extracted |
-| Model less transistor chain conversion gain, magnitude (dB) | <= 1 | 0.10 | 0.15 | 0.03 | model | extracted |
-| Receiver IIP3 from the model, stretch row (dBm) | >= -10 | -18.64 | -20.21 | -17.63 | model | extracted |
-| Cascaded NF from the model, .noise estimate, stretch row (dB) | <= 3.5 | 4.86 | 5.15 | 6.37 | model | extracted |
+| Largest bias drift across the chain window (mV) | <= 1 | 0.002 | 0.017 | 0.003 | chain | extracted |
+| Model less transistor chain conversion gain, magnitude (dB) | <= 1 | 0.10 | 0.16 | 0.03 | model | extracted |
+| Receiver IIP3 from the model, stretch row (dBm) | >= -10 | -18.79 | -20.35 | -17.82 | model | extracted |
+| Cascaded NF from the model, double sideband .noise estimate, stretch row (dB) | <= 3.5 | 4.77 | 5.05 | 6.20 | model | extracted |
 
-Six rows are the project's own, added for the cases in the design review: the sinker benefit over mismatch, the sinker source phase, the mixer headroom, the bias drift and the mixer and IF amplifier gains. The benefit at ss_cold and ff_hot is printed but judged only at tt. The model rows come from the model bench, which makes its own block runs at each corner (the LNA on its extracted core, the other blocks on their schematics) and its own transistor chain at the trimmed code. The two stretch rows are printed and gate nothing, and both miss: the mixer and IF amplifier set the receiver's intercept, and their noise behind 15 dB of LNA gain sets its noise figure. The sign-off verdicts of that run are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose one failing row, sinker_benefit_mismatch, stands in signoff/pending. Both planted circuit faults were caught: halving the IF amplifier's load resistors fails ifamp_gain, and entering Ls as 7 nH fails s11. The run took 25.7 minutes on 8 cores (make test 1540 s, 161 CPU-minutes), of which the model bench takes about 13 minutes at each corner.
+Eight rows are the project's own, added for the cases in the design review: the sinker benefit over mismatch, M1's drain-source voltage, the recorded sinker code, the sinker source phase, the mixer headroom, the bias drift and the mixer and IF amplifier gains. The sinker_code row holds lna_trim's choice at each corner to the code that benches/sinker_codes.toml records, which the model bench runs at. The benefit at ss_cold and ff_hot is printed but judged only at tt. The two sideband rows come from runs without mismatch and are function checks. The model rows come from the model bench, which makes its own block runs at each corner and its own transistor chain at the recorded code. The two stretch rows are printed and gate nothing, and both miss, because the mixer and IF amplifier set the receiver's intercept and their noise behind 15 dB of LNA gain sets its noise figure.
 
-The sinker rows judge the extracted core, which is stricter than the schematic that the specification names for the sinker benefit. At ss_cold every sinker code lowers the intercept, because M1's own IM3 turns there and the cascode device carries the largest share, so the trim keeps code 000 (design review, F3). signoff/lna_core.toml, of kind analog, runs on the drawn core alone: the kit's DRC deck finds no violation, LVS matches 25 devices and 12 ports after parallel fingers are merged and shorted dummies dropped, the core is 8898 um2 with 311 fF of extracted wiring, the planted layout fault (one gate strap drawn across M1 and its bias replica) fails LVS, and its s11 row is met at every corner (the figures are in the table).
+The sign-off verdicts of that run are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose two failing rows, sinker_benefit_mismatch and lna_headroom, stand in signoff/pending. Both planted circuit faults were caught: halving the IF amplifier's load resistors fails ifamp_gain, and entering Ls as 7 nH fails s11. The run took 16.0 minutes on 8 cores (make test 956 s, 103 CPU-minutes). lna_trim takes 4 to 5 minutes at a corner and in each of its ten mismatch samples, and the model bench about 6 minutes at a corner.
+
+The sinker rows judge the extracted core, which is stricter than the schematic that the specification names for the sinker benefit. At ss_cold every sinker code lowers the intercept, because M1's own IM3 turns there and the cascode device carries the largest share, so the trim keeps code 000 (design review, F3 and H2). signoff/lna_core.toml, of kind analog, runs on the drawn core alone. The kit's DRC deck finds no violation, LVS matches 25 devices and 12 ports after parallel fingers are merged and shorted dummies dropped, the core is 8987 um2 with 318 fF of extracted wiring, the planted layout fault (one gate strap drawn across M1 and its bias replica) fails LVS, and its s11 row is met at every corner, with the same figures as in the table.
 
 Design runs outside CI are recorded under doc/results/, each file naming its generator:
 
@@ -88,11 +89,11 @@ The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum 
 
 ## Open items
 
-The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. Every part of the specification is built. One row is open: sinker_benefit_mismatch is missed in three of its ten samples, worst 2.37 dB against 6 dB. Three recorded attempts at the DAC's range did not meet it, and runs that swept the sinker current past both ends of the DAC in those samples reached at best 5.92, 3.93 and 4.85 dB, so no sinker code can meet it (design notes, "No sinker current meets 6 dB in three mismatch samples"). The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing.
+The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. Every part of the specification is built. Two rows of the project's own are open. sinker_benefit_mismatch is missed in two of its ten samples, worst 4.23 dB against 6 dB, because the sinker's optimum code follows M1's current and the spread of that current reaches both ends of the DAC (design notes, "Device shares leave most of the spread unexplained"). lna_headroom is missed at ss_cold, where M1 keeps 0.379 V of Vds against 0.45 V, because a wider cascode device that raises node x stops the sinker from cancelling. Both rows carry three recorded attempts, and a later stage of the sinker work takes them up. The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing.
 
 ## Getting started
 
-`make channel` and `make test` build the layout of the LNA core and the merged extraction that they simulate.
+On a fresh clone, `make channel` and `make test` first build the layout of the LNA core and the merged extraction that they simulate, so they need no other set-up step.
 
 You need ngspice 45, Icarus Verilog 12 or later, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3 with NumPy, pytest and Matplotlib, GNU make, and the sign-off command `signoff`. The project judges every figure with `signoff`, and only its verdict SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
