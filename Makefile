@@ -5,7 +5,7 @@ CORNER ?= tt
 EXTRACTED := build/extracted/lna_core.merged.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch sinker-sensitivity trim-convergence layout-plot model-im3 model-cg-frequency standby enable-settle
+.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch sinker-sensitivity trim-convergence layout-plot model-im3 model-cg-frequency model-if-fault standby enable-settle
 
 # everything CI runs
 test: unit pending layout extract signoff
@@ -74,6 +74,10 @@ model-im3: $(MODEL_PARAMS)
 
 model-cg-frequency: $(MODEL_PARAMS)
 	$(PYTHON) scripts/model_records.py cg-frequency $(CORNER)
+
+# the model bench under the IF amplifier fault, at tt
+model-if-fault: $(EXTRACTED)
+	$(PYTHON) scripts/model_if_fault.py
 
 # supply current with en low, and time from enable to a settled IF
 standby: $(EXTRACTED)

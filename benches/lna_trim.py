@@ -72,6 +72,9 @@ def environment():
         "@netlist@": netlist,
         "@around@": around,
         "@lna@": os.path.join(ROOT, "circuits", "lna.sp"),
+        "@tone1@": f"{TONES[0]:g}",
+        "@tone2@": f"{TONES[1]:g}",
+        "@stop@": f"{WINDOW[1] + 0.05e-9:g}",
     }, folder
 
 

@@ -25,8 +25,8 @@ rdiv ib_div vss 4k
 * In phase they kick the 6 ns gate bias network, and the intercepts read in a window from 10 ns
 * were up to 0.7 dB off.
 .param emf_peak={2*sqrt(2*50*1e-3*10**(@pin@/10))}
-vtone1 emf1 0 dc 0 sin(0 {emf_peak} 5.15g)
-vtone2 emf emf1 dc 0 sin(0 {emf_peak} 5.25g 0 0 180)
+vtone1 emf1 0 dc 0 sin(0 {emf_peak} @tone1@)
+vtone2 emf emf1 dc 0 sin(0 {emf_peak} @tone2@ 0 0 180)
 rsource emf rf_in 50
 
 xdut rf_in lna_out ib_lna ib_sink sink2 sink1 sink0 vdd vss lna
@@ -47,7 +47,7 @@ set num_threads=1
 save lna_out
 * Keep the step fixed, because step control that follows the signal fakes IM3.
 * The 1 ps default reads every intercept within 0.1 dB of 0.5 ps at half the CPU time.
-tran @step@ 30.05n 9.95n @step@
+tran @step@ @stop@ 9.95n @step@
 set wr_singlescale
 set wr_vecnames
 wrdata @data@ lna_out

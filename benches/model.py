@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -25,6 +26,10 @@ CELLS = ("lna_core", "inductor", "bias", "cml_latch", "mixer", "ifamp")
 RF, RF2, LO = 5.21e9, 5.22e9, 5.19e9
 IF1, IF2 = RF - LO, RF2 - LO
 IM3_LOW, IM3_HIGH = 2 * IF1 - IF2, 2 * IF2 - IF1
+RX_IM3 = (2 * RF - RF2, 2 * RF2 - RF)
+RX_LEVELS_DBM = (-44.0, -38.0)
+LNA_RX_WINDOW = (10e-9, 110e-9)
+LO_PHASES = 16
 MIXER_LEVELS = (0.01, 0.02)
 MIXER_WINDOW = (60e-9, 160e-9)
 CHAIN_WINDOW = (100e-9, 200e-9)
@@ -85,17 +90,41 @@ def lna(values, folder, code):
     return {"a1": abs(at_rf) / abs(shape), "f0": f0, "q": q, "en": inoise / 2}, freq, gain
 
 
-def lna_cubic(folder, code, iip3_dbm, freq, gain, a1):
-    """a3 from the code's intercept, on the side whose IM3 is larger, with its sign from the phasors."""
-    levels = lna_trim.LEVELS_DBM
-    tones, im3s = lna_trim.TONES, lna_trim.IM3
-    name = f"two_tone_code{code}_{abs(int(levels[0]))}dbm"
-    time, (output,) = data(folder, name + ".txt", 1)
-    window = lna_trim.WINDOW
+def lna_two_tone(values, folder, code):
+    """LNA intercept at the receiver's tones, 10 MHz apart, from both of lna_trim's levels."""
+    deck = {"@tone1@": f"{RF:g}", "@tone2@": f"{RF2:g}", "@stop@": f"{LNA_RX_WINDOW[1] + 0.05e-9:g}"}
+    runs = []
+    for pin in lna_trim.LEVELS_DBM:
+        name = f"lna_rx_code{code}_{abs(int(pin))}dbm"
+        lna_trim.run_deck("lna_two_tone.sp", name, dict(values, **lna_trim.bits(code), **deck, **{"@pin@": f"{pin:g}"}),
+                          folder)
+        time, (output,) = data(folder, name + ".txt", 1)
+        runs.append((pin, time, output))
 
-    # lower side pairs 5.05 GHz with 5.15 GHz, upper side 5.35 GHz with 5.25 GHz
+    # refer each IM3 side to the input against its neighbouring tone, as lna_trim does
     sides = []
-    for im3, near, far in ((im3s[0], tones[0], tones[1]), (im3s[1], tones[1], tones[0])):
+    for im3, tone in ((RX_IM3[0], RF), (RX_IM3[1], RF2)):
+        points = []
+        for pin, time, output in runs:
+            ratio = abs(phasor(time, output, tone, *LNA_RX_WINDOW)) / abs(phasor(time, output, im3, *LNA_RX_WINDOW))
+            points.append((pin, pin, pin - 20 * math.log10(ratio)))
+        try:
+            sides.append(iip3_two_levels(points))
+        except MeasureError as error:
+            fail(f"lna at code {code:03b}, 5.21 and 5.22 GHz: {error}")
+    print(f"model: lna at code {code:03b}, 5.21 and 5.22 GHz: IIP3 lower {sides[0][0]:.2f} dBm (slope {sides[0][1]:.2f}), "
+          f"upper {sides[1][0]:.2f} dBm (slope {sides[1][1]:.2f})", flush=True)
+    return min(sides)[0], runs
+
+
+def lna_cubic(runs, iip3_dbm, freq, gain, a1):
+    """a3 from the intercept at the receiver's spacing, on the side whose IM3 is larger, sign from the phasors."""
+    _, time, output = runs[0]
+    window = LNA_RX_WINDOW
+
+    # lower side pairs 5.20 GHz with 5.21 GHz, upper side 5.23 GHz with 5.22 GHz
+    sides = []
+    for im3, near, far in ((RX_IM3[0], RF, RF2), (RX_IM3[1], RF2, RF)):
         path = {f: gain[nearest(freq, f, "lna gain")] for f in (im3, near, far)}
         product = [phasor(time, output, f, *window) for f in (im3, near, far)]
         size = abs(product[0] / product[1])
@@ -171,30 +200,65 @@ def mixer_cubic(runs, path):
     return cubic_from_iip3(1.0, 10 ** (iip3 / 20), sign)
 
 
-def mixer_noise(values, folder, swing):
-    """Poles and output noise of the mixer and IF amplifier with the LO held at one extreme."""
+def frozen_phases(runs):
+    """Half the switch gate difference at evenly spaced phases of the last LO period in the window."""
+    time, signals = runs[0]
+    period = 1 / LO
+    moments = MIXER_WINDOW[1] - period + period * np.arange(LO_PHASES) / LO_PHASES
+    return np.interp(moments, time, signals["lo_i"]) / 2
+
+
+def mixer_noise(values, folder, holds):
+    """Poles with the LO held at its peak, and output noise averaged over frozen LO phases."""
     name = "mixer_noise"
-    lna_trim.run_deck("model_mixer_noise.sp", name, dict(values, **{"@swing@": f"{swing:.4f}"}), folder)
+    listed = " ".join(f"({hold:.5f})" for hold in holds)
+    log = lna_trim.run_deck("model_mixer_noise.sp", name,
+                            dict(values, **{"@peak@": f"{np.max(holds):.5f}", "@holds@": listed}), folder)
     freq, (z_mix, a_if) = data(folder, name + ".txt.ac", 2)
-    noise_freq, (onoise,) = data(folder, name + ".txt.noise", 1)
-    onoise = onoise[nearest(noise_freq, IF1, name)]
+    densities = [float(found) for found in re.findall(r"frozen phase \d+: .* output noise (\S+) V/rtHz", log)]
+    if len(densities) != len(holds):
+        fail(f"{name}: {len(densities)} frozen-phase noise figures in the log, not {len(holds)}")
     try:
         mixer_pole = pole_frequency(freq, z_mix)
         if_pole = pole_frequency(freq, a_if)
     except MeasureError as error:
         fail(f"{name}: {error}")
-    print(f"model: mixer output pole {mixer_pole / 1e6:.1f} MHz, IF amplifier pole {if_pole / 1e6:.1f} MHz, "
-          f"output noise {onoise * 1e9:.1f} nV/rtHz at 20 MHz (.noise estimate, LO held)", flush=True)
+    onoise = math.sqrt(float(np.mean(np.square(densities))))
+    peak = densities[int(np.argmax(np.abs(holds)))]
+    print(f"model: mixer output pole {mixer_pole / 1e6:.1f} MHz, IF amplifier pole {if_pole / 1e6:.1f} MHz", flush=True)
+    print(f"model: output noise {onoise * 1e9:.1f} nV/rtHz at 20 MHz, the mean power of .noise runs with the LO frozen "
+          f"at {len(holds)} phases of its period, which counts the switching pair near the crossings "
+          f"({peak * 1e9:.1f} nV/rtHz held at the peak, {min(densities) * 1e9:.1f} to {max(densities) * 1e9:.1f} over the phases)",
+          flush=True)
     return mixer_pole, if_pole, onoise
 
 
 def chain(values, folder, code):
-    """Conversion gain of the transistor chain at the trimmed code."""
-    name = f"chain_code{code}"
-    lna_trim.run_deck("model_chain.sp", name, dict(values, **lna_trim.bits(code)), folder)
-    time, (emf, if_i) = data(folder, name + ".txt", 2)
-    incident = abs(phasor(time, emf, RF, *CHAIN_WINDOW)) / 2
-    return dbv(phasor(time, if_i, IF1, *CHAIN_WINDOW)) - dbv(incident)
+    """Conversion gain and receiver intercept of the transistor chain at the trimmed code."""
+    window = CHAIN_WINDOW
+    levels = []
+    for pin in RX_LEVELS_DBM:
+        name = f"chain_code{code}_{abs(int(pin))}dbm"
+        lna_trim.run_deck("model_chain.sp", name, dict(values, **lna_trim.bits(code), **{"@pin@": f"{pin:g}"}), folder)
+        time, (emf, if_i) = data(folder, name + ".txt", 2)
+        incident = abs(phasor(time, emf, RF, *window)) / 2
+        amplitudes = {f: abs(phasor(time, if_i, abs(f - LO), *window)) for f in (RF, RF2) + RX_IM3}
+        levels.append((pin, incident, amplitudes))
+    pin, incident, amplitudes = levels[0]
+    gain_db = dbv(amplitudes[RF]) - dbv(incident)
+
+    # refer each IM3 side to the input against its neighbouring tone
+    sides = []
+    for im3, tone in ((RX_IM3[0], RF), (RX_IM3[1], RF2)):
+        points = [(pin, pin, pin - 20 * math.log10(found[tone] / found[im3])) for pin, _, found in levels]
+        try:
+            sides.append(iip3_two_levels(points))
+        except MeasureError as error:
+            fail(f"transistor chain at code {code:03b}: {error}")
+    print(f"model: transistor chain at code {code:03b}: gain {gain_db:.2f} dB at {pin:g} dBm, receiver IIP3 lower "
+          f"{sides[0][0]:.2f} dBm (slope {sides[0][1]:.2f}), upper {sides[1][0]:.2f} dBm (slope {sides[1][1]:.2f})",
+          flush=True)
+    return gain_db, min(sides)[0]
 
 
 def main():
@@ -202,23 +266,21 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"model at {corner}: block runs, the chain model and the transistor chain", flush=True)
 
-    # lna: intercepts at the corner's recorded code and with the sinker off, which lna_trim's search
-    # confirms in its own run, then gain, resonance and noise at both
+    # lna: intercepts at the receiver's tones at the corner's recorded code and with the sinker off,
+    # then gain, resonance and noise at both
     code = lna_trim.recorded_code(corner)
     print(f"model: sinker code {code:03b} recorded for {corner}", flush=True)
-    iip3 = {}
-    for each, (value, text) in lna_trim.intercepts(values, folder, sorted({code, 0})).items():
-        if value is None:
-            fail(f"code {each:03b} gave no intercept: {text}")
-        iip3[each] = value
-    lna_on, freq, gain = lna(values, folder, code)
-    lna_off, freq_off, gain_off = lna(values, folder, 0)
-    lna_on["a3"] = lna_cubic(folder, code, iip3[code], freq, gain, lna_on["a1"])
-    lna_off["a3"] = lna_cubic(folder, 0, iip3[0], freq_off, gain_off, lna_off["a1"])
+    blocks, intercepts = {}, {}
+    for each in sorted({code, 0}):
+        block, freq, gain = lna(values, folder, each)
+        intercepts[each], runs = lna_two_tone(values, folder, each)
+        block["a3"] = lna_cubic(runs, intercepts[each], freq, gain, block["a1"])
+        blocks[each] = block
+    lna_on, lna_off, lna_iip3 = blocks[code], blocks[0], intercepts[code]
 
-    # mixer and IF amplifier driven by the divider, then held for noise
+    # mixer and IF amplifier driven by the divider, then frozen for noise
     found = mixer(values, folder)
-    mixer_pole, if_pole, onoise = mixer_noise(values, folder, found["swing"])
+    mixer_pole, if_pole, onoise = mixer_noise(values, folder, frozen_phases(found["runs"]))
     path = lambda f: one_pole(f, mixer_pole) * one_pole(f, if_pole)  # noqa: E731
     c3 = mixer_cubic(found["runs"], path)
     gain_20 = found["gain"] * found["if_gain"]
@@ -242,20 +304,24 @@ def main():
     try:
         vvp = chain_model.compile_model(folder)
         model_cg = chain_model.conversion_gain_db(vvp, params, folder)
-        rx_iip3, slope = chain_model.receiver_iip3(vvp, params, folder)
+        rx_iip3, slope = chain_model.receiver_iip3(vvp, params, folder, levels_dbm=RX_LEVELS_DBM)
         nf = chain_model.noise_figure_db(vvp, params, folder)
     except MeasureError as error:
         fail(f"chain model: {error}")
-    transistor_cg = chain(values, folder, code)
+    transistor_cg, transistor_iip3 = chain(values, folder, code)
     lna_nf = 10 * math.log10(1 + (2 * lna_on["en"]) ** 2 / (4 * BOLTZMANN * T_REFERENCE * 50))
-    print(f"model: LNA NF {lna_nf:.2f} dB at code {code:03b}; receiver IIP3 slope {slope:.2f}")
-    print("model: nf_db is a .noise estimate carried through the model (double sideband)")
+    print(f"model: LNA NF {lna_nf:.2f} dB and IIP3 {lna_iip3:.2f} dBm at 5.21 and 5.22 GHz, code {code:03b}; "
+          f"receiver IIP3 slope {slope:.2f}")
+    print("model: nf_db is a double-sideband noise figure, from .noise estimates carried through the model")
 
     print(f"code = {code}")
+    print(f"lna_iip3_dbm = {lna_iip3:.2f}")
     print(f"model_cg_db = {model_cg:.3f}")
     print(f"chain_cg_db = {transistor_cg:.3f}")
     print(f"cg_error_db = {abs(model_cg - transistor_cg):.3f}")
     print(f"rx_iip3_dbm = {rx_iip3:.2f}")
+    print(f"chain_iip3_dbm = {transistor_iip3:.2f}")
+    print(f"iip3_error_db = {abs(rx_iip3 - transistor_iip3):.2f}")
     print(f"nf_db = {nf:.2f}")
 
 

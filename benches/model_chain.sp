@@ -1,4 +1,4 @@
-* giebel-rx chain at the trimmed sinker code, for the chain model
+* giebel-rx two-tone chain at the trimmed sinker code, for the chain model
 .include @header@
 .include @netlist@
 .include @lna@
@@ -14,8 +14,11 @@ vsink2 sink2 vss pwl(0 0 2n {@bit2@*vdd})
 vsink1 sink1 vss pwl(0 0 2n {@bit1@*vdd})
 vsink0 sink0 vss pwl(0 0 2n {@bit0@*vdd})
 
-* rf port: 50 ohm, 2 mV incident at 5.21 GHz
-vrf emf 0 dc 0 sin(0 4m 5.21g)
+* rf port: 50 ohm, two tones of @pin@ dBm available each
+* The second tone starts in antiphase, so that their low-frequency content at switch-on nearly cancels.
+.param emf_peak={2*sqrt(2*50*1e-3*10**(@pin@/10))}
+vrf1 emf1 0 dc 0 sin(0 {emf_peak} 5.21g)
+vrf2 emf emf1 dc 0 sin(0 {emf_peak} 5.22g 0 0 180)
 rrf emf rf_in 50
 
 * lo at 10.38 GHz from 50 ohm per side
@@ -35,11 +38,11 @@ clq if_q_p if_q_n 1p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save emf if_i_p if_i_n
+save emf emf1 if_i_p if_i_n
 tran 1p 200n 90n 3p
 set wr_singlescale
 set wr_vecnames
 let if_i = v(if_i_p) - v(if_i_n)
-wrdata @data@ emf if_i
+wrdata @data@ emf1 if_i
 .endc
 .end

@@ -1,4 +1,4 @@
-* mixer and IF amplifier noise and poles, LO held at one extreme, for the chain model
+* mixer and IF amplifier noise and poles with the LO frozen, for the chain model
 .include @header@
 .include @netlist@
 
@@ -16,12 +16,12 @@ rdiv ib_div vss 4k
 rrf vdd lna_out 150 noisy=0
 xcplna lna_out vss cparasitic c=20f
 
-* Both mixers load lna_out. The I mixer's switch gates are held @swing@ V either side of the switch bias,
-* the LO's peak in the channel, because ngspice has no periodic noise analysis.
+* Both mixers load lna_out. ngspice has no periodic noise analysis, so the I mixer's switch gates are
+* frozen at the LO's values at evenly spaced phases of one period, and the noise power is averaged.
 xmixi lna_out lo_i lo_i mix_i_p mix_i_n ib_mix_i vdd vss mixer
 xmixq lna_out lo_q lo_q mix_q_p mix_q_n ib_mix_q vdd vss mixer
-vholdp xmixi.gate_p xmixi.lo_bias dc @swing@
-vholdn xmixi.lo_bias xmixi.gate_n dc @swing@
+vholdp xmixi.gate_p xmixi.lo_bias dc 0
+vholdn xmixi.lo_bias xmixi.gate_n dc 0
 * Held, the transconductor would pass its gate network's noise at 20 MHz straight to the IF, which the
 * switching LO moves to 5.19 GHz in the channel, so its gate is grounded for AC.
 cquiet xmixi.gate vss 100p
@@ -49,10 +49,13 @@ itest mix_i_n mix_i_p dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* poles with the LO held at its peak
+alter vholdp dc = @peak@
+alter vholdn dc = @peak@
 op
 let shift = (v(mix_i_p) - v(mix_i_n))/2
 let unshift = -shift
-echo "mixer output step $&shift V each side"
 alter vshiftp dc = $&shift
 alter vshiftn dc = $&unshift
 op
@@ -62,8 +65,29 @@ ac dec 40 1meg 10g
 let z_mix = mag(v(mix_i_p) - v(mix_i_n))
 let a_if = mag((v(if_i_p) - v(if_i_n))/(v(mix_i_p) - v(mix_i_n)))
 wrdata @data@.ac z_mix a_if
-noise v(if_i_p, if_i_n) itest lin 5 10meg 50meg
-setplot previous
-wrdata @data@.noise onoise_spectrum
+
+* output noise at 20 MHz at each frozen phase, the IF amplifier input rebalanced each time
+setplot const
+compose holds values @holds@
+let count = length(holds)
+let index = 0
+while index < count
+  let hold = holds[index]
+  alter vholdp dc = $&hold
+  alter vholdn dc = $&hold
+  alter vshiftp dc = 0
+  alter vshiftn dc = 0
+  op
+  let shift = (v(mix_i_p) - v(mix_i_n))/2
+  let unshift = -shift
+  alter vshiftp dc = $&shift
+  alter vshiftn dc = $&unshift
+  noise v(if_i_p, if_i_n) itest lin 3 19meg 21meg
+  setplot previous
+  let density = onoise_spectrum[1]
+  echo "frozen phase $&const.index: gates held $&const.hold V, output noise $&density V/rtHz"
+  setplot const
+  let index = index + 1
+end
 .endc
 .end

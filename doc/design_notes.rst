@@ -188,6 +188,34 @@ Bias outputs about 10 % low at the ss corners
 Mixer and IF amplifier
 ----------------------
 
+Receiver intercept and noise budget
+  This budget was written before the mixer and IF amplifier were resized for the receiver's stretch goals. Its figures for the first-cut blocks come from the model bench of the clean-clone CI run of 4c0b059 and from exploration runs at tt that split the same waveforms at the mixer output. Every amplitude is referred to lna_out, where the model's mixer input sits, and G is the LNA's gain from the incident voltage to lna_out at 5.21 GHz (5.92 at tt, 5.85 at ff_hot).
+
+  Intercepts add as 1/A^2 = 1/A_lna^2 + (G/A_post)^2, with 1/A_post^2 = 1/A_mix^2 + (G_mix/A_if)^2. A receiver IIP3 of -10 dBm is 0.1 V incident. The LNA's 0.66 V at tt (+6.4 dBm, 100 MHz spacing) leaves A_post of at least 0.60 V at lna_out. The first cut reached 0.22 V: the mixer alone 0.59 V (IM3 at its own output) and the IF amplifier 0.50 V at its input, or 0.24 V at lna_out through the mixer's gain of 2.16. The IF amplifier therefore set 86 % of the post-LNA IM3.
+
+  The model's added noise factor follows F - F_lna = k (e_post/G)^2, with e_post in nV/rtHz at lna_out and k = 6.7 at tt and 6.1 at ff_hot (4c0b059: e_post 2.59 and 3.46 nV/rtHz, cascaded NF 4.77 and 6.20 dB against the LNA's 2.54 and 3.07 dB). A cascaded NF of 3.5 dB allows 0.44 of added factor at tt (e_post 1.59 nV/rtHz) and only 0.21 at ff_hot (1.05 nV/rtHz), where the first cut's noise is 1.34 times its tt value, so ff_hot binds and asks for about 0.8 nV/rtHz at tt. In the held-LO noise run at tt the transconductor gave 58 % of the output noise power, the loads 26 %, the switches 7 %, the LO bias replica 5 % and the IF amplifier 6.5 %. The IF amplifier's noise reaches the output without the double-sideband folding, so it counts as e_if / (sqrt(2) G_mix) at lna_out.
+
+  The budget by block at tt, for -10 dBm and 3.5 dB, is:
+
+  ================ ============== ================ =============== =====================
+  Block            IM3 share      Intercept        Noise share     Noise at lna_out
+  ================ ============== ================ =============== =====================
+  LNA              2 %            0.66 V incident  (F_lna 1.80)    ..
+  Mixer            40 %           0.95 V           60 %            1.23 nV/rtHz
+  IF amplifier     58 %           0.79 V x G_mix   40 %            1.0 nV/rtHz
+  ================ ============== ================ =============== =====================
+
+  Both rows ask the same of a block whatever the LNA's gain, because intercept and noise are both referred to the input. The mixer must improve its ratio of intercept to noise from 2.4e8 to 7.7e8 per rtHz and the IF amplifier from 2.5e8 (0.50 V against 2.03 nV/rtHz at its input) to about 5.6e8. Current scales that ratio only as its square root, so with about 7 mA left under 25 mW the gain must come from degeneration and bias point, and the ff_hot figure is not expected to be met.
+
+IF amplifier limited by its headroom
+  The first attempts at the budget's IF amplifier ran in a testbench with an ideal differential drive at the mixer's common mode, two tones at 20 and 30 MHz and a 10 kohm and 1 pF load (exploration runs, tt, common mode 0.85 V, tones of 20 and 40 mV). The first cut gave 12.0 dB, an input intercept of 0.50 V and 2.03 nV/rtHz. A 2 mA tail with 60 ohm of degeneration and 500 ohm loads reached 1.26 V at 2.67 nV/rtHz (4.7e8 per rtHz) but only 7.9 dB of gain. With 30 ohm the gain was 9.75 dB, and the tail left saturation at ss_cold with the mixer's common mode at 0.68 V. A tail at 1.4 uA/um kept a Vdsat near 0.12 V at -40 C, and an L = 0.25 um pair came within 6 to 56 mV of triode at ff_hot with the common mode at 1.02 V, where its intercept fell to 0.24 to 0.30 V. The loads can drop at most about 0.5 V before the pair leaves saturation at ff_hot, and the gain row then leaves room for only about 10 ohm of degeneration, because each further 15 ohm costs about 0.7 dB. The amplifier is now an L = 0.15 um pair at 1.9 mA with 10 ohm of rhigh degeneration and 530 ohm loads: 11.8 dB, 0.66 V and 1.82 nV/rtHz at tt (3.6e8 per rtHz), against the budget's 5.6e8. At ss_cold with the mixer's common mode 0.35 V below vdd its tail sits 3 mV under its saturation voltage, which the gain and intercept do not yet show.
+
+Mixer intercept set by the switching pair
+  The mixer attempts ran with the bench LO raised to 0.20 V at the switch gates, as the divider gives, and a 150 ohm stand-in for lna_out (exploration runs, tt, tones of 10 and 20 mV at 5.21 and 5.22 GHz, intercepts referred to lna_out, noise from .noise runs with the LO frozen at 8 phases). The first cut reached 0.64 V and 2.43 nV/rtHz. At 2.8 mA with 96 um switches and 250 ohm loads the noise fell to 1.70 nV/rtHz and the intercept to 0.38 V. A harder LO (0.27 V) and 162 um switches left it at 0.37 V. The same mixer with a linear transconductor reached 0.88 V, and the transconductor alone with its drain held reached 1.05 V, so the intercept comes from the switches steering the transconductor's second-order current near the crossings. Source inductance is the lever that raised it: 0.5, 1 and 2 nH gave 0.42, 0.51 and 0.83 V, but 2 nH left 2.3 dB of gain from lna_out, far under the mixer_gain row at the bench LO. A 525 ohm bleed from vdd to the common node carries 1.4 mA past the switches, so the loads can be 400 ohm at the same drop, which bought 3.4 dB of gain and 20 % less noise. With the bleed, 1.5 and 2 nH met the intercept better (0.52 and 0.62 V) but missed the row at the bench LO at ff_hot. Every point lies near 0.3 V of intercept per nV/rtHz of noise, against 0.26 for the first cut and 0.9 for the budget. The best candidate was 119 um at 2.95 mA with 1 nH, the bleed and 63 um switches: 9.5 dB from lna_out, 0.40 V and 1.29 nV/rtHz, which the next note explains was not kept. A trap for the second-order products near 10.4 GHz at the common node, or a mixer_gain row taken at the channel's LO level, would leave room for more inductance.
+
+Rebuilt mixer broke the sinker
+  The degenerated transconductor presents a real part at its gate, and each candidate mixer loaded lna_out with about 127 fF and 450 ohm at tt against 50 fF and 7.9 kohm for the first cut. With the old 5.2 nH load and its 200 ohm resistor the LNA gain fell to 8.0 dB (lna_ac at tt). With the resistor removed and Ld at 2.2 nH, so that the two mixers damp the tank, the gain came back to 13.1, 11.6 and 13.8 dB at tt, ss_cold and ff_hot, and the LNA's input noise at tt fell from 0.798 to 0.717 nV/rtHz. The sinker then stopped working: lna_trim at tt put every code between -3.22 and -3.18 dBm, against -3.89 dBm at code 000, a benefit of 0.71 dB against the 6 dB that the specification requires (signoff sim of lna_trim at the three corners, extracted core). In single-level two-tone runs at -30 dBm at tt with the 2.2 nH tank, the first-cut mixer gave -1.88 dBm on the worse side at code 100, the candidate with its coupling cut to 180 fF gave -0.32 dBm, and the candidate without its source inductor -9.48 dBm, so the mixer's own input adds IM3 at lna_out that the sinker, which acts at the cascode node, cannot cancel, and the lighter tank adds more. The first-cut mixer and the LNA tank are therefore kept, and the rebuilt IF amplifier alone went into the channel. A mixer input that keeps the sinker rows must hold its gate's nonlinear current away from lna_out, for example with a cascoded or buffered gate, and the LNA trim must be rerun with it.
+
 Switches did not commutate
   The first mixer had 18 um switches at 25 uA/um and 410 ohm loads, and its gain was 0.1 dB in a tt run of mixer_ifamp. With about 0.26 V differential at their gates the switches did not steer the current. The switches are now 48 um wide and the loads 810 ohm, and the IF amplifier was reworked so that the larger load drop still fits.
 
@@ -225,4 +253,4 @@ Model quadrature turned the other way
   The model's LO first made Q lag I by 90 degrees, so an RF tone above the LO landed at -20 MHz in I+jQ, where the channel puts it at +20 MHz. The model bench measures Q 90.00 degrees ahead of I at the switch gates (the Q mixer takes the inverted divider output), so the model's Q LO now leads I by 90 degrees plus the phase error.
 
 IF amplifier fault missed ss_cold
-  The planted fault that halves the IF amplifier's load resistors was first written as failing the ifamp_gain row at every corner. Its run gave 8.50, 10.13 and 7.07 dB at tt, ss_cold and ff_hot, so ss_cold still met 10 dB, where the gain without the fault has 3.8 dB of margin. The fault fails the row at tt and ff_hot, which is enough to catch it, and its description says so.
+  The planted fault that halves the IF amplifier's load resistors was first written as failing the ifamp_gain row at every corner. Its run gave 8.50, 10.13 and 7.07 dB at tt, ss_cold and ff_hot, so ss_cold still met 10 dB, where the gain without the fault has 3.8 dB of margin. The fault fails the row at tt and ff_hot, which is enough to catch it, and its description says so. The rebuilt IF amplifier has less margin, and its half-length loads give 9.28 dB at ss_cold, so that fault fails the row at every corner (7.28 dB at ff_hot, signoff sim of mixer_ifamp on a patched copy).

@@ -20,7 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from lna_trim import CODES, IM3, LEVELS_DBM, TONES, bits, code_intercept, db, recorded_code, tone_levels  # noqa: E402
+from lna_trim import CODES, IM3, LEVELS_DBM, TONES, WINDOW, bits, code_intercept, db, recorded_code, tone_levels  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.intercept import best_code  # noqa: E402
 from measure.ngspice import FAILURE, run_batch  # noqa: E402
@@ -530,6 +530,7 @@ class Variant:
                            (self.setup.inductor_path, self.paths["mixer"], self.paths["bias"]))
         values = {"@header@": self.header_path(seed), "@netlist@": self.paths["lna_core"], "@around@": around,
                   "@lna@": self.setup.lna_path, "@reltol@": RELTOL, "@step@": STEP, "@pin@": f"{pin:g}", "@data@": data,
+                  "@tone1@": f"{TONES[0]:g}", "@tone2@": f"{TONES[1]:g}", "@stop@": f"{WINDOW[1] + 0.05e-9:g}",
                   **bits(code)}
         deck = self.setup.files["template"]
         for key, value in values.items():

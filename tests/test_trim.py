@@ -168,3 +168,18 @@ def test_absent_code_table_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lna_trim, "RECORDED", str(tmp_path / "none.toml"))
     with pytest.raises(SystemExit):
         lna_trim.recorded_code("tt")
+
+
+def test_two_tone_bench_runs_at_the_recorded_tt_code():
+    with open(os.path.join(ROOT, "benches", "two_tone.sp")) as handle:
+        lines = handle.read().splitlines()
+    # a sinker pin is 1 when a source ramps it to vdd, 0 when it is tied to vss
+    levels = {"vss": "0"}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("vsink"):
+            levels[words[1]] = "1" if line.rstrip().endswith("{vdd})") else "?"
+    pins = next(line for line in lines if line.startswith("xdut ")).split()[10:13]
+    code = "".join(levels.get(pin, "?") for pin in pins)
+    print(f"two_tone sinker pins {pins}, code {code}")
+    assert code == format(lna_trim.recorded_code("tt"), "03b")
