@@ -8,15 +8,15 @@ Features
 
 The figures below are from the sign-off run of 2026-12-23 at the three corners, with the extracted LNA core.
 
-* Conversion gain of 32.0 to 35.1 dB, against the 20 dB that the specification requires.
+* Conversion gain of 32.1 to 34.7 dB, against the 20 dB that the specification requires.
 * S11 at 5.2 GHz of -12.6 dB or better.
 * LNA noise figure of 3.09 dB or less (.noise estimate).
 * LNA IIP3 after trim of +0.09 dBm or better, with 8.01 dB of sinker benefit at tt.
 * I/Q phase error under 0.9 degrees, worst of 20 mismatch samples at each corner.
-* 15.9 mW at tt, bench reference current included.
+* 17.9 mW at tt, bench reference current included.
 * Enable and a 3-bit sinker trim as pins, with no control logic.
 * Drawn LNA core of 8987 um2, DRC and LVS clean.
-* A timed real-number SystemVerilog model whose conversion gain agrees with the transistors within 0.16 dB at every corner.
+* A timed real-number SystemVerilog model whose conversion gain agrees with the transistors within 0.11 dB at every corner, and whose receiver intercept agrees with a transistor two-tone of the whole chain within 0.88 dB.
 
 Block diagram
 -------------
@@ -70,7 +70,7 @@ Ports
    * - if_i_p, if_i_n
      - output
      - 20 MHz differential I output
-     - Common mode near 0.81 V at tt (mixer_ifamp, schematic)
+     - Common mode near 0.70 V at tt (mixer_ifamp, schematic)
    * - if_q_p, if_q_n
      - output
      - 20 MHz differential Q output
@@ -153,16 +153,16 @@ Operating conditions
 Application information
 -----------------------
 
-Drive ibias with 100 uA sourced into the pin. The channel takes it whatever the state of en, so switch the reference off yourself if you need the standby current below. Drive lo2_p and lo2_n with a 10.38 GHz sine of 0.35 V peak per side from 50 ohm, biased near 0.6 V. The inputs are AC-coupled and the divider starts by itself, so the LO needs no sequencing. The IF outputs are DC-coupled and sit near 0.81 V at tt, so connect them to an input that draws no DC current and loads each pair with no less than 10 kohm in parallel with no more than 1 pF.
+Drive ibias with 100 uA sourced into the pin. The channel takes it whatever the state of en, so switch the reference off yourself if you need the standby current below. Drive lo2_p and lo2_n with a 10.38 GHz sine of 0.35 V peak per side from 50 ohm, biased near 0.6 V. The inputs are AC-coupled and the divider starts by itself, so the LO needs no sequencing. The IF outputs are DC-coupled and sit near 0.70 V at tt, so connect them to an input that draws no DC current and loads each pair with no less than 10 kohm in parallel with no more than 1 pF.
 
 Set the sinker code for your part and temperature with a two-tone measurement, as the trim search of lna_trim does: take the code with the highest intercept, and keep code 000 where no code helps. The codes recorded in `Sinker trim`_ are those of the three corners. The gain, S11 and noise figures below are taken at code 111, the largest sinker current.
 
 Electrical characteristics
 --------------------------
 
-Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-23" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit 4c0b059 on 2026-12-23.
+Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-23" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit e2ae8c1 on 2026-12-23.
 
-The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise. At the chosen codes lna_trim gives 0.03 to 0.13 dB more LNA gain and 0.01 to 0.04 dB less NF than code 111 in the same run. The intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, and lna_trim picks one sinker code per corner. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
+The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise. At the chosen codes lna_trim gives 0.03 to 0.13 dB more LNA gain and 0.01 to 0.04 dB less NF than code 111 in the same run. The LNA intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, and lna_trim picks one sinker code per corner. The receiver intercept rows use the receiver's tones, 5.21 and 5.22 GHz, with the LO at 5.19 GHz, and read the IM3 at 10 and 40 MHz. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +179,9 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Conversion gain, 5.21 GHz incident voltage to 20 MHz differential I output
      - min 20
      - dB
-     - 34.2
-     - 35.1
-     - 32.0
+     - 34.0
+     - 34.7
+     - 32.1
      - extracted
      - chain, sign-off 2026-12-23
    * - S11 at 5.2 GHz
@@ -291,31 +291,31 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Mixer gain, differential IF over the transconductor gate voltage, bench LO of 0.15 V peak per side
      - min 4
      - dB
-     - 6.86
-     - 8.50
-     - 4.95
+     - 6.91
+     - 8.57
+     - 5.00
      - schematic
      - mixer_ifamp, sign-off 2026-12-23
    * - IF amplifier gain, loaded by 10 kohm in parallel with 1 pF
      - min 10
      - dB
-     - 12.09
-     - 13.78
-     - 10.67
+     - 11.82
+     - 13.17
+     - 10.69
      - schematic
      - mixer_ifamp, sign-off 2026-12-23
    * - 20 MHz tone over its image in I + jQ, from power-up, a nominal function check without mismatch
      - min 20
      - dB
-     - 91.5
+     - 91.1
      - 84.4
-     - 87.2
+     - 87.1
      - extracted
      - chain, sign-off 2026-12-23
    * - Weaker IF tone over its image in I + jQ, tones at 5.21 and 5.22 GHz, a nominal function check without mismatch
      - min 20 at tt
      - dB
-     - 90.7
+     - 91.3
      -
      -
      - extracted
@@ -323,7 +323,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Total power, bench reference current included
      - max 30 at tt
      - mW
-     - 15.9
+     - 17.9
      -
      -
      - extracted
@@ -331,15 +331,15 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Supply current with en low, DC, reference current aside
      -
      - uA
-     - 0.40
-     - 0.003
-     - 14.4
+     - 0.68
+     - 0.005
+     - 22.8
      - extracted
      - standby, ``make standby``
    * - Time from en rising to an IF within 1 % of its final amplitude
      -
      - ns
-     - 40
+     - 35
      - 45
      - 35
      - extracted
@@ -355,45 +355,85 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Model conversion gain, 5.21 GHz to 20 MHz differential I output
      -
      - dB
-     - 34.10
-     - 35.04
-     - 31.97
+     - 33.94
+     - 34.63
+     - 32.07
      - model
      - model, sign-off 2026-12-23
    * - Transistor chain conversion gain at the trimmed code, as the model bench runs it
      -
      - dB
-     - 34.20
-     - 35.20
-     - 32.01
+     - 34.01
+     - 34.75
+     - 32.08
      - extracted
      - model, sign-off 2026-12-23
    * - Model conversion gain less transistor chain conversion gain, magnitude
      - max 1
      - dB
-     - 0.10
-     - 0.16
-     - 0.03
+     - 0.07
+     - 0.11
+     - 0.01
      - model
      - model, sign-off 2026-12-23
    * - Receiver IIP3, tones at 5.21 and 5.22 GHz, LO 5.19 GHz (stretch row, printed and not binding)
      - min -10
      - dBm
-     - -18.79
-     - -20.35
-     - -17.82
+     - -16.41
+     - -17.14
+     - -16.82
      - model
      - model, sign-off 2026-12-23
-   * - Cascaded noise figure, double sideband, a .noise estimate carried through the model (stretch row, printed and not binding)
+   * - Cascaded noise figure, double sideband, from frozen-LO .noise estimates carried through the model (stretch row, printed and not binding)
      - max 3.5
      - dB
-     - 4.77
-     - 5.05
-     - 6.20
+     - 4.86
+     - 4.87
+     - 6.48
      - model
      - model, sign-off 2026-12-23
+   * - Receiver IIP3, transistor chain at the recorded sinker code, -44 and -38 dBm per tone
+     -
+     - dBm
+     - -17.30
+     - -17.41
+     - -17.38
+     - extracted
+     - model, sign-off 2026-12-23
+   * - Model receiver IIP3 less transistor chain receiver IIP3, magnitude
+     - max 1.5 at tt
+     - dB
+     - 0.88
+     -
+     -
+     - model
+     - model, sign-off 2026-12-23
+   * - Receiver IIP3, transistor two-tone at code 011, -44 and -38 dBm per tone
+     -
+     - dBm
+     - -17.35
+     -
+     -
+     - extracted
+     - two_tone, sign-off 2026-12-23
+   * - LNA IIP3 at the receiver's tones, 5.21 and 5.22 GHz, at the recorded sinker code
+     -
+     - dBm
+     - 7.07
+     - -0.13
+     - 10.02
+     - extracted
+     - model, sign-off 2026-12-23
+   * - Mixer and IF amplifier intercept at the mixer input, worse IM3 side
+     -
+     - dBV
+     - -10.78
+     - -11.95
+     - -11.37
+     - schematic
+     - model, sign-off 2026-12-23
 
-The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. With mismatch, an I/Q phase error of 0.87 degrees alone limits the image rejection to about 42 dB. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model.
+The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. With mismatch, an I/Q phase error of 0.87 degrees alone limits the image rejection to about 42 dB. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is double sideband and is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model, and the mixer's estimate averages .noise runs with the LO frozen at 16 phases of its period, which counts the switching pair near the crossings. The model's agreement with the transistors on the receiver intercept is judged at tt only, and the figures at the other corners are printed for information. The two transistor intercepts at tt come from separate runs of the same chain (the model bench's own and two_tone) and differ by 0.05 dB.
 
 Sinker trim
 -----------
@@ -563,9 +603,9 @@ Every run starts from a supply ramp of 2 ns with no initial condition on any nod
 Enable and standby
 ------------------
 
-With en low the bias block takes the reference current into its own switch and pulls every mirror gate to its rail, so every block is off. The supply current from vdd is then 0.40 uA at tt, 0.003 uA at ss_cold and 14.4 uA at ff_hot, where it is the off-state leakage of the wide tail devices (``make standby``, doc/results/standby.txt, extracted core). The 100 uA into ibias still flows unless you switch the reference off. Nothing oscillates with the LO running while en is low.
+With en low the bias block takes the reference current into its own switch and pulls every mirror gate to its rail, so every block is off. The supply current from vdd is then 0.68 uA at tt, 0.005 uA at ss_cold and 22.8 uA at ff_hot, where it is the off-state leakage of the wide tail devices (``make standby``, doc/results/standby.txt, extracted core). The 100 uA into ibias still flows unless you switch the reference off. Nothing oscillates with the LO running while en is low.
 
-When en rises, the IF I output is within 1 % (0.09 dB) of its final amplitude 40 ns later at tt, 45 ns at ss_cold and 35 ns at ff_hot. Every bias node is within 1 mV of its final value after 49, 68 and 40 ns, and M1's gate, behind its 12 kohm bias resistor, is the last (``make enable-settle``, doc/results/enable_settle.txt, extracted core). Both runs start from the DC state with en low. After a supply ramp with en low the bias outputs float and take microseconds to drain, so keep the supply up for several microseconds before you rely on these times.
+When en rises, the IF I output is within 1 % (0.09 dB) of its final amplitude 35 ns later at tt, 45 ns at ss_cold and 35 ns at ff_hot. Every bias node is within 1 mV of its final value after 49, 68 and 40 ns, and M1's gate, behind its 12 kohm bias resistor, is the last (``make enable-settle``, doc/results/enable_settle.txt, extracted core). Both runs start from the DC state with en low. After a supply ramp with en low the bias outputs float and take microseconds to drain, so keep the supply up for several microseconds before you rely on these times.
 
 Corner crossings
 ----------------
@@ -630,7 +670,7 @@ No row was missed. The worst figure of each row over the four crossings is given
      - lna_ac
    * - Mixer and IF amplifier gain, IF output over the transconductor gate voltage at 20 MHz (dB)
      -
-     - 15.3
+     - 15.4
      - ff_hot_low
      - mixer_ifamp
    * - Bias output current, 100 uA outputs (uA)
@@ -669,20 +709,20 @@ Typical performance curves
 
    IF spectrum of I and Q for a 5.21 GHz tone at tt, extracted LNA core (chain, ``make if-tone``).
 
-Away from the LO the conversion gain falls mostly through the IF poles (77 MHz at the mixer output and 162 MHz at the IF amplifier at tt), because the IF is the distance from 5.19 GHz. It stays above 27.6 dB from 5.10 to 5.30 GHz at tt (doc/results/model_cg_frequency_tt.txt). The receiver IM3 curves stop at -30 dBm per tone, because a cubic model holds only below its 1 dB compression point.
+Away from the LO the conversion gain falls mostly through the IF poles (78 MHz at the mixer output and 236 MHz at the IF amplifier at tt), because the IF is the distance from 5.19 GHz. It stays above 28.2 dB from 5.10 to 5.30 GHz at tt (doc/results/model_cg_frequency_tt.txt, 28.29 to 34.25 dB). The receiver IM3 curves stop at -30 dBm per tone, because a cubic model holds only below its 1 dB compression point.
 
 Behavioural model
 -----------------
 
 model/ holds a timed real-number SystemVerilog model of the chain, which runs in Icarus. The LNA is y = a1 x + a3 x^3 with an input-referred noise and its load resonance (f0, Q). The I and Q mixers each have a conversion gain gc, a cubic term c3, an output pole fp and an input-referred noise en, and are driven by the 5.19 GHz LO with its I/Q phase error. The IF amplifiers have a gain a0 and a pole fp, and drive 10 kohm in parallel with 1 pF.
 
-The model bench (benches/model.py) takes every coefficient from block simulations at the corner it runs in, runs the model, and compares its conversion gain with the transistor chain at that corner. The difference must be 1 dB or less. The receiver IIP3 and the cascaded noise figure come from the model only. The block runs are the following.
+The model bench (benches/model.py) takes every coefficient from block simulations at the corner it runs in, runs the model, and compares its conversion gain and its receiver intercept with a two-tone run of the transistor chain at that corner. The gains must agree within 1 dB at every corner and the intercepts within 1.5 dB at tt. The cascaded noise figure comes from the model only. The block runs are the following.
 
-* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs at that code and at code 000, at -36 and -30 dBm per tone, give their intercepts by lna_trim's rule. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
-* Mixer and IF amplifier. Two transient runs drive both mixers from the divider at transistor level (10.38 GHz bench LO) with the bias block, the IF amplifiers and their loads. Two tones at 5.21 and 5.22 GHz, 10 and 20 mV each, reach the mixer input from a 150 ohm stand-in for the LNA output. They give the mixer and IF amplifier gains at 20 MHz, the I/Q phase error at the switch gates and the pair's intercept, which the model carries as c3 at the mixer input. An .ac and .noise run with the I mixer's LO held at its peak gives both poles and the output noise at 20 MHz, referred to the mixer input as en. That noise is an estimate, because ngspice has no periodic noise analysis.
-* Chain. The transistor chain at the trimmed code gives the conversion gain that the model is compared with.
+* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs at that code and at code 000, at the receiver's tones (5.21 and 5.22 GHz, 10 MHz apart) and at -36 and -30 dBm per tone, with the channel's bias block, give their intercepts by lna_trim's slope rule. The LNA's intercept at this spacing is 0.7 dB higher at tt than at lna_trim's 100 MHz spacing. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
+* Mixer and IF amplifier. Two transient runs drive both mixers from the divider at transistor level (10.38 GHz bench LO) with the bias block, the IF amplifiers and their loads. Two tones at 5.21 and 5.22 GHz, 10 and 20 mV each, reach the mixer input from a 150 ohm stand-in for the LNA output. They give the mixer and IF amplifier gains at 20 MHz, the I/Q phase error at the switch gates and the pair's intercept, which the model carries as c3 at the mixer input. An .ac run with the I mixer's LO held at its peak gives both poles. Sixteen .noise runs with the I mixer's switch gates frozen at the LO's values at evenly spaced phases of one period, taken from the transient, give the output noise at 20 MHz as the mean of their noise powers. Near the crossings both switches conduct and their noise reaches the IF, which a run held at the peak leaves out (at tt the phases give 29.3 to 34.5 nV/rtHz, the mean 31.7 nV/rtHz and the peak 30.4 nV/rtHz). The transconductor's gate is grounded for AC in these runs, because in the channel the LO moves its gate network's IF noise to 5.19 GHz. The output noise is referred to the mixer input as en, divided by the square root of 2 because white noise there folds from both sidebands. This is an estimate, because ngspice has no periodic noise analysis, and it still counts the transconductor's flicker noise at 20 MHz, which the LO moves away in the channel.
+* Chain. Two runs of the transistor chain at the recorded code, with tones at 5.21 and 5.22 GHz at -44 and -38 dBm each, give the conversion gain (at -44 dBm) and the receiver intercept that the model is compared with. The model runs its own two-tone at the same levels.
 
-The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds. At tt the mixer and IF amplifier's intercept is about -13 dBV at the mixer input, which the LNA's gain of 15.7 dB at 5.21 GHz brings to about -18.8 dBm at the RF port, far below the LNA's own intercept. The receiver IIP3 is therefore the same with the sinker trimmed or off (doc/results/model_im3_tt.txt), and it misses the -10 dBm stretch goal.
+The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds. At tt the mixer and IF amplifier's intercept is -10.8 dBV at the mixer input, which the LNA's gain of 15.5 dB at 5.21 GHz brings to -16.4 dBm at the RF port, far below the LNA's own intercept. The receiver IIP3 therefore hardly moves with the sinker trimmed or off (doc/results/model_im3_tt.txt), and it misses the -10 dBm stretch goal. The budget below gives each block's share.
 
 .. list-table::
    :header-rows: 1
@@ -703,9 +743,9 @@ The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds
    * - LNA
      - a3, cubic term at the trimmed code
      - 1/V^2
-     - -18.6
-     - 88.5
-     - 13.7
+     - 16.1
+     - 86.3
+     - 7.75
    * - LNA
      - en, input-referred noise at the incident voltage
      - nV/sqrt(Hz)
@@ -727,27 +767,27 @@ The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds
    * - Mixer
      - gc, conversion gain below its pole
      - V/V
-     - 2.229
-     - 2.293
-     - 1.998
+     - 2.245
+     - 2.308
+     - 2.014
    * - Mixer
      - c3, cubic term at the mixer input, mixer and IF amplifier together
      - 1/V^2
-     - -27.6
-     - -43.6
-     - -23.3
+     - -16.0
+     - -20.9
+     - -18.3
    * - Mixer
      - fp, output pole
      - MHz
-     - 76.7
-     - 54.1
-     - 134.1
+     - 77.6
+     - 55.1
+     - 137.5
    * - Mixer
-     - en, input-referred noise, mixer and IF amplifier together (.noise estimate)
+     - en, input-referred noise, mixer and IF amplifier together (frozen-LO .noise average)
      - nV/sqrt(Hz)
-     - 2.59
-     - 2.96
-     - 3.46
+     - 2.67
+     - 2.82
+     - 3.70
    * - LO
      - I/Q phase error at the switch gates, nominal
      - deg
@@ -757,17 +797,49 @@ The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds
    * - IF amplifier
      - a0, gain below its pole into 10 kohm and 1 pF
      - V/V
-     - 4.007
-     - 4.746
-     - 3.470
+     - 3.880
+     - 4.456
+     - 3.464
    * - IF amplifier
      - fp, pole
      - MHz
-     - 161.5
-     - 143.4
-     - 179.0
+     - 235.8
+     - 199.6
+     - 271.1
 
-The coefficients are those that the model bench printed in the sign-off run of 2026-12-23 (trimmed codes 100, 000 and 011). The LNA at ss_cold runs at code 000, where its cubic term has the opposite sign to that at tt.
+The coefficients are those that the model bench printed in the sign-off run of 2026-12-23 (recorded codes 011, 000 and 001). The LNA at ss_cold runs at code 000, where its cubic term has the opposite sign to that at tt.
+
+Receiver intercept and noise budget
+-----------------------------------
+
+Intercepts add as 1/A^2 = 1/A_lna^2 + (G/A_mix)^2 + (G G_mix/A_if)^2, where A is a block's input intercept amplitude, G the LNA's gain from the incident voltage to lna_out (5.92 at 5.21 GHz at tt) and G_mix the mixer's gain. A receiver IIP3 of -10 dBm is 0.1 V incident. The noise that the stages behind the LNA add follows F - F_lna = k (e/G)^2, with e their input noise at lna_out in nV/rtHz and k near 6.5. A cascaded noise figure of 3.5 dB allows 0.44 of added noise factor at tt (e of 1.6 nV/rtHz) and 0.21 at ff_hot (1.05 nV/rtHz), where the LNA alone gives 3.07 dB. The budget was set before the blocks were resized (design notes, "Receiver intercept and noise budget"). The table compares it with the channel at tt. The intercepts and the noise of the mixer and IF amplifier together come from the model bench of the sign-off run, the mixer's own intercept from an exploration run on the same mixer (IM3 at its own output), and the IF amplifier's own figures from an exploration testbench with an ideal drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Block
+     - Budget at tt
+     - Channel at tt
+     - Source
+   * - LNA
+     - 0.66 V incident, 2 % of the IM3
+     - 0.71 V incident (+7.07 dBm)
+     - model bench, sign-off 2026-12-23
+   * - Mixer
+     - 0.95 V at lna_out, 1.23 nV/rtHz
+     - 0.59 V at lna_out
+     - exploration run, tt
+   * - IF amplifier
+     - 0.79 V x G_mix at its input, 1.41 nV/rtHz x G_mix
+     - 0.66 V and 1.82 nV/rtHz at its input, G_mix 2.2
+     - exploration testbench, tt
+   * - Mixer and IF amplifier together
+     - 0.60 V and 1.6 nV/rtHz at lna_out
+     - 0.29 V (-10.78 dBV) and 2.67 nV/rtHz at lna_out
+     - model bench, sign-off 2026-12-23
+
+The IF amplifier still sets about three quarters of the receiver's IM3, and the mixer's noise behind the LNA's gain sets its noise figure. The IF pair's loads can drop about 0.5 V before it leaves saturation at ff_hot, and the gain row then leaves room for about 10 ohm of degeneration, so its intercept grew by 2.6 dB only. A rebuilt mixer with four times the current, source inductance and a current bleed halved its noise, but its input added IM3 at lna_out that the sinker cannot cancel, and it was not kept (design notes, "Rebuilt mixer broke the sinker").
 
 Layout
 ------
@@ -865,10 +937,10 @@ Divider start-up
   A 0.28 uA offset sink on one master latch output makes the divider start by itself from power-up, without an initial condition. Without it the loop holds its balanced state and divides only once rounding error grows.
 
 Receiver intercept and noise
-  The original reports a receiver IIP3 of -10 dBm and a noise figure near 3.5 dB, which are this IP's stretch goals. Here the model gives -17.6 to -20.2 dBm and 4.9 to 6.4 dB over the corners. The mixer and IF amplifier set both: their intercept is about -13 dBV at the mixer input, and their noise counts for as much as the LNA's behind the LNA's 15 dB of gain. A more linear IF amplifier and more LNA gain are the changes that would close the gap. They are not made, because these rows are stretch goals and every binding row of the specification is met.
+  The original reports a receiver IIP3 of -10 dBm and a noise figure near 3.5 dB at 31 dB of gain, which are this IP's stretch goals, from an LNA of 10 dB gain. Here the model gives -16.4 to -17.1 dBm and 4.9 to 6.5 dB over the corners, double sideband. The mixer and IF amplifier set both (see `Receiver intercept and noise budget`_). The IF amplifier was rebuilt with degeneration at 1.9 mA, which raised the receiver intercept by 1.0 to 3.2 dB. The mixer was not rebuilt, because a lower-noise mixer with source inductance loaded lna_out with a nonlinear input that stopped the sinker from working.
 
 Noise figure
-  The original reports noise from periodic noise analysis. ngspice has none, so every noise figure here is a .noise estimate with the source referred to 290 K, and says so.
+  The original reports noise from periodic noise analysis. ngspice has none, so every noise figure here is a .noise estimate with the source referred to 290 K, and says so. The mixer's estimate averages .noise runs with the LO frozen over its period, and the cascaded figure is double sideband.
 
 Out of scope and later work
 ---------------------------
@@ -886,7 +958,7 @@ The project judges every figure with the ``signoff`` command, and only its verdi
 
    make test
 
-``make test``, which ``.ci/run`` calls, runs the tests of the measurement, model and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-23 (commit 4c0b059, 16.0 minutes on 8 cores), signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN, so the channel is not signed off. Its two failing rows stand in signoff/pending. Both planted circuit faults were caught in that run: IF amplifier load resistors at half their length fail ifamp_gain, and Ls entered as 7 nH fails s11. The planted layout fault of signoff/lna_core.toml fails LVS.
+``make test``, which ``.ci/run`` calls, runs the tests of the measurement, model and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-23 (commit e2ae8c1, 18.6 minutes on 8 cores), signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN, so the channel is not signed off. Its two failing rows stand in signoff/pending. Both planted circuit faults were caught in that run: IF amplifier load resistors at half their length fail ifamp_gain, and Ls entered as 7 nH fails s11. The planted layout fault of signoff/lna_core.toml fails LVS.
 
 .. list-table::
    :header-rows: 1
@@ -903,6 +975,6 @@ The project judges every figure with the ``signoff`` command, and only its verdi
      - M1 Vds 0.379 V at ss_cold against 0.45 V. Three recorded attempts with a wider cascode device reached 0.453 V but cut the tt sinker benefit to 1.0 to 2.4 dB.
    * - rx_iip3, cascaded_nf (stretch rows)
      - missed, printed and not binding
-     - -20.35 dBm at ss_cold against -10 dBm, and 6.20 dB at ff_hot against 3.5 dB, from the model
+     - -17.14 dBm at ss_cold against -10 dBm, and 6.48 dB at ff_hot against 3.5 dB (4.86 dB at tt), from the model. The IF amplifier and the mixer set both (budget above).
 
-Design runs that are too long for CI are recorded under doc/results/, each file naming its generator and make target. This datasheet quotes ``make sinker-mismatch``, ``make sinker-sensitivity``, ``make trim-convergence``, ``make iip3-sweep``, ``make divider-startup``, ``make crossings``, ``make g3``, ``make standby``, ``make enable-settle``, ``make model-im3`` and ``make model-cg-frequency``.
+Design runs that are too long for CI are recorded under doc/results/, each file naming its generator and make target. This datasheet quotes ``make sinker-mismatch``, ``make sinker-sensitivity``, ``make trim-convergence``, ``make iip3-sweep``, ``make divider-startup``, ``make crossings``, ``make g3``, ``make standby``, ``make enable-settle``, ``make model-im3``, ``make model-cg-frequency`` and ``make model-if-fault``.

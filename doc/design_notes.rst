@@ -207,6 +207,8 @@ Receiver intercept and noise budget
 
   Both rows ask the same of a block whatever the LNA's gain, because intercept and noise are both referred to the input. The mixer must improve its ratio of intercept to noise from 2.4e8 to 7.7e8 per rtHz and the IF amplifier from 2.5e8 (0.50 V against 2.03 nV/rtHz at its input) to about 5.6e8. Current scales that ratio only as its square root, so with about 7 mA left under 25 mW the gain must come from degeneration and bias point, and the ff_hot figure is not expected to be met.
 
+  Against this budget the channel of the clean-clone CI run of e2ae8c1 gives a receiver IIP3 of -16.41, -17.14 and -16.82 dBm and a cascaded NF (double sideband) of 4.86, 4.87 and 6.48 dB at tt, ss_cold and ff_hot, so both stretch goals are still missed. The mixer and IF amplifier together reach 0.29 V (-10.78 dBV) at lna_out at tt, where the IF amplifier, now at 0.66 V at its input, still sets about three quarters of the post-LNA IM3 and the first-cut mixer's 0.59 V the rest. Their noise of 2.67 nV/rtHz at lna_out is mostly the mixer's transconductor and loads. The notes below record what was tried on each block.
+
 IF amplifier limited by its headroom
   The first attempts at the budget's IF amplifier ran in a testbench with an ideal differential drive at the mixer's common mode, two tones at 20 and 30 MHz and a 10 kohm and 1 pF load (exploration runs, tt, common mode 0.85 V, tones of 20 and 40 mV). The first cut gave 12.0 dB, an input intercept of 0.50 V and 2.03 nV/rtHz. A 2 mA tail with 60 ohm of degeneration and 500 ohm loads reached 1.26 V at 2.67 nV/rtHz (4.7e8 per rtHz) but only 7.9 dB of gain. With 30 ohm the gain was 9.75 dB, and the tail left saturation at ss_cold with the mixer's common mode at 0.68 V. A tail at 1.4 uA/um kept a Vdsat near 0.12 V at -40 C, and an L = 0.25 um pair came within 6 to 56 mV of triode at ff_hot with the common mode at 1.02 V, where its intercept fell to 0.24 to 0.30 V. The loads can drop at most about 0.5 V before the pair leaves saturation at ff_hot, and the gain row then leaves room for only about 10 ohm of degeneration, because each further 15 ohm costs about 0.7 dB. The amplifier is now an L = 0.15 um pair at 1.9 mA with 10 ohm of rhigh degeneration and 530 ohm loads: 11.8 dB, 0.66 V and 1.82 nV/rtHz at tt (3.6e8 per rtHz), against the budget's 5.6e8. At ss_cold with the mixer's common mode 0.35 V below vdd its tail sits 3 mV under its saturation voltage, which the gain and intercept do not yet show.
 
@@ -215,6 +217,9 @@ Mixer intercept set by the switching pair
 
 Rebuilt mixer broke the sinker
   The degenerated transconductor presents a real part at its gate, and each candidate mixer loaded lna_out with about 127 fF and 450 ohm at tt against 50 fF and 7.9 kohm for the first cut. With the old 5.2 nH load and its 200 ohm resistor the LNA gain fell to 8.0 dB (lna_ac at tt). With the resistor removed and Ld at 2.2 nH, so that the two mixers damp the tank, the gain came back to 13.1, 11.6 and 13.8 dB at tt, ss_cold and ff_hot, and the LNA's input noise at tt fell from 0.798 to 0.717 nV/rtHz. The sinker then stopped working: lna_trim at tt put every code between -3.22 and -3.18 dBm, against -3.89 dBm at code 000, a benefit of 0.71 dB against the 6 dB that the specification requires (signoff sim of lna_trim at the three corners, extracted core). In single-level two-tone runs at -30 dBm at tt with the 2.2 nH tank, the first-cut mixer gave -1.88 dBm on the worse side at code 100, the candidate with its coupling cut to 180 fF gave -0.32 dBm, and the candidate without its source inductor -9.48 dBm, so the mixer's own input adds IM3 at lna_out that the sinker, which acts at the cascode node, cannot cancel, and the lighter tank adds more. The first-cut mixer and the LNA tank are therefore kept, and the rebuilt IF amplifier alone went into the channel. A mixer input that keeps the sinker rows must hold its gate's nonlinear current away from lna_out, for example with a cascoded or buffered gate, and the LNA trim must be rerun with it.
+
+Mixer benches did not reach the inductor cell
+  With the candidate mixer's source inductor in place, mixer_ifamp and mixer_vds failed with "unknown subckt" for the inductor, because signoff supplies only the cells that a deck instantiates itself. A copy of the LNA's load tank (Ld and its Ctune) now stood in for lna_out in both decks during the trial, and the decks went back to the 150 ohm stand-in when the first-cut mixer was kept.
 
 Switches did not commutate
   The first mixer had 18 um switches at 25 uA/um and 410 ohm loads, and its gain was 0.1 dB in a tt run of mixer_ifamp. With about 0.26 V differential at their gates the switches did not steer the current. The switches are now 48 um wide and the loads 810 ohm, and the IF amplifier was reworked so that the larger load drop still fits.
@@ -241,7 +246,13 @@ Held LO saturated the IF amplifier
   The first noise estimate of the mixer and IF amplifier held the I mixer's switch gates 0.21 V either side of their bias, as at the LO's peak. The whole transconductor current then flowed into one load, which put a 0.65 V step across the DC-coupled IF amplifier input, and its gain in the .ac run was 0.007 instead of 4 (benches/model_mixer_noise.sp at tt). Two DC sources between the mixer output and the IF amplifier input now take half the step out of each side, set from an operating point run inside the deck. They carry the signal and noise unchanged, and the IF amplifier input offset is 1 uV.
 
 Held transconductor passed its gate network's noise
-  With the LO held, the transconductor amplifies the 10 kohm gate resistor's noise at 20 MHz straight to the IF, and the output noise read 185 nV/rtHz at tt. In the channel the switching LO moves that noise to 5.19 GHz, where the coupling capacitor shunts it to lna_out. The deck now grounds the transconductor gate for AC (100 pF), which leaves the channel noise of the transconductor, switch, loads and IF amplifier: 31.4 nV/rtHz at tt. This is an estimate, because ngspice has no periodic noise analysis. The noise at the LO crossings and the transconductor's noise folded from the LO harmonics are not in it.
+  With the LO held, the transconductor amplifies the 10 kohm gate resistor's noise at 20 MHz straight to the IF, and the output noise read 185 nV/rtHz at tt. In the channel the switching LO moves that noise to 5.19 GHz, where the coupling capacitor shunts it to lna_out. The deck now grounds the transconductor gate for AC (100 pF), which leaves the channel noise of the transconductor, switch, loads and IF amplifier: 31.4 nV/rtHz at tt. This is an estimate, because ngspice has no periodic noise analysis. The noise at the LO crossings was not in it at first (see "Held LO left out the crossings").
+
+Held LO left out the crossings
+  The held-LO noise run counted the transconductor, loads and IF amplifier with the switches fully steered, and left out the switching pair's noise near the LO crossings, where both switches conduct. The deck now freezes the switch gates at the LO's values at 16 evenly spaced phases of one period, taken from the mixer transient, and averages the output noise power. At tt with the first-cut IF amplifier the phases gave 30.4 to 35.7 nV/rtHz, the mean 32.9 nV/rtHz against 31.5 nV/rtHz held at the peak, and the cascaded NF rose from 4.77 to 4.91 dB (model bench at tt, exploration run). The gate stays grounded for AC, and the transconductor's flicker noise at 20 MHz is still counted, which the LO moves away in the channel.
+
+Frozen LO values merged into one
+  The first frozen-LO deck listed the gate values for ngspice's ``compose`` separated by spaces, and ngspice read "0.0 -0.1 -0.207" as one expression, so the third phase was held at -0.307 V and the loop stopped after three phases. Each value is now written in parentheses.
 
 Noise plot names in ngspice
   ngspice numbers its plots across every analysis of a deck, so after an op and an .ac run the noise spectrum was not in noise1 and the deck failed on a missing vector. The decks now take the spectrum with ``setplot previous`` after the noise run.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The built specification was read as a whole (H1 to H8, with J1 to J5 from the plan's new sections), and the sinker rework after it (K1 to K5). Cases that a later stage closes name that stage and the run planned for them. The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
+The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The built specification was read as a whole (H1 to H8, with J1 to J5 from the plan's new sections), and the sinker rework after it (K1 to K5). H3, H5, H7, H8, J1 and K5 were then worked in the receiver intercept and noise stage. Cases that a later stage closes name that stage and the run planned for them. The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - H3
      - The model was compared with transistors on conversion gain only. Its LNA cubic was fitted at 100 MHz tone spacing, the mixer noise came from a held-LO .noise that leaves out the switching pair near the crossings, and the noise figure was double sideband without that label.
      - serious
-     - Closed in the receiver intercept and noise stage: a transistor two-tone of the whole chain at 5.21 and 5.22 GHz, the LNA cubic fitted at the receiver's spacing, and the noise estimate labelled. The model's LNA already runs on the bias block.
-     - Planned: a project row on the model's receiver intercept against the transistor two-tone at tt.
+     - The model bench runs the transistor chain at the recorded code with tones at 5.21 and 5.22 GHz at -44 and -38 dBm and reads the IM3 at 10 and 40 MHz with the LNA's slope rule, and two_tone prints the same intercept at tt. The LNA cubic comes from two-tone runs at 5.21 and 5.22 GHz on the bias block at the recorded code (7.07 dBm at tt against 6.39 dBm at 100 MHz spacing). The mixer noise is the mean power of .noise runs with the LO frozen at 16 phases of its period, which counts the switching pair near the crossings, and every model NF is labelled double sideband.
+     - The project's own row rx_iip3_agreement (model.iip3_error_db, 1.5 dB at tt): 0.88 dB in the clean-clone CI run of e2ae8c1 (model -16.41 dBm, transistor chain -17.30 dBm, two_tone -17.35 dBm).
    * - H4
      - lna_ac, lna_noise, lna_two_tone and lna_phase biased the core with ideal 100 uA sources, where the bias block gives 97 uA at tt and 89 to 91 uA at the ss crossings.
      - serious
@@ -150,8 +150,8 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - H5
      - The sideband figures came from runs without mismatch, while the worst I/Q phase error alone limits image rejection to about 42 dB.
      - moderate
-     - The README and the datasheet label the sideband figures as nominal function checks.
-     - function_typical and function_corners.
+     - The README and the datasheet label the sideband figures as nominal function checks, and the datasheet gives the 42 dB limit that the phase error sets with mismatch.
+     - function_typical and function_corners, labelled in the datasheet's table of the clean-clone CI run of e2ae8c1.
    * - H6
      - The latch tail is mirrored to 2.5 mA, but the clock-bias replica pins its tail node near 0.14 to 0.18 V, so at ss and 1.08 V the tail runs in triode and the latch draws about 1.3 mA.
      - serious
@@ -160,18 +160,18 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - H7
      - The IF fault's effect on the model was claimed but no run showed it, and the Ls fault's patch also rewrote the device comment.
      - minor
-     - Closed in the receiver intercept and noise stage: the model bench under the IF fault recorded at tt, and the Ls patch keeps the comment.
-     - Planned: the fault entries and a record under doc/results.
+     - ``make model-if-fault`` runs the model bench at tt on the tracked sources and on a patched copy. The Ls and IF fault patches change only the value and keep the device comment.
+     - doc/results/model_if_fault_tt.txt: a0 falls from 3.88 to 2.55 and the model's conversion gain from 33.94 to 30.35 dB, with the transistor chain at 30.42 dB. The IF fault fails ifamp_gain at every corner.
    * - H8
      - The same figures were repeated in many places, and the README repeated the datasheet's whole results table.
      - minor
-     - Closed in the receiver intercept and noise stage: each figure stands once, in the datasheet's table, and the README summarises.
-     - Reading.
+     - Each figure stands in the datasheet's electrical table with its source and run. The README's table gives only each row's worst corner and status, and its list of records names what each holds without figures.
+     - Reading of the README and datasheet at e2ae8c1.
    * - J1
      - The receiver's noise budget was set at tt, but at ff_hot the LNA alone gives 3.15 dB, so the stages behind it may add only 0.17 of noise factor there.
      - serious
-     - Closed in the receiver intercept and noise stage: noise and intercept budgeted together at ff_hot.
-     - Planned: the model's cascaded_nf and rx_iip3 at every corner.
+     - The design notes give the budget by block, written before the blocks were resized (ff_hot allows 1.05 nV/rtHz behind the LNA, about 0.8 nV/rtHz at tt). The IF amplifier was rebuilt with degeneration at 1.9 mA. A rebuilt mixer halved its noise but stopped the sinker through its input and was not kept. Both stretch rows still miss.
+     - cascaded_nf and rx_iip3 at every corner in the clean-clone CI run of e2ae8c1: 4.86, 4.87 and 6.48 dB; -16.41, -17.14 and -16.82 dBm.
    * - J2
      - A trim that picks the code with the least IM3 at one level brings back the fake intercept of R7, and a refused slope at the one chosen code leaves nothing to fall back on.
      - serious
@@ -215,5 +215,5 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - K5
      - The mixers' MOS draws alone spread the LNA's IM3 at the trimmed code by about 1 dB, so the mixer input takes part in the residual that the sinker leaves.
      - moderate
-     - Closed in the receiver intercept and noise stage: the rebuilt mixer is judged with the sinker rows, and the codes are re-centred if they move.
-     - sinker_benefit, lna_iip3 and sinker_benefit_mismatch with the new mixer.
+     - The candidate mixer was judged with lna_trim at the three corners before it was kept: its benefit fell to 0.71 dB at tt, so it was not kept, and the first-cut mixer stays. The IF amplifier is not part of the LNA's load, so the codes did not move.
+     - signoff sim of lna_trim with the candidate (design notes, "Rebuilt mixer broke the sinker"); sinker_benefit, lna_iip3, sinker_code and sinker_benefit_mismatch unchanged in the clean-clone CI run of e2ae8c1.

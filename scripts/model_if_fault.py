@@ -13,6 +13,7 @@ CORNER = "tt"
 PATCH = os.path.join("tests", "faults", "ifamp_half_load.patch")
 FOLDER = os.path.join(ROOT, "build", "model_if_fault")
 EXTRACTED = os.path.join("build", "extracted", "lna_core.merged.spice")
+LAYOUT = os.path.join("build", "layout", "lna_core.gds")
 FIGURES = ("model_cg_db", "chain_cg_db", "cg_error_db", "rx_iip3_dbm", "chain_iip3_dbm", "nf_db")
 PARAMS = ("if_a0", "if_fp", "mix_gc", "mix_en")
 
@@ -22,7 +23,7 @@ def faulty_tree():
     tree = os.path.join(FOLDER, "tree")
     shutil.rmtree(tree, ignore_errors=True)
     files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
-    for name in files + [EXTRACTED]:
+    for name in files + [EXTRACTED, LAYOUT]:
         target = os.path.join(tree, name)
         os.makedirs(os.path.dirname(target), exist_ok=True)
         shutil.copy2(os.path.join(ROOT, name), target)
