@@ -166,7 +166,7 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - The same figures were repeated in many places, and the README repeated the datasheet's whole results table.
      - minor
      - Each figure stands in the datasheet's electrical table with its source and run. The README's table gives only each row's worst corner and status, and its list of records names what each holds without figures.
-     - Reading of the README and datasheet at e2ae8c1.
+     - Reading of the README and datasheet as committed after the clean-clone CI run of e2ae8c1, whose figures they give.
    * - J1
      - The receiver's noise budget was set at tt, but at ff_hot the LNA alone gives 3.15 dB, so the stages behind it may add only 0.17 of noise factor there.
      - serious
