@@ -5,7 +5,7 @@ CORNER ?= tt
 EXTRACTED := build/extracted/lna_core.merged.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch sinker-sensitivity trim-convergence layout-plot model-im3 model-cg-frequency model-if-fault standby enable-settle
+.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch sinker-sensitivity trim-convergence layout-plot model-im3 model-cg-frequency model-if-fault standby enable-settle divider-sensitivity vco-step vco-range lo-mode
 
 # everything CI runs
 test: unit pending layout extract signoff
@@ -62,6 +62,21 @@ im3-contributors:
 
 divider-startup:
 	$(PYTHON) scripts/divider_startup.py
+
+# divider's least clock amplitude at 10.38 GHz, at the corners and crossings
+divider-sensitivity:
+	$(PYTHON) scripts/divider_sensitivity.py
+
+# vco frequency at the fixed step and at half of it, tuning range of every band
+vco-step:
+	$(PYTHON) scripts/vco_records.py step
+
+vco-range:
+	$(PYTHON) scripts/vco_records.py range
+
+# if tone through a change of lo source with the channel running
+lo-mode: $(EXTRACTED)
+	$(PYTHON) scripts/vco_records.py mode
 
 # receiver records from the chain model, its coefficients from one model bench run
 MODEL_PARAMS := build/model_records/$(CORNER)/spec/model/$(CORNER)/model_params.json

@@ -16,8 +16,14 @@ vlon lo_src_n 0 sin({lo_bias} {lo_amp} {lo_freq} 0 0 180)
 rlop lo_src_p lo2_p 50
 rlon lo_src_n lo2_n 50
 
+* on-chip lo input with the vco off: its buffer's tuned load and wiring
+xlvp vdd vco_p inductor l=2.2n q=10 f0=10.38g
+xlvn vdd vco_n inductor l=2.2n q=10 f0=10.38g
+xcvp vco_p 0 cparasitic c=35f
+xcvn vco_n 0 cparasitic c=35f
+
 * divider
-xdiv lo2_p lo2_n lo_i_p lo_i_n lo_q_p lo_q_n ib vdd 0 divider
+xdiv lo2_p lo2_n vco_p vco_n lo_i_p lo_i_n lo_q_p lo_q_n ib vdd 0 divider
 
 * wiring to the mixers
 xwip lo_i_p 0 cparasitic c=10f
@@ -39,6 +45,7 @@ xcifqn if_q_n 0 cap_cmim w=5.8u l=5.8u
 
 .options method=gear reltol=1e-4
 .save v(xmixi.gate_p) v(xmixi.gate_n) v(xmixq.gate_p) v(xmixq.gate_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vsup)
+.save v(xdiv.clk_p) v(xdiv.clk_n) v(lo2_p) v(lo2_n) v(lo_src_p) v(lo_src_n)
 
 .control
 set num_threads=1
@@ -51,5 +58,8 @@ let supply = -i(vsup)
 let out_i = v(lo_i_p) - v(lo_i_n)
 let out_q = v(lo_q_p) - v(lo_q_n)
 wrdata divider_iq.dat lo_i lo_q supply out_i out_q
+
+* lo at the clock gates and at the divider input, for the sensitivity record
+wrdata divider_clock.dat v(xdiv.clk_p) v(xdiv.clk_n) v(lo2_p) v(lo2_n) v(lo_src_p) v(lo_src_n)
 .endc
 .end

@@ -29,7 +29,7 @@ rlon lo2_src_n lo2_n 50
 .param lo_bias=0.6 lo_amp=0.35
 
 * channel with sinker code 111
-xdut rf_in lo2_p lo2_n if_i_p if_i_n if_q_p if_q_n ibias en_pin sink sink sink vdd vss giebel_rx
+xdut rf_in lo2_p lo2_n if_i_p if_i_n if_q_p if_q_n ibias en_pin sink sink sink vss vss vss vss vdd vss giebel_rx
 
 * if loads: 10 kohm in parallel with 1 pF across each pair
 rli if_i_p if_i_n 10k

@@ -13,10 +13,11 @@ ven en vss {vdd}
 
 * bias block from the bench reference, as in the channel
 iref biasvdd ibias 100u
-xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div biasvdd vss bias
+xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div ib_vco biasvdd vss bias
 rifi ib_if_i vss 4k
 rifq ib_if_q vss 4k
 rdiv ib_div vss 4k
+rvco ib_vco vss 4k
 
 * lna on its 50 ohm port, loaded as in the channel
 vsource emf 0 dc 0 ac 1
@@ -33,10 +34,11 @@ xcpout lna_out vss cparasitic c=20f
 
 * second copy between two 50 ohm ports for the s-parameters, output port dc-blocked
 iref2 biasvdd ibias2 100u
-xbias2 ibias2 en ib_lna2 ib_sink2 ib_mix_i2 ib_mix_q2 ib_if_i2 ib_if_q2 ib_div2 biasvdd vss bias
+xbias2 ibias2 en ib_lna2 ib_sink2 ib_mix_i2 ib_mix_q2 ib_if_i2 ib_if_q2 ib_div2 ib_vco2 biasvdd vss bias
 rifi2 ib_if_i2 vss 4k
 rifq2 ib_if_q2 vss 4k
 rdiv2 ib_div2 vss 4k
+rvco2 ib_vco2 vss 4k
 vport1 emf1 0 dc 0 ac 1
 rport1 emf1 port1 50
 xtwoport port1 port2 ib_lna2 ib_sink2 sink sink sink vdd vss lna

@@ -15,10 +15,11 @@ vsink0 sink0 vss {@bit0@*vdd}
 * bias block from the bench reference, as in the channel
 ven en vss {vdd}
 iref biasvdd ibias 100u
-xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div biasvdd vss bias
+xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div ib_vco biasvdd vss bias
 rifi ib_if_i vss 4k
 rifq ib_if_q vss 4k
 rdiv ib_div vss 4k
+rvco ib_vco vss 4k
 
 * two tones from the 50 ohm port, each of @pin@ dBm available
 * Start the tones in antiphase, so that their low-frequency content at switch-on nearly cancels.

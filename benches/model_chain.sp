@@ -27,7 +27,7 @@ vlon lo2_src_n 0 dc 0 sin(0.6 0.35 10.38g 0 0 180)
 rlop lo2_src_p lo2_p 50
 rlon lo2_src_n lo2_n 50
 
-xdut rf_in lo2_p lo2_n if_i_p if_i_n if_q_p if_q_n ibias en_pin sink2 sink1 sink0 vdd vss giebel_rx
+xdut rf_in lo2_p lo2_n if_i_p if_i_n if_q_p if_q_n ibias en_pin sink2 sink1 sink0 vss vss vss vss vdd vss giebel_rx
 
 * IF loads
 rli if_i_p if_i_n 10k

@@ -8,16 +8,22 @@ vdd vdd 0 pwl(0 0 2n {vdd})
 vss vss 0 0
 iref vdd ibias pwl(0 0 2n 100u)
 ven en vss pwl(0 0 2n {vdd})
-xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div vdd vss bias
+xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div ib_vco vdd vss bias
 rlna ib_lna vss 4k
 rsink ib_sink vss 4k
+
+* on-chip lo input with the vco off: its buffer's tuned load and wiring
+xlvp vdd vco_p inductor l=2.2n q=10 f0=10.38g
+xlvn vdd vco_n inductor l=2.2n q=10 f0=10.38g
+xcvp vco_p vss cparasitic c=35f
+xcvn vco_n vss cparasitic c=35f
 
 * lo at 10.38 GHz from 50 ohm per side, as in the channel
 vlop lo2_src_p 0 dc 0 sin(0.6 0.35 10.38g 0 0 0)
 vlon lo2_src_n 0 dc 0 sin(0.6 0.35 10.38g 0 0 180)
 rlop lo2_src_p lo2_p 50
 rlon lo2_src_n lo2_n 50
-xdiv lo2_p lo2_n lo_i_p lo_i_n lo_q_p lo_q_n ib_div vdd vss divider
+xdiv lo2_p lo2_n vco_p vco_n lo_i_p lo_i_n lo_q_p lo_q_n ib_div vdd vss divider
 xcploip lo_i_p vss cparasitic c=10f
 xcploin lo_i_n vss cparasitic c=10f
 xcploqp lo_q_p vss cparasitic c=10f

@@ -1,15 +1,15 @@
 * cml divide-by-2
-.subckt divider lo2_p lo2_n i_p i_n q_p q_n ib vdd vss
+.subckt divider lo2_p lo2_n vco_p vco_n i_p i_n q_p q_n ib vdd vss
 
 * reference diode
 xmref ib ib vss vss sg13_lv_nmos w=8u l=0.26u ng=4            ; 100 uA in, 12.5 uA/um
 
-* clock bias replica
+* clock bias
+* The clock common mode is the gate of a scaled clocked tail, so it alone sets the latch current.
 xmrm pbias ib vss vss sg13_lv_nmos w=8u l=0.26u ng=4          ; 100 uA
 xmpd pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4
-xmps clkbias pbias vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4     ; 100 uA into the replica
-xmrc clkbias clkbias rtail vss sg13_lv_nmos w=2u l=0.13u ng=1 ; one finger of a clock device at its balance current
-xrrt rtail vss vss rppd w=1u l=6.6u b=0                       ; 1.75 kohm, replica tail node at 0.14 to 0.18 V
+xmps clkbias pbias vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4     ; 100 uA into the diode
+xmrc clkbias clkbias vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2 ; a seventh of a clocked tail
 xcdec clkbias vss cap_cmim w=15u l=15u
 
 * lo input coupling
@@ -18,6 +18,11 @@ xccn lo2_n clk_n cap_cmim w=14u l=14u
 xrbp clk_p clkbias vss rppd w=0.5u l=3.6u b=0                 ; 2 kohm, 0.75 ns with the coupling
 xrbn clk_n clkbias vss rppd w=0.5u l=3.6u b=0
 
+* on-chip lo coupling
+* The VCO's buffer floats its outputs when lo_sel is low, so these add about 20 fF to the bench path.
+xcvp vco_p clk_p cap_cmim w=14u l=14u                          ; 0.3 pF, as the bench path
+xcvn vco_n clk_n cap_cmim w=14u l=14u
+
 * lo wiring
 xwlp lo2_p vss cparasitic c=10f
 xwln lo2_n vss cparasitic c=10f
@@ -25,8 +30,8 @@ xwcp clk_p vss cparasitic c=15f
 xwcn clk_n vss cparasitic c=15f
 
 * latch loop
-xmaster sq_n sq_p clk_p clk_n mi_p mi_n ib vdd vss cml_latch
-xslave mi_p mi_n clk_n clk_p sq_p sq_n ib vdd vss cml_latch
+xmaster sq_n sq_p clk_p clk_n mi_p mi_n vdd vss cml_latch
+xslave mi_p mi_n clk_n clk_p sq_p sq_n vdd vss cml_latch
 
 * start-up offset
 * Without mismatch the loop holds its balanced state exactly and divides only once rounding error has grown.

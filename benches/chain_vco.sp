@@ -1,0 +1,67 @@
+giebel-rx chain on the on-chip lo
+.include @header@
+.include @netlist@
+.include @lna@
+.include @divider@
+.include @giebel_rx@
+
+* supply ramp from 0 V, reference current follows it
+vdd vdd 0 pwl(0 0 2n {vdd})
+vss vss 0 0
+iref vdd ibias pwl(0 0 2n 100u)
+ven en_pin 0 pwl(0 0 2n {vdd})
+vsink sink vss pwl(0 0 2n {vdd})
+
+* on-chip lo at the recorded band and vtune
+vsel lo_sel vss pwl(0 0 2n {vdd})
+vtune vtune vss @vtune@
+vb1 band1 vss pwl(0 0 2n {@band1@*vdd})
+vb0 band0 vss pwl(0 0 2n {@band0@*vdd})
+
+* bench lo pins left open, held at dc through 10 kohm
+rlop lo2_p vss 10k
+rlon lo2_n vss 10k
+
+* rf port: 50 ohm, 2 mV incident, off until the lo frequency is known
+vrf emf 0 dc 0 sin(0 0 5.21g)
+rrf emf rf_in 50
+
+* channel with sinker code 111
+xdut rf_in lo2_p lo2_n if_i_p if_i_n if_q_p if_q_n ibias en_pin sink sink sink vtune band1 band0 lo_sel vdd vss giebel_rx
+
+* if loads: 10 kohm in parallel with 1 pF across each pair
+rli if_i_p if_i_n 10k
+cli if_i_p if_i_n 1p
+rlq if_q_p if_q_n 10k
+clq if_q_p if_q_n 1p
+
+* trapezoidal rule: at 0.25 ps it moves the frequency a quarter as much as gear
+.options method=trap reltol=1e-4
+.control
+set num_threads=1
+save emf if_i_p if_i_n if_q_p if_q_n vdd i(vdd) xdut.xvco.tank_p xdut.xvco.tank_n
+
+* measure the lo, then start the rf tone 20 MHz above half of it in the same run
+stop when time > @measure@
+tran @step@ @stop@ 0 @step@
+let tank = v(xdut.xvco.tank_p) - v(xdut.xvco.tank_n)
+meas tran first when tank=0 rise=1 td=@settle@
+meas tran last when tank=0 rise=@periods@ td=@settle@
+let lo_freq = (@periods@ - 1) / (last - first)
+let rf_freq = lo_freq / 2 + 20e6
+echo "lo_freq_run = $&lo_freq"
+echo "rf_freq_run = $&rf_freq"
+alter @vrf[sin] = [ 0 4m $&rf_freq ]
+delete all
+resume
+
+let tank = v(xdut.xvco.tank_p) - v(xdut.xvco.tank_n)
+let out_i = v(if_i_p) - v(if_i_n)
+let out_q = v(if_q_p) - v(if_q_n)
+let power = -v(vdd) * i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata chain_vco.txt emf out_i out_q power tank
+echo "chain_vco_done = 1"
+.endc
+.end

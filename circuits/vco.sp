@@ -1,0 +1,70 @@
+* lc vco, 10.38 GHz
+.subckt vco out_p out_n vtune band1 band0 lo_sel ib vdd vss
+
+* select inverter
+xmpsel sel_b lo_sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmnsel sel_b lo_sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* tank inductors, off the core
+xlp vdd tank_p inductor l=0.6n q=10 f0=10.38g                  ; 391 ohm per side at Q 10, 1 V differential from 2 mA
+xln vdd tank_n inductor l=0.6n q=10 f0=10.38g
+
+* cross-coupled pair
+xm1 tank_p tank_n cs vss sg13_lv_nmos w=16u l=0.13u ng=8        ; gm/2 about four times the tank loss at ss_cold, for start-up
+xm2 tank_n tank_p cs vss sg13_lv_nmos w=16u l=0.13u ng=8
+
+* tail and its shaping capacitor
+* The capacitor carries the pair's current pulses near the voltage peaks and shunts the tail's noise at 2 f0.
+xmt cs tbias vss vss sg13_lv_nmos w=100u l=0.5u ng=20        ; 20 times the diode, 2 mA, Vdsat about 0.15 V
+xct cs vss cap_cmim w=40u l=40u                               ; 2.4 pF, 3 ohm at 2 f0
+
+* tail bias from the bias block
+xmdiode tbias tbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1    ; takes the 100 uA reference
+xmson tbias sel_b ib vdd sg13_lv_pmos w=4u l=0.13u ng=2       ; passes the reference in VCO mode, lets ib rise to vdd when off
+xmsoff tbias sel_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; holds the tail off
+
+* varactors, gate on the tank, well on vtune
+* The kit's quasi-static model gives them a Q over 1000 at 10.38 GHz, so the inductors set the tank loss.
+xvarp vtune tank_p vtune vtune sg13_lv_pmos w=16u l=0.5u ng=16 ; 5.5 % of tuning over vtune from 0.2 to 1.0 V
+xvarn vtune tank_n vtune vtune sg13_lv_pmos w=16u l=0.5u ng=16
+
+* fixed tank capacitance
+xcfp tank_p vss cap_cmim w=11.97u l=11.97u                       ; puts 10.38 GHz near vtune 0.6 V in band 01 at tt
+xcfn tank_n vss cap_cmim w=11.97u l=11.97u
+
+* band bit 0
+xc0p tank_p b0p cap_cmim w=4u l=4u                             ; 24 fF, a band step of 2.4 %, half the varactor's range
+xc0n tank_n b0n cap_cmim w=4u l=4u
+xms0 b0p band0 b0n vss sg13_lv_nmos w=20u l=0.13u ng=10      ; Q near 30 in series with the unit
+xrb0p b0p vss vss rppd w=0.5u l=20u b=0                       ; dc for the switch, about 11 kohm
+xrb0n b0n vss vss rppd w=0.5u l=20u b=0
+
+* band bit 1
+xc1p tank_p b1p cap_cmim w=5.66u l=5.66u                       ; two units
+xc1n tank_n b1n cap_cmim w=5.66u l=5.66u
+xms1 b1p band1 b1n vss sg13_lv_nmos w=40u l=0.13u ng=20      ; twice bit 0, same Q
+xrb1p b1p vss vss rppd w=0.5u l=20u b=0
+xrb1n b1n vss vss rppd w=0.5u l=20u b=0
+
+* start-up offset
+* Without it the balanced tank holds still until rounding error grows, so a supply ramp alone starts it late.
+xmstart tank_p tbias vss vss sg13_lv_nmos w=0.15u l=8u ng=1    ; about 0.3 uA, a 1 uV kick on the inductor's resistance
+
+
+* output buffer
+* It keeps the divider's clock bias and input network off the tank, which halved the swing when tied there directly.
+* A resistive load gave 0.16 V per side at the clock gates from 3 mA, because the clock input's capacitance
+* sets a pole under 10 GHz, so the load is tuned.
+xmbp out_n tank_p btail vss sg13_lv_nmos w=16u l=0.13u ng=8    ; 30 fF on each tank node
+xmbn out_p tank_n btail vss sg13_lv_nmos w=16u l=0.13u ng=8
+xmbt btail tbias vss vss sg13_lv_nmos w=50u l=0.5u ng=10        ; 1 mA, near 0.4 V per side at the clock gates
+xlbp vdd out_p inductor l=2.2n q=10 f0=10.38g                    ; resonates with the clock input near 10.4 GHz
+xlbn vdd out_n inductor l=2.2n q=10 f0=10.38g
+xwop out_p vss cparasitic c=10f
+xwon out_n vss cparasitic c=10f
+
+* wiring
+xwp tank_p vss cparasitic c=10f
+xwn tank_n vss cparasitic c=10f
+xwcs cs vss cparasitic c=10f
+.ends vco
