@@ -23,7 +23,7 @@ xdifq if_q_d if_q_d 0 0 sg13_lv_nmos w=20u l=1u ng=2
 vdiv ib_div div_d 0
 xddiv div_d div_d 0 0 sg13_lv_nmos w=8u l=0.26u ng=4
 vvco ib_vco vco_d 0
-xdvco vco_d vco_d 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
+xdvco vco_d vco_d 0 0 sg13_lv_nmos w=40u l=1u ng=8
 
 .control
 set num_threads=1

@@ -15,10 +15,10 @@ from measure.spectrum import dbv, phasor, read_wrdata  # noqa: E402
 
 BENCH = "chain_vco"
 F_IF = 20e6
-SETTLE = 14e-9
-MEASURE = 20e-9
-PERIODS = 51
-WINDOW = (50e-9, 100e-9)
+SETTLE = 28e-9
+MEASURE = 32e-9
+PERIODS = 31
+WINDOW = (40e-9, 90e-9)
 
 
 def main():

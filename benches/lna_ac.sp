@@ -17,7 +17,7 @@ xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div ib_vco bi
 rifi ib_if_i vss 4k
 rifq ib_if_q vss 4k
 rdiv ib_div vss 4k
-rvco ib_vco vss 4k
+rvco ib_vco vss 1k
 
 * lna on its 50 ohm port, loaded as in the channel
 vsource emf 0 dc 0 ac 1
@@ -38,7 +38,7 @@ xbias2 ibias2 en ib_lna2 ib_sink2 ib_mix_i2 ib_mix_q2 ib_if_i2 ib_if_q2 ib_div2 
 rifi2 ib_if_i2 vss 4k
 rifq2 ib_if_q2 vss 4k
 rdiv2 ib_div2 vss 4k
-rvco2 ib_vco2 vss 4k
+rvco2 ib_vco2 vss 1k
 vport1 emf1 0 dc 0 ac 1
 rport1 emf1 port1 50
 xtwoport port1 port2 ib_lna2 ib_sink2 sink sink sink vdd vss lna

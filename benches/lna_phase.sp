@@ -19,7 +19,7 @@ xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div ib_vco bi
 rifi ib_if_i vss 4k
 rifq ib_if_q vss 4k
 rdiv ib_div vss 4k
-rvco ib_vco vss 4k
+rvco ib_vco vss 1k
 
 * 50 ohm port, noiseless so that noise refers to a source at 290 K
 vsource emf 0 dc 0 ac 1

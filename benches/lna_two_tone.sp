@@ -19,7 +19,7 @@ xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div ib_vco bi
 rifi ib_if_i vss 4k
 rifq ib_if_q vss 4k
 rdiv ib_div vss 4k
-rvco ib_vco vss 4k
+rvco ib_vco vss 1k
 
 * two tones from the 50 ohm port, each of @pin@ dBm available
 * Start the tones in antiphase, so that their low-frequency content at switch-on nearly cancels.

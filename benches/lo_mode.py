@@ -28,7 +28,10 @@ def envelope(time, out_i, out_q):
     magnitude = np.interp(grid, time, np.hypot(out_i, out_q))
     width = 4
     kernel = np.ones(width) / width
-    return grid, np.convolve(magnitude, kernel, mode="same")
+
+    # keep only the points whose average lies wholly inside the run
+    averaged = np.convolve(magnitude, kernel, mode="valid")
+    return grid[width - 1:], averaged
 
 
 def settled_after(grid, level, start, end):

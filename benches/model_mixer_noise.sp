@@ -11,7 +11,7 @@ xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div ib_vco vd
 rlna ib_lna vss 4k
 rsink ib_sink vss 4k
 rdiv ib_div vss 4k
-rvco ib_vco vss 4k
+rvco ib_vco vss 1k
 
 * quiet, noiseless stand-in for the lna output
 rrf vdd lna_out 150 noisy=0

@@ -26,7 +26,7 @@ rlop lo2_p 0 10k
 rlon lo2_n 0 10k
 
 * vco into the divider, wired as in the channel
-xvco vco_p vco_n vtune band1 band0 lo_sel ib_vco vdd 0 vco
+xvco vco_p vco_n vtune band1 band0 lo_sel en ib_vco vdd 0 vco
 xwvp vco_p 0 cparasitic c=10f
 xwvn vco_n 0 cparasitic c=10f
 xdiv lo2_p lo2_n vco_p vco_n lo_i_p lo_i_n lo_q_p lo_q_n ib_div vdd 0 divider

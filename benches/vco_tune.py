@@ -14,9 +14,9 @@ from measure.ngspice import run_batch  # noqa: E402
 BENCH = "vco_tune"
 TARGET = 10.38e9
 BANDS = range(4)
-START = 18e-9
-PERIODS = 51
-STOP = 24e-9
+START = 28e-9
+PERIODS = 31
+STOP = 31.5e-9
 EDGE = 0.2
 TOLERANCE = 1e6
 SECANT_STEPS = 4
@@ -65,9 +65,14 @@ def search(values, folder, vdd):
         raise MeasureError(f"band {band:02b}: {SECANT_STEPS} secant steps left {freq / 1e9:.5f} GHz")
     final = runs[-1][2]
 
-    # tuning slope around the point
-    above = simulate(values, folder, band, vtune + SLOPE_STEP, runs)
-    slope = (above["freq"] - freq) / SLOPE_STEP
+    # tuning slope from the secant point furthest away within 0.15 V, or from one more run
+    others = [(v, f) for v, f in points[:-1] if 0.02 <= abs(v - vtune) <= 0.15]
+    if others:
+        other_vtune, other_freq = max(others, key=lambda point: abs(point[0] - vtune))
+    else:
+        other_vtune = vtune + SLOPE_STEP
+        other_freq = simulate(values, folder, band, other_vtune, runs)["freq"]
+    slope = (other_freq - freq) / (other_vtune - vtune)
     return band, vtune, freq, slope, final, at_middle, runs
 
 

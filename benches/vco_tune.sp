@@ -25,9 +25,10 @@ vb0 band0 0 pwl(0 0 2n {@band0@*vdd})
 rlop lo2_p 0 10k
 rlon lo2_n 0 10k
 
-* vco into the divider, wired as in the channel
+* vco into the divider, wired as in the channel, its supply and reference currents read
 vvco vdd vdd_vco 0
-xvco vco_p vco_n vtune band1 band0 lo_sel ib_vco vdd_vco 0 vco
+vref ib_vco ib_vco_in 0
+xvco vco_p vco_n vtune band1 band0 lo_sel en ib_vco_in vdd_vco 0 vco
 xwvp vco_p 0 cparasitic c=10f
 xwvn vco_n 0 cparasitic c=10f
 xdiv lo2_p lo2_n vco_p vco_n lo_i_p lo_i_n lo_q_p lo_q_n ib_div vdd 0 divider
@@ -42,7 +43,7 @@ xwqn lo_q_n 0 cparasitic c=75f
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
-save xvco.tank_p xvco.tank_n i(vvco)
+save xvco.tank_p xvco.tank_n i(vvco) i(vref)
 tran @step@ @stop@ 0 @step@
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 meas tran first when tank=0 rise=1 td=@start@
@@ -50,6 +51,7 @@ meas tran last when tank=0 rise=@periods@ td=@start@
 let freq = (@periods@ - 1) / (last - first)
 print freq
 meas tran amplitude max tank from=@start@ to=@stop@
-meas tran current avg i(vvco) from=@start@ to=@stop@
+let supply = i(vvco) + i(vref)
+meas tran current avg supply from=@start@ to=@stop@
 .endc
 .end

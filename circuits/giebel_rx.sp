@@ -9,7 +9,7 @@ xlna rf_in lna_out ib_lna ib_sink sink2 sink1 sink0 vdd vss lna
 xcplna lna_out vss cparasitic c=20f                 ; lna to both mixers
 
 * on-chip lo, off and bypassed with lo_sel low
-xvco vco_p vco_n vtune band1 band0 lo_sel ib_vco vdd vss vco
+xvco vco_p vco_n vtune band1 band0 lo_sel en ib_vco vdd vss vco
 xcpvp vco_p vss cparasitic c=10f                    ; vco to divider
 xcpvn vco_n vss cparasitic c=10f
 

@@ -1,5 +1,5 @@
 * lc vco, 10.38 GHz
-.subckt vco out_p out_n vtune band1 band0 lo_sel ib vdd vss
+.subckt vco out_p out_n vtune band1 band0 lo_sel en ib vdd vss
 
 * select inverter
 xmpsel sel_b lo_sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -14,14 +14,31 @@ xm1 tank_p tank_n cs vss sg13_lv_nmos w=16u l=0.13u ng=8        ; gm/2 about fou
 xm2 tank_n tank_p cs vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * tail and its shaping capacitor
-* The capacitor carries the pair's current pulses near the voltage peaks and shunts the tail's noise at 2 f0.
-xmt cs tbias vss vss sg13_lv_nmos w=100u l=0.5u ng=20        ; 20 times the diode, 2 mA, Vdsat about 0.15 V
+* The capacitor carries the pair's current pulses and shunts the tail's noise at 2 f0.
+xmt cs tgate vss vss sg13_lv_nmos w=200u l=1u ng=40          ; 5 times the diode, 2 mA, Vdsat about 0.15 V, long for low flicker
 xct cs vss cap_cmim w=40u l=40u                               ; 2.4 pF, 3 ohm at 2 f0
 
 * tail bias from the bias block
-xmdiode tbias tbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1    ; takes the 100 uA reference
-xmson tbias sel_b ib vdd sg13_lv_pmos w=4u l=0.13u ng=2       ; passes the reference in VCO mode, lets ib rise to vdd when off
-xmsoff tbias sel_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; holds the tail off
+* Low-frequency noise of the reference chain moves the frequency through the tail current, and unfiltered
+* it set 80 to 90 % of the phase noise at 1 MHz, so the tail gates sit behind a filter near 17 kHz.
+xmdiode tbias tbias vss vss sg13_lv_nmos w=40u l=1u ng=8     ; takes the 400 uA reference, mirror ratio 5
+xmson tbias sel_b ib vdd sg13_lv_pmos w=16u l=0.13u ng=8      ; passes the reference in VCO mode, lets ib rise to vdd when off
+xmsoff tbias sel_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; holds the diode off
+* The tail gates are the filter's capacitor (about 4 pF). A 3.8 pF capacitor added to them charged too
+* slowly at start-up, and one tied to vdd would couple the supply into the tail.
+xrfilt tbias tgate vss rhigh w=0.5u l=40u b=19                 ; about 2.4 Mohm, its own noise 3.4 nV/rtHz at the gates at 1 MHz
+xmtoff tgate sel_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; empties the filter when lo_sel falls
+
+* fast start of the filter
+* A rising lo_sel or en closes the bypass for about 20 ns, so the tail follows the bias block at start-up.
+xckls kick lo_sel cap_cmim w=8u l=8u                           ; 0.1 pF from each control
+xcken kick en cap_cmim w=8u l=8u
+xrkick kick vss vss rhigh w=0.5u l=15u b=3                     ; about 180 kohm, 36 ns with the two capacitors
+xmk1p kick_b kick vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmk1n kick_b kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmk2p bypass kick_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmk2n bypass kick_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmbypass tbias bypass tgate vss sg13_lv_nmos w=10u l=0.13u ng=5 ; about 150 ohm across the filter resistor
 
 * varactors, gate on the tank, well on vtune
 * The kit's quasi-static model gives them a Q over 1000 at 10.38 GHz, so the inductors set the tank loss.
@@ -29,11 +46,11 @@ xvarp vtune tank_p vtune vtune sg13_lv_pmos w=16u l=0.5u ng=16 ; 5.5 % of tuning
 xvarn vtune tank_n vtune vtune sg13_lv_pmos w=16u l=0.5u ng=16
 
 * fixed tank capacitance
-xcfp tank_p vss cap_cmim w=11.97u l=11.97u                       ; puts 10.38 GHz near vtune 0.6 V in band 01 at tt
-xcfn tank_n vss cap_cmim w=11.97u l=11.97u
+xcfp tank_p vss cap_cmim w=12.33u l=12.33u                       ; puts 10.38 GHz near vtune 0.6 V in band 01 at tt
+xcfn tank_n vss cap_cmim w=12.33u l=12.33u
 
 * band bit 0
-xc0p tank_p b0p cap_cmim w=4u l=4u                             ; 24 fF, a band step of 2.4 %, half the varactor's range
+xc0p tank_p b0p cap_cmim w=4u l=4u                             ; 24 fF, a band step near 2 %, under half the varactor's range
 xc0n tank_n b0n cap_cmim w=4u l=4u
 xms0 b0p band0 b0n vss sg13_lv_nmos w=20u l=0.13u ng=10      ; Q near 30 in series with the unit
 xrb0p b0p vss vss rppd w=0.5u l=20u b=0                       ; dc for the switch, about 11 kohm
@@ -50,16 +67,17 @@ xrb1n b1n vss vss rppd w=0.5u l=20u b=0
 * Without it the balanced tank holds still until rounding error grows, so a supply ramp alone starts it late.
 xmstart tank_p tbias vss vss sg13_lv_nmos w=0.15u l=8u ng=1    ; about 0.3 uA, a 1 uV kick on the inductor's resistance
 
-
 * output buffer
 * It keeps the divider's clock bias and input network off the tank, which halved the swing when tied there directly.
 * A resistive load gave 0.16 V per side at the clock gates from 3 mA, because the clock input's capacitance
 * sets a pole under 10 GHz, so the load is tuned.
-xmbp out_n tank_p btail vss sg13_lv_nmos w=16u l=0.13u ng=8    ; 30 fF on each tank node
-xmbn out_p tank_n btail vss sg13_lv_nmos w=16u l=0.13u ng=8
-xmbt btail tbias vss vss sg13_lv_nmos w=50u l=0.5u ng=10        ; 1 mA, near 0.4 V per side at the clock gates
+xmbp out_n tank_p btail vss sg13_lv_nmos w=8u l=0.13u ng=4     ; small, so its gate-drain capacitance pulls the tank little
+xmbn out_p tank_n btail vss sg13_lv_nmos w=8u l=0.13u ng=4
+xmbt btail tgate vss vss sg13_lv_nmos w=100u l=1u ng=20         ; 1 mA, about 0.2 V per side at the clock gates
 xlbp vdd out_p inductor l=2.2n q=10 f0=10.38g                    ; resonates with the clock input near 10.4 GHz
 xlbn vdd out_n inductor l=2.2n q=10 f0=10.38g
+xrqp vdd out_p vss rppd w=2u l=6u b=0                            ; 800 ohm de-Q, the clock input then moves the VCO by under 20 MHz
+xrqn vdd out_n vss rppd w=2u l=6u b=0
 xwop out_p vss cparasitic c=10f
 xwon out_n vss cparasitic c=10f
 
@@ -67,4 +85,5 @@ xwon out_n vss cparasitic c=10f
 xwp tank_p vss cparasitic c=10f
 xwn tank_n vss cparasitic c=10f
 xwcs cs vss cparasitic c=10f
+xwk kick vss cparasitic c=5f
 .ends vco

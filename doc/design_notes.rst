@@ -168,7 +168,7 @@ First cut did not divide
   The first latches had 8 to 12 um devices at 100 to 190 uA/um, which needed about 0.85 V of gate-source voltage and left 0.13 V on the tail. The clock-bias replica was a tail copy driven by a PMOS source and set the clock bias at 1.0 V. The pairs are now 24 um wide, and the replica is a diode over a resistor, which sets the clock bias at 0.84 to 0.89 V.
 
 Three stacked devices starve the tail at 1.08 V
-  At ss_cold each latch tail gets about 1.3 mA instead of 2.5 mA, and the swing with a capacitive stand-in load was only 0.27 to 0.29 V. This is not fixed in the latch. The two items below work around it.
+  At ss_cold each latch tail gets about 1.3 mA instead of 2.5 mA, and the swing with a capacitive stand-in load was only 0.27 to 0.29 V. The two items below worked around it, and the note on the latch current's two definitions records how the latch itself was changed.
 
 Mixers load the latches too heavily
   Each output sees about 75 fF of switch gate behind the mixer's coupling capacitors. The latches alone gave 0.14 V at the switch gates at ss_cold and 0.21 V at tt. A 2 mA CML buffer for each of I and Q now drives the mixers, inside the 4 mA that the power budget holds for buffers.
@@ -184,6 +184,12 @@ Divider needed its initial condition
 
 Bias outputs about 10 % low at the ss corners
   The bias block alone (benches/bias_outputs.sp, run by ``make crossings``) gives 90.1 to 92.9 uA at ss_cold and 88.8 to 91.2 uA at ss, 85 C and 1.08 V, where the earlier note on the PMOS mirror said every output was within 3 % of 100 uA. The NMOS turn device sits only 85 mV above its saturation voltage at ss_cold and passes 93.1 uA, and the PMOS outputs run with 0.41 V across them against 0.73 V on their reference. No row misses there and the ss_cold chain meets every row, so the block is not changed. A wider turn pair is the fix if a later block needs the accuracy.
+
+Latch current had two definitions
+  The latch tail was mirrored 25 times from the reference diode (2.5 mA), while the clock-bias replica, one clock finger over 1.75 kohm, pinned the tail node near 0.14 to 0.18 V. At ss and 1.08 V the tail then ran in triode at about 60 mV, the latch drew about 1.3 mA and the LO at the switch gates fell from 0.42 to 0.32 V. About a dozen variants that kept a separate tail in saturation (1.07 to 1.36 mA, 330 to 410 ohm loads, 32 to 48 um data pairs, a 0.26 um data pair) either left the tail 0.10 to 0.16 V above ground against a Vdsat of 0.145 V at ss_cold, or stayed balanced for the whole 40 ns at tt, because the swing of 0.38 to 0.45 V gave the holding pair too little loop gain. The clock devices are now the tails, one under each pair with its source at vss, and the clock bias is the gate of a diode-connected finger (3.4 um, a seventh of a clocked tail) fed 100 uA. That diode alone sets the latch current, 0.50, 0.68 and 0.88 mA per tail at balance at ss_cold, tt and ff_hot. The clocked tails leave saturation at the clock peaks, where they act as switches (Vds - Vdsat averages +25 mV at ss_cold and +113 mV at tt over a cycle, hand runs in the divider's exploration testbench). In divider_iq at the bench LO the LO at the switch gates rose at every corner and crossing (0.4453 V at tt against 0.4244 V, 0.3285 V at ss_cold against 0.3243 V), the divider's supply current stayed at 7.05 mA at tt, and the divider starts about 4 ns earlier.
+
+Divider sensitivity and the on-chip LO coupling
+  ``make divider-sensitivity`` bisects the bench LO six times at 10.38 GHz and records the least clock-gate amplitude that still divides in doc/results/divider_sensitivity.txt and benches/divider_sensitivity.toml. The first record, taken before the VCO's coupling capacitors were added to the clock nodes, gave 0.047 V at tt and 0.128 V at ss, 85 C and 1.08 V. With the coupling and the VCO's tuned buffer load off, the bench LO reaches the clock gates with more swing (0.316 V against 0.252 V at tt), because the buffer's inductor turns the extra capacitance inductive at 10.38 GHz. Without an LO the divider stays at its balance point at every corner and crossing, so it does not self-oscillate.
 
 Mixer and IF amplifier
 ----------------------
@@ -232,6 +238,60 @@ Mirror currents spread with Vds
 
 Wider switches gave little
   72 um switches gained only 0.4 to 0.7 dB over 48 um for 50 % more LO load, because the RF current lost to the common node's capacitance grows with them. The switches stay at 48 um.
+
+VCO
+---
+
+Series switch starved the VCO's reference
+  The first VCO passed its 100 uA reference through an NMOS switch gated by lo_sel. At ss_cold the switch's source sat at the diode's 0.47 V, so its gate drive was under its threshold, the ibias node of the hand testbench rose to 5.8 V and the tail drew 0.6 mA, and the VCO did not start within 12 ns. The start-up sink's gate also hung on that node. A PMOS switch now passes the reference, an NMOS holds the tail gate low when lo_sel is low, and the start-up sink takes its gate from the tail bias.
+
+Tank tied to the divider lost half its swing
+  With the tank coupled through 0.3 pF and a transmission gate straight onto the clock nodes, the tank's differential swing fell from 1.0 to 0.41 V and the clock gates saw 0.075 V per side (hand runs at tt). The clock bias then sat at 0.85 V, where the NMOS of the gate had no drive, and the clock nodes carry the 2 kohm bias resistors and the bench path. A buffer pair now takes the tank's voltage on its gates, so the tank sees 30 fF, and the transmission gate is gone.
+
+Resistive buffer load too slow
+  A resistive buffer load of 150 to 250 ohm with 2 to 3 mA gave only 0.14 to 0.18 V per side at the clock gates, because the clock input's capacitance of about 0.1 pF behind the coupling sets a pole under 10 GHz. The buffer load is now a 2.2 nH inductor with Q 10 at 10.38 GHz, which gives 0.37 to 0.41 V per side from 1 mA (vco_startup, recorded tuning). Its off state is a resonator that the bench LO drives through the coupling, which raised the bench LO at the clock gates (previous note).
+
+Band step larger than the varactor's range at ss_cold
+  With a 38 fF bank unit (3.4 to 3.8 % a step) and vtune limited to 0.2 to 0.88 V at 1.08 V, 10.38 GHz fell at vtune 0.31 V in one band and 0.84 V in the next at ss_cold (vco_tune). The unit is now 24 fF, about 2 % a step, and every corner tunes between 0.43 and 0.62 V.
+
+Tuning stand-in disagreed with the divider
+  The first tuning bench loaded the VCO with a stand-in of the divider's clock input (0.3 pF into 100 fF and 2 kohm). With the resistive buffer it agreed with the divider within 0.3 MHz, but the tuned buffer load carries the clock input's reactance back to the tank through the buffer's gate-drain capacitance, and the start-up bench with the divider then ran 35 MHz above the tuned 10.38 GHz. vco_tune now runs the VCO into the divider, fed by the bias block, and measures from 18 ns, where the frequency has stopped drifting to within about 1 MHz (the frequency rose 3.8 MHz between 10 and 28 ns at ss_cold as the divider's bias settled). A tuning run takes about 45 s instead of 20 s.
+
+Bias block slow to start
+  In the first run of the channel on the VCO, the tank started only at 20 ns, because the bias block's mirror gate took 22 ns at tt and 28 ns at ss_cold to reach 90 % of its outputs' current: 100 uA charged about 2.6 pF of PMOS gates. The NMOS turn device and the PMOS reference diode are now four times wider, so 400 uA charges the gates in 8 ns at tt and 9 ns at ss_cold, with the outputs unchanged to within 0.02 % (97.4 uA and 812 uA at tt, transients of the bias block alone). It costs 0.36 mW. The VCO now reaches 90 % of its amplitude at 11.0 to 11.9 ns from the supply ramp (vco_startup with the bias block).
+
+Reference chain set the phase noise
+  The first phase-noise estimate at tt was -102.55 dBc/Hz at 1 MHz against the -104 dBc/Hz row, with 85.5 % from the tail and its bias (vco_phase_noise at tt, VCO with its 5/0.5 um diode at 100 uA mirrored 20 times into a 100/0.5 um tail). The tail device alone, with its gate held, gave -116.1 dBc/Hz. The diode's low-frequency noise, mirrored 20 times, moves the frequency through the tail current (about 70 MHz per mA, the mean of the common-source node's ISF). The bias block now gives the VCO 400 uA, the diode is 40/1 um, the tail 200/1 um (ratio 5). That gave -104.12 dBc/Hz at tt with the bias block's own mirror still left out, and 78.6 % still from the tail path once the bias block's output was counted. The tail gates now sit behind a 2.4 Mohm rhigh resistor, whose capacitor is the gates themselves (about 4 pF, 17 kHz).
+
+Filter capacitor slowed the start and coupled the supply
+  A 4 pF PMOS capacitor from the tail gates to vdd pre-charged them with the supply ramp, which started the VCO at 3 ns but overshot its amplitude by 15 % and would couple supply noise into the tail. A 3.8 pF MIM capacitor to vss instead charged only from the 400 uA reference, and the VCO then reached 90 % at 20.5 ns at tt and 0.67 V of amplitude at ff_hot, because the bypass opened before the gates were charged (vco_startup). The filter now uses the gate capacitance alone, with a larger resistor. A rising lo_sel or en closes an NMOS bypass across the resistor for about 20 ns through a 36 ns RC and two inverters.
+
+Phase-noise benches read across the bypass opening
+  The phase-noise bench first took its period from 10 to 14.5 ns and its impulses from 12 ns, while the filter's bypass was still closed. Its reference copy then ran 0.257 % off the period that placed the impulses, which the ISF code refused. Every VCO bench now measures after 28 ns, when the bypass has opened.
+
+Buffer pulled the tank through its gate-drain capacitance
+  With a 16 um buffer pair and the tuned load alone, the VCO's frequency followed the clock input's capacitance: 10.442, 10.341, 10.427 and 10.489 GHz with 50, 100, 150 and 250 fF in a stand-in, and the stand-in then ran 41 MHz below the VCO driving the divider. An 8 um pair and an 800 ohm de-Q resistor across each buffer inductor narrowed that to 10.554 to 10.570 GHz over 50 to 150 fF (hand runs of the phase-noise bench's period deck at tt), with 0.22 V per side left at the clock gates at tt.
+
+ISF impulses cut the fixed step
+  The first impulse source, a PWL current source with its corners on the step grid, still made ngspice cut the next step to a tenth, down to 0.01 ps after the corner at 2 ns, because every corner of an independent source is a breakpoint. The ISF code now writes the same table as a B source with i = pwl(time, ...), which sets no breakpoints. The B source's pwl extends its last slope, so the table ends on a flat segment. Tightening reltol to 1e-6 also cut the step to 8.7 fs at the first impulse, so the decks keep the default tolerances.
+
+Full charge at the common-source node cut the step
+  With the tank's 2 fC into cs and no tail capacitor, cs jumped by tens of mV and ngspice cut its step, so the ISF code refused the run. The impulses into cs carry a tenth of the tank's charge. A short run at a tenth of the charge with the capacitor gave the same cs ISF within 0.0002 except at the first impulse (0.078 against 0.084). At 1 and 1.25 ns apart the cs impulses had not settled, so they are 1.5 ns apart, and the bench checks both the amplitude left at the next impulse and the ISF read from the last 30 % and 50 % of each gap.
+
+Impulse phases drifted with the earlier steps
+  Reading each impulse's phase against the unperturbed copy alone gave an ISF offset that grew with the charge (-0.027 at +1 % of q_max, -0.056 at +2 %), because the perturbed copy runs ahead by the sum of the earlier steps. Each phase is now read against the unperturbed crossings moved by the shift measured just before that impulse. On the ideal tank the fit is then cos 1.0000, sin -0.0121 and offset 0.0000 for every charge, and L(f) lands 0.03 dB under k T / (R C^2 V0^2 (2 pi f)^2) at 100 kHz, 1 MHz and 10 MHz (tests/test_phase_noise.py).
+
+Gear's error on the oscillator's frequency
+  With second-order gear at a fixed 0.25 ps, halving the step moved the VCO's frequency by 0.68 MHz, against 0.18 MHz with the trapezoidal rule (hand runs at tt, VCO with the divider stand-in). Every deck that runs the VCO uses the trapezoidal rule.
+
+Frequency measurement outside its window
+  vco_tune first counted 61 periods from 10 ns in a run that stopped at 16 ns, which band 10 at about 10 GHz could not fit. It now counts 51 periods in a 6 ns window.
+
+Stopped transient kept stopping
+  chain_vco stops its transient at 20 ns to read the LO frequency, moves the RF tone to 20 MHz above half of it, and resumes. Without ``delete all`` before ``resume`` the stop condition fired again at once and the run ended at 20 ns (a test deck of two sources).
+
+Whole-period windows in the start-up bench
+  The divider's swing and quadrature were first read over a fixed 5 ns window, which phasor refused as incoherent at 10.38 GHz. The window now holds a whole number of output periods ending at 30 ns.
 
 Top level
 ---------

@@ -1,6 +1,6 @@
 # giebel-rx
 
-giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GHz wireless microcontroller, built as hard IP in IHP SG13G2 at 1.2 V. A single-ended cascode LNA with a folded PMOS IMD sinker drives two single-balanced active mixers. A CML divide-by-2 makes the I and Q LO at 5.19 GHz from a 10.38 GHz source, and two resistively loaded differential pairs drive the 20 MHz I and Q outputs. Every device is an sg13_lv MOS or a kit resistor or capacitor. The five inductors are lumped models with a stated Q and lie outside the LNA core, which is drawn with the kit's PCells and signed off on its extraction.
+giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GHz wireless microcontroller, built as hard IP in IHP SG13G2 at 1.2 V. A single-ended cascode LNA with a folded PMOS IMD sinker drives two single-balanced active mixers. A CML divide-by-2 makes the I and Q LO at 5.19 GHz from a 10.38 GHz LC VCO with tail-current shaping, or from a bench source on lo2_p and lo2_n in its test mode, and two resistively loaded differential pairs drive the 20 MHz I and Q outputs. Every device is an sg13_lv MOS or a kit resistor or capacitor. The nine inductors are lumped models with a stated Q and lie outside the drawn cores. The LNA core is drawn with the kit's PCells and signed off on its extraction, and the VCO and the other blocks are schematics.
 
 ```
               ibias   en   sink[2:0]
@@ -15,8 +15,9 @@ giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GH
              |  x -Cc- M3 on the Lsk tap -> vdd     |   lna_out ^ lo_i
              +-----------------------------+        +---------+   +---------+
                                                     | mixer Q |-->| ifamp Q |--> if_q_p/n
- lo2_p/n (10.38 GHz) --> divider (two CML latches) ->+---------+   +---------+
-                                        lo_i, lo_q (5.19 GHz)
+ lo2_p/n (test mode) ------> divider (two CML  ----->+---------+   +---------+
+ vco (10.38 GHz) --buffer--> latches)        lo_i, lo_q (5.19 GHz)
+   ^ vtune, band[1:0], lo_sel
 ```
 
 ## Results
@@ -109,11 +110,14 @@ make test
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, -40 to 85 C |
 | rf_in | input | RF from a 50 ohm port, DC-blocked inside |
-| lo2_p, lo2_n | input | 10.38 GHz differential LO, AC-coupled inside and biased on chip |
+| lo2_p, lo2_n | input | 10.38 GHz differential test LO, used with lo_sel low and left open with lo_sel high, AC-coupled inside and biased on chip |
 | if_i_p, if_i_n, if_q_p, if_q_n | output | 20 MHz IF, each pair loaded by 10 kohm in parallel with 1 pF |
 | ibias | input | 100 uA reference current sourced into the pin |
 | en | input | 1 turns the channel on, 0 turns every bias current off |
 | sink2, sink1, sink0 | input | sinker bias code, 000 turns the sinker off |
+| vtune | input | VCO tuning voltage, 0.2 V to vdd - 0.2 V, from a loop filter outside the IP |
+| band1, band0 | input | VCO coarse band, 00 the highest |
+| lo_sel | input | 1 runs the VCO into the divider, 0 turns the VCO off and takes lo2_p and lo2_n |
 
 ## Layout of the repository
 
