@@ -36,22 +36,39 @@ def simulate(values, folder, band, vtune, runs, name=None):
     return found
 
 
-def search(values, folder, vdd):
-    """Band whose middle lies nearest 10.38 GHz, then vtune by the secant rule."""
+def scan(values, folder, band, vtune):
+    """Frequency of the VCO alone into the divider stand-in of the phase-noise bench, for the band choice."""
+    name = f"scan_band{band:02b}"
+    log = run_batch(folder, name, fill("vco_pn_period.sp", dict(values, **band_values(band, vtune))))
+    found = printed(log, name, ("freq", "amplitude"))
+    if found["amplitude"] < 0.1:
+        raise MeasureError(f"{name}: the VCO did not oscillate (amplitude {found['amplitude']:.3g} V)")
+    print(f"vco_tune: band {band:02b}, vtune {vtune:.4f} V: {found['freq'] / 1e9:.5f} GHz into the stand-in",
+          flush=True)
+    return found["freq"]
+
+
+def search(values, folder, vdd, recorded):
+    """Band whose middle lies nearest 10.38 GHz, then vtune by the secant rule with the divider."""
     runs = []
     middle = vdd / 2
-    # two bands at a time, each run on one thread
+
+    # The band is chosen on the VCO alone, which runs within about 10 MHz of the VCO into the divider.
     with ThreadPoolExecutor(2) as pool:
-        scans = {band: pool.submit(simulate, values, folder, band, middle, runs, f"middle_band{band:02b}")
-                 for band in BANDS}
-        at_middle = {band: scan.result()["freq"] for band, scan in scans.items()}
+        scans = {band: pool.submit(scan, values, folder, band, middle) for band in BANDS}
+        at_middle = {band: job.result() for band, job in scans.items()}
     band = min(BANDS, key=lambda code: abs(at_middle[code] - TARGET))
 
-    # secant from the middle towards the target
-    points = [(middle, at_middle[band])]
-    step = 0.1 if at_middle[band] < TARGET else -0.1
-    points.append((middle + step, simulate(values, folder, band, middle + step, runs)["freq"]))
+    # secant with the divider, from the recorded vtune when the band is the recorded one
+    start = recorded[1] if recorded and recorded[0] == band else middle
+    first = simulate(values, folder, band, start, runs)["freq"]
+    points = [(start, first)]
+    if abs(first - TARGET) >= TOLERANCE:
+        step = SLOPE_STEP if first < TARGET else -SLOPE_STEP
+        points.append((start + step, simulate(values, folder, band, start + step, runs)["freq"]))
     for _ in range(SECANT_STEPS):
+        if len(points) < 2:
+            break
         (v1, f1), (v2, f2) = points[-2], points[-1]
         if abs(f2 - TARGET) < TOLERANCE:
             break
@@ -73,7 +90,7 @@ def search(values, folder, vdd):
         other_vtune = vtune + SLOPE_STEP
         other_freq = simulate(values, folder, band, other_vtune, runs)["freq"]
     slope = (other_freq - freq) / (other_vtune - vtune)
-    return band, vtune, freq, slope, final, at_middle, runs
+    return band, vtune, freq, slope, final, at_middle, runs, points
 
 
 def main():
@@ -81,13 +98,14 @@ def main():
     values.update({"@start@": f"{START:g}", "@stop@": f"{STOP:g}", "@periods@": str(PERIODS)})
     print(f"vco_tune at {corner}: bands 00 to 11 at vtune {vdd / 2:.2f} V, then vtune by the secant rule "
           f"for {TARGET / 1e9:.2f} GHz, step {values['@step@']}s")
+    recorded = recorded_point(BENCH, corner) if is_recorded(corner) else None
     try:
-        band, vtune, freq, slope, final, at_middle, runs = search(values, folder, vdd)
+        band, vtune, freq, slope, final, at_middle, runs, points = search(values, folder, vdd, recorded)
     except MeasureError as error:
         fail(BENCH, str(error))
 
     for code, value in at_middle.items():
-        print(f"vco_tune: band {code:02b} at vtune {vdd / 2:.2f} V runs at {value / 1e9:.4f} GHz")
+        print(f"vco_tune: band {code:02b} at vtune {vdd / 2:.2f} V runs at {value / 1e9:.4f} GHz into the stand-in")
     print(f"band = {band}")
     print(f"vtune = {vtune:.4f}")
     print(f"vtune_margin = {min(vtune - EDGE, vdd - EDGE - vtune):.4f}")
@@ -100,11 +118,14 @@ def main():
     if is_recorded(corner):
         recorded_band, recorded_vtune = recorded_point(BENCH, corner)
         print(f"recorded tuning at {corner}: band {recorded_band:02b}, vtune {recorded_vtune:.4f} V")
-        try:
-            at_record = simulate(values, folder, recorded_band, recorded_vtune, runs)
-        except MeasureError as error:
-            fail(BENCH, str(error))
-        print(f"recorded_error_mhz = {abs(at_record['freq'] - TARGET) / 1e6:.3f}")
+        if recorded_band == band and abs(points[0][0] - recorded_vtune) < 1e-9:
+            at_record = points[0][1]
+        else:
+            try:
+                at_record = simulate(values, folder, recorded_band, recorded_vtune, runs)["freq"]
+            except MeasureError as error:
+                fail(BENCH, str(error))
+        print(f"recorded_error_mhz = {abs(at_record - TARGET) / 1e6:.3f}")
     else:
         print(f"vco_tune: {corner} at {vdd:g} V is a crossing without a recorded tuning point")
 

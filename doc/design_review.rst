@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The built specification was read as a whole (H1 to H8, with J1 to J5 from the plan's new sections), and the sinker rework after it (K1 to K5). H3, H5, H7, H8, J1 and K5 were then worked in the receiver intercept and noise stage. Cases that a later stage closes name that stage and the run planned for them. The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
+The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The built specification was read as a whole (H1 to H8, with J1 to J5 from the plan's new sections), and the sinker rework after it (K1 to K5). H3, H5, H7, H8, J1 and K5 were then worked in the receiver intercept and noise stage, and H6, J4 and J5 in the on-chip LO stage. Cases that a later stage closes name that stage and the run planned for them. The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - H6
      - The latch tail is mirrored to 2.5 mA, but the clock-bias replica pins its tail node near 0.14 to 0.18 V, so at ss and 1.08 V the tail runs in triode and the latch draws about 1.3 mA.
      - serious
-     - Closed in the on-chip LO stage: one bias definition for the latch current, and the divider's least input amplitude recorded at every corner before the VCO is sized.
-     - Planned: divider_iq and ``make divider-sensitivity``.
+     - The clock devices are the latch tails, one under each pair, and the clock bias is the gate of a diode-connected finger fed 100 uA, which alone sets the latch current (0.50, 0.68 and 0.88 mA per tail at ss_cold, tt and ff_hot). No variant with a separate tail kept it in saturation at 1.08 V and still started (design notes). The clocked tails leave saturation at the clock peaks, where they switch. The divider's least clock amplitude at 10.38 GHz is recorded at every corner and crossing before the VCO's buffer was sized.
+     - divider_iq and iq_phase_error over 20 samples at every corner in the clean-clone CI run of «commit». ``make divider-sensitivity`` records doc/results/divider_sensitivity.txt and benches/divider_sensitivity.toml, which the row vco_divider_drive reads.
    * - H7
      - The IF fault's effect on the model was claimed but no run showed it, and the Ls fault's patch also rewrote the device comment.
      - minor
@@ -185,13 +185,13 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - J4
      - The simulated frequency of a 10.38 GHz tank moves with the time step, so a search bench and a chain with other steps would put the IF half a bin apart.
      - serious
-     - Closed in the on-chip LO stage: one fixed step of 0.25 ps or less in every deck that runs the VCO, checked by halving it.
-     - Planned: the VCO benches and ``make vco-step``.
+     - Every deck that runs the VCO uses the trapezoidal rule at a fixed 0.25 ps step (gear moved the frequency 0.68 MHz on halving, the trapezoidal rule 0.18 MHz). chain_vco measures the LO in its own run, stops the transient, places the RF tone 20 MHz above half of it and resumes. The ISF impulses come from a B source on the step grid, because an independent PWL source cut the step at its corners.
+     - ``make vco-step`` records doc/results/vco_step.txt: halving the step moves the frequency by 0.18 MHz at most. chain_vco at every corner in the clean-clone CI run of «commit».
    * - J5
      - The tail device injects at the common-source node, so weighting its noise by the tank node's ISF counts the noise that the shaping removes, and the inductor cell's default f0 doubles a VCO inductor's Q.
      - serious
-     - Closed in the on-chip LO stage: the tail noise weighted by an ISF measured at the common-source node, and the VCO's inductors at f0 = 10.38 GHz.
-     - Planned: the phase-noise bench and its tests.
+     - vco_phase_noise weights the tail path's noise by the ISF measured with impulses at the common-source node, the pair devices by the difference of their drain's and the common-source node's ISF, and the tank by the tank's ISF. Every VCO inductor has f0 = 10.38 GHz. The tail path includes the bias block's output, which showed that the reference chain's low-frequency noise set most of the phase noise (design notes).
+     - tests/test_phase_noise.py (ideal tank within 1 dB of k T / (R C^2 V0^2 (2 pi f)^2) at 100 kHz, 1 MHz and 10 MHz, sign, charge and garbled waveforms). vco_phase_noise and shaping_benefit in the clean-clone CI run of «commit»: «pn_summary».
    * - K1
      - A clean clone's .ci/run took 42.1 minutes and 264.7 CPU-minutes. One lna_trim took 12.5 to 13.4 minutes, and the model bench 20 to 21 minutes a corner because it ran its own trim.
      - serious

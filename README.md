@@ -65,8 +65,12 @@ Design runs outside CI are recorded under doc/results/, each file naming its gen
 | doc/results/model_if_fault_tt.txt | `make model-if-fault` | the model bench at tt on the tracked sources and on a copy with the IF amplifier fault applied, a0 and the model's conversion gain side by side |
 | doc/results/model_cg_frequency_tt.txt | `make model-cg-frequency` | conversion gain against RF frequency from the model, 5.10 to 5.30 GHz |
 | doc/results/mixer_vds.txt | `make mixer-vds` | the mixer transconductor's Vds less Vdsat at the LO crossing |
+| doc/results/divider_sensitivity.txt | `make divider-sensitivity` | the divider's least clock amplitude at 10.38 GHz at the corners and crossings, by bisection of the bench LO |
+| doc/results/vco_step.txt | `make vco-step` | the VCO's frequency at the 0.25 ps step and at half of it, at the recorded tuning |
+| doc/results/vco_range.txt | `make vco-range` | the VCO's frequency at both ends of vtune in every band, at the corners and the passive crossings |
+| doc/results/lo_mode.txt | `make lo-mode` | the IF tone through a change from the bench LO to the VCO and back, with the channel running |
 
-The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), the LNA's IM3 against level with the sinker off and trimmed (`make iip3-sweep`), the layout of the core (`make layout-plot`), and, from the model with coefficients of the extracted core at tt, the conversion gain against RF frequency (`make model-cg-frequency`) and the receiver's IM3 against level with the sinker trimmed and off (`make model-im3`). The first three come from transistor runs at tt on the extracted core. doc/datasheet.rst is the datasheet, with every figure's source and run.
+The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), the LNA's IM3 against level with the sinker off and trimmed (`make iip3-sweep`), the layout of the core (`make layout-plot`), and, from the model with coefficients of the extracted core at tt, the conversion gain against RF frequency (`make model-cg-frequency`) and the receiver's IM3 against level with the sinker trimmed and off (`make model-im3`), and the VCO's phase noise estimate against offset with and without its tail capacitor and its tail current over one period (`make phase-noise-plot`). The first three come from transistor runs at tt on the extracted core. doc/datasheet.rst is the datasheet, with every figure's source and run.
 
 ![S11](doc/plots/s11.png)
 
@@ -79,6 +83,10 @@ The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum 
 ![Conversion gain against RF frequency](doc/plots/cg_vs_frequency.png)
 
 ![Receiver IM3 against level](doc/plots/model_im3.png)
+
+![VCO phase noise estimate](doc/plots/phase_noise.png)
+
+![VCO tail current](doc/plots/vco_tail_current.png)
 
 ## Open items
 
@@ -102,7 +110,7 @@ Run the measurement tests, the layout and extraction, and both sign-off configur
 make test
 ```
 
-`make channel CORNER=ss_cold` runs another corner. `make s11`, `make if-tone`, `make iip3-sweep` and `make layout-plot` write the plots under `doc/plots/`. `make sinker-mismatch`, `make sinker-sensitivity`, `make trim-convergence`, `make divider-startup`, `make crossings`, `make im3-contributors`, `make g3`, `make mixer-vds`, `make standby`, `make enable-settle`, `make model-im3`, `make model-cg-frequency` and `make model-if-fault` repeat the recorded design runs under `doc/results/`. The model records run the model bench at tt for the model's coefficients (about 12 minutes) and then sweep the model. `make sinker-sensitivity` takes about 100 CPU-minutes on three ngspice runs at a time, and `python3 scripts/sinker_sensitivity.py --workers N` runs N at a time.
+`make channel CORNER=ss_cold` runs another corner. `make s11`, `make if-tone`, `make iip3-sweep` and `make layout-plot` write the plots under `doc/plots/`. `make sinker-mismatch`, `make sinker-sensitivity`, `make trim-convergence`, `make divider-startup`, `make crossings`, `make im3-contributors`, `make g3`, `make mixer-vds`, `make standby`, `make enable-settle`, `make model-im3`, `make model-cg-frequency`, `make model-if-fault`, `make divider-sensitivity`, `make vco-step`, `make vco-range` and `make lo-mode` repeat the recorded design runs under `doc/results/`, and `make phase-noise-plot` redraws the VCO's plots. The model records run the model bench at tt for the model's coefficients (about 12 minutes) and then sweep the model. `make sinker-sensitivity` takes about 100 CPU-minutes on three ngspice runs at a time, and `python3 scripts/sinker_sensitivity.py --workers N` runs N at a time.
 
 ## Ports
 
