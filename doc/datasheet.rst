@@ -1,19 +1,20 @@
 giebel-rx 5.2 GHz direct-conversion receive channel
 ===================================================
 
-giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GHz wireless microcontroller, built as hard IP in IHP SG13G2 at 1.2 V. It takes RF from a 50 ohm port and delivers I and Q at a 20 MHz IF. A single-ended cascode LNA, linearised by a folded PMOS IMD sinker, drives two single-balanced active mixers. A CML divide-by-2 makes the I and Q LO at 5.19 GHz from a 10.38 GHz input, and two resistively loaded differential pairs drive the IF outputs into 10 kohm in parallel with 1 pF. Every device is an sg13_lv MOS or a kit resistor or capacitor. The five inductors are lumped models with a stated Q and lie outside the LNA core. The LNA core is drawn and signed off on its extraction. The other blocks are schematics with estimated wire loads.
+giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GHz wireless microcontroller, built as hard IP in IHP SG13G2 at 1.2 V. It takes RF from a 50 ohm port and delivers I and Q at a 20 MHz IF. A single-ended cascode LNA, linearised by a folded PMOS IMD sinker, drives two single-balanced active mixers. A CML divide-by-2 makes the I and Q LO at 5.19 GHz from an on-chip 10.38 GHz LC VCO with tail-current shaping, or from a bench source on lo2_p and lo2_n in its test mode, and two resistively loaded differential pairs drive the IF outputs into 10 kohm in parallel with 1 pF. Every device is an sg13_lv MOS or a kit resistor or capacitor. The nine inductors are lumped models with a stated Q and lie outside the drawn cores. The LNA core is drawn and signed off on its extraction. The VCO and the other blocks are schematics with estimated wire loads.
 
 Features
 --------
 
-The figures below are from the sign-off run of 2026-12-23 at the three corners, with the extracted LNA core.
+The figures below are from the sign-off run of 2026-12-24 at the three corners, with the extracted LNA core.
 
 * Conversion gain of 32.1 to 34.7 dB, against the 20 dB that the specification requires.
 * S11 at 5.2 GHz of -12.6 dB or better.
 * LNA noise figure of 3.09 dB or less (.noise estimate).
 * LNA IIP3 after trim of +0.09 dBm or better, with 8.01 dB of sinker benefit at tt.
 * I/Q phase error under 0.9 degrees, worst of 20 mismatch samples at each corner.
-* 17.9 mW at tt, bench reference current included.
+* 18.5 mW at tt on the bench LO and 22.0 mW on the on-chip LO, bench reference current included.
+* On-chip 10.38 GHz VCO in four bands, phase noise estimate of -104.45 dBc/Hz or better at 1 MHz (estimate), start-up within 18.0 ns.
 * Enable and a 3-bit sinker trim as pins, with no control logic.
 * Drawn LNA core of 8987 um2, DRC and LVS clean.
 * A timed real-number SystemVerilog model whose conversion gain agrees with the transistors within 0.11 dB at every corner, and whose receiver intercept agrees with a transistor two-tone of the whole chain within 0.88 dB.
@@ -35,8 +36,9 @@ Block diagram
                 |  x -Cc- M3 on the Lsk tap -> vdd     |   lna_out ^ lo_i
                 +-----------------------------+        +---------+   +---------+
                                                        | mixer Q |-->| ifamp Q |--> if_q_p/n
-    lo2_p/n (10.38 GHz) --> divider (two CML latches) ->+---------+   +---------+
-                                           lo_i, lo_q (5.19 GHz)
+    lo2_p/n (test mode) ------> divider (two CML  ---->+---------+   +---------+
+    vco (10.38 GHz) --buffer--> latches)       lo_i, lo_q (5.19 GHz)
+      ^ vtune, band[1:0], lo_sel
 
 The Q mixer takes the inverted divider output, so its LO leads the I LO by 90 degrees at the switch gates, the Q IF lags the I IF, and an RF tone above the LO appears at +20 MHz in I + jQ.
 
@@ -65,7 +67,7 @@ Ports
      - AC only, swept up to -21 dBm per tone at tt
    * - lo2_p, lo2_n
      - input
-     - 10.38 GHz differential LO, AC-coupled inside and biased on chip
+     - 10.38 GHz differential test LO with lo_sel low, AC-coupled inside and biased on chip. Leave open, or held through 10 kohm or more, with lo_sel high
      - 0.35 V peak per side from 50 ohm per side
    * - if_i_p, if_i_n
      - output
@@ -86,6 +88,18 @@ Ports
    * - sink2, sink1, sink0
      - input
      - Sinker bias code, sink2 the most significant bit, 000 turns the sinker off
+     - CMOS, vss to vdd
+   * - vtune
+     - input
+     - VCO tuning voltage from the loop filter of a PLL outside the IP
+     - 0.2 V to vdd - 0.2 V
+   * - band1, band0
+     - input
+     - VCO coarse band, band1 the most significant bit, 00 the highest band
+     - CMOS, vss to vdd
+   * - lo_sel
+     - input
+     - High runs the VCO into the divider, low turns the VCO off and takes lo2_p and lo2_n
      - CMOS, vss to vdd
 
 Operating conditions
@@ -149,18 +163,26 @@ Operating conditions
      - 111
      -
      - The code recorded for each corner is in `Sinker trim`_
+   * - VCO tuning voltage vtune
+     - 0.2
+     -
+     - vdd - 0.2
+     - V
+     - The band and vtune recorded for each corner are in `On-chip LO`_
 
 Application information
 -----------------------
 
 Drive ibias with 100 uA sourced into the pin. The channel takes it whatever the state of en, so switch the reference off yourself if you need the standby current below. Drive lo2_p and lo2_n with a 10.38 GHz sine of 0.35 V peak per side from 50 ohm, biased near 0.6 V. The inputs are AC-coupled and the divider starts by itself, so the LO needs no sequencing. The IF outputs are DC-coupled and sit near 0.70 V at tt, so connect them to an input that draws no DC current and loads each pair with no less than 10 kohm in parallel with no more than 1 pF.
 
+With lo_sel high the on-chip VCO drives the divider, and lo2_p and lo2_n must be left open. Close a PLL around vtune and choose the band in which it settles near the middle of its range (`On-chip LO`_). Raise lo_sel or en after the other, or both together with the supply, because their rising edges let the VCO's bias filter charge quickly.
+
 Set the sinker code for your part and temperature with a two-tone measurement, as the trim search of lna_trim does: take the code with the highest intercept, and keep code 000 where no code helps. The codes recorded in `Sinker trim`_ are those of the three corners. The gain, S11 and noise figures below are taken at code 111, the largest sinker current.
 
 Electrical characteristics
 --------------------------
 
-Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-23" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit e2ae8c1 on 2026-12-23.
+Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-24" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit 5cfb998 on 2026-12-24.
 
 The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise. At the chosen codes lna_trim gives 0.03 to 0.13 dB more LNA gain and 0.01 to 0.04 dB less NF than code 111 in the same run. The LNA intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, and lna_trim picks one sinker code per corner. The receiver intercept rows use the receiver's tones, 5.21 and 5.22 GHz, with the LO at 5.19 GHz, and read the IM3 at 10 and 40 MHz. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
 
@@ -179,11 +201,11 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Conversion gain, 5.21 GHz incident voltage to 20 MHz differential I output
      - min 20
      - dB
-     - 34.0
+     - 34.1
      - 34.7
      - 32.1
      - extracted
-     - chain, sign-off 2026-12-23
+     - chain, sign-off 2026-12-24
    * - S11 at 5.2 GHz
      - max -8
      - dB
@@ -191,7 +213,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - -12.6
      - -12.8
      - extracted
-     - lna_ac, sign-off 2026-12-23
+     - lna_ac, sign-off 2026-12-24
    * - LNA gain, lna_out over incident voltage at 5.2 GHz
      -
      - dB
@@ -199,7 +221,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 14.9
      - 15.3
      - extracted
-     - lna_ac, sign-off 2026-12-23
+     - lna_ac, sign-off 2026-12-24
    * - LNA stability, least mu from 0.1 to 20 GHz
      - min 1
      -
@@ -207,7 +229,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 1.22
      - 1.32
      - extracted
-     - lna_ac, sign-off 2026-12-23
+     - lna_ac, sign-off 2026-12-24
    * - LNA noise figure at 5.2 GHz, .noise estimate with the source at 290 K
      - max 4.5
      - dB
@@ -215,7 +237,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 2.17
      - 3.09
      - extracted
-     - lna_noise, sign-off 2026-12-23
+     - lna_noise, sign-off 2026-12-24
    * - LNA IIP3 after trim
      - min -8
      - dBm
@@ -223,7 +245,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 0.09
      - 7.57
      - extracted
-     - lna_trim, sign-off 2026-12-23
+     - lna_trim, sign-off 2026-12-24
    * - Chosen sinker code
      -
      -
@@ -231,7 +253,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 000
      - 001
      - extracted
-     - lna_trim, sign-off 2026-12-23
+     - lna_trim, sign-off 2026-12-24
    * - LNA IIP3 with the sinker off (code 000)
      -
      - dBm
@@ -239,23 +261,23 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 0.09
      - 0.91
      - extracted
-     - lna_trim, sign-off 2026-12-23
+     - lna_trim, sign-off 2026-12-24
    * - Sinker benefit, IIP3 at the chosen code less IIP3 at code 000
      - min 6 at tt
      - dB
      - 8.01
      - 0.00
-     - 6.66
+     - 6.65
      - extracted
-     - lna_trim, sign-off 2026-12-23
+     - lna_trim, sign-off 2026-12-24
    * - Sinker benefit, worst of 10 mismatch samples
      - min 6 at tt
      - dB
-     - 4.23 (missed)
+     - 4.58 (missed)
      -
      -
      - extracted
-     - lna_trim, sign-off 2026-12-23
+     - lna_trim, sign-off 2026-12-24
    * - Sinker source phase error against the inverted M1 gate-source voltage, 5.05 to 5.35 GHz
      - max 14.5
      - deg
@@ -263,7 +285,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 7.42
      - 7.52
      - extracted
-     - lna_trim, sign-off 2026-12-23
+     - lna_trim, sign-off 2026-12-24
    * - M1 drain-source voltage at the chosen sinker code
      - min 0.45
      - V
@@ -271,15 +293,15 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 0.379 (missed)
      - 0.712
      - extracted
-     - lna_trim, sign-off 2026-12-23
+     - lna_trim, sign-off 2026-12-24
    * - I/Q phase error at the mixer LO inputs, worst of 20 mismatch samples
      - max 3
      - deg
-     - 0.86
-     - 0.85
-     - 0.87
+     - 0.68
+     - 0.49
+     - 0.78
      - schematic
-     - divider_iq, sign-off 2026-12-23
+     - divider_iq, sign-off 2026-12-24
    * - Mixer transconductor Vds above Vdsat at the LO crossing
      - min 0.1
      - V
@@ -287,7 +309,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 0.15
      - 0.45
      - schematic
-     - mixer_vds, sign-off 2026-12-23
+     - mixer_vds, sign-off 2026-12-24
    * - Mixer gain, differential IF over the transconductor gate voltage, bench LO of 0.15 V peak per side
      - min 4
      - dB
@@ -295,7 +317,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 8.57
      - 5.00
      - schematic
-     - mixer_ifamp, sign-off 2026-12-23
+     - mixer_ifamp, sign-off 2026-12-24
    * - IF amplifier gain, loaded by 10 kohm in parallel with 1 pF
      - min 10
      - dB
@@ -303,31 +325,31 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 13.17
      - 10.69
      - schematic
-     - mixer_ifamp, sign-off 2026-12-23
+     - mixer_ifamp, sign-off 2026-12-24
    * - 20 MHz tone over its image in I + jQ, from power-up, a nominal function check without mismatch
      - min 20
      - dB
-     - 91.1
-     - 84.4
-     - 87.1
+     - 84.2
+     - 68.0
+     - 83.2
      - extracted
-     - chain, sign-off 2026-12-23
+     - chain, sign-off 2026-12-24
    * - Weaker IF tone over its image in I + jQ, tones at 5.21 and 5.22 GHz, a nominal function check without mismatch
      - min 20 at tt
      - dB
-     - 91.3
+     - 81.0
      -
      -
      - extracted
-     - two_tone, sign-off 2026-12-23
+     - two_tone, sign-off 2026-12-24
    * - Total power, bench reference current included
      - max 30 at tt
      - mW
-     - 17.9
+     - 18.5
      -
      -
      - extracted
-     - chain, sign-off 2026-12-23
+     - chain, sign-off 2026-12-24
    * - Supply current with en low, DC, reference current aside
      -
      - uA
@@ -347,75 +369,75 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Largest bias drift across the chain window
      - max 1
      - mV
-     - 0.002
-     - 0.017
-     - 0.003
+     - 0.010
+     - 0.012
+     - 0.010
      - extracted
-     - chain, sign-off 2026-12-23
+     - chain, sign-off 2026-12-24
    * - Model conversion gain, 5.21 GHz to 20 MHz differential I output
      -
      - dB
-     - 33.94
-     - 34.63
-     - 32.07
+     - 33.99
+     - 34.58
+     - 32.16
      - model
-     - model, sign-off 2026-12-23
+     - model, sign-off 2026-12-24
    * - Transistor chain conversion gain at the trimmed code, as the model bench runs it
      -
      - dB
-     - 34.01
-     - 34.75
-     - 32.08
+     - 34.07
+     - 34.72
+     - 32.15
      - extracted
-     - model, sign-off 2026-12-23
+     - model, sign-off 2026-12-24
    * - Model conversion gain less transistor chain conversion gain, magnitude
      - max 1
      - dB
-     - 0.07
-     - 0.11
+     - 0.08
+     - 0.15
      - 0.01
      - model
-     - model, sign-off 2026-12-23
+     - model, sign-off 2026-12-24
    * - Receiver IIP3, tones at 5.21 and 5.22 GHz, LO 5.19 GHz (stretch row, printed and not binding)
      - min -10
      - dBm
-     - -16.41
-     - -17.14
-     - -16.82
+     - -16.64
+     - -17.06
+     - -17.00
      - model
-     - model, sign-off 2026-12-23
+     - model, sign-off 2026-12-24
    * - Cascaded noise figure, double sideband, from frozen-LO .noise estimates carried through the model (stretch row, printed and not binding)
      - max 3.5
      - dB
-     - 4.86
-     - 4.87
-     - 6.48
+     - 4.83
+     - 4.91
+     - 6.22
      - model
-     - model, sign-off 2026-12-23
+     - model, sign-off 2026-12-24
    * - Receiver IIP3, transistor chain at the recorded sinker code, -44 and -38 dBm per tone
      -
      - dBm
-     - -17.30
-     - -17.41
-     - -17.38
+     - -17.50
+     - -17.48
+     - -17.47
      - extracted
-     - model, sign-off 2026-12-23
+     - model, sign-off 2026-12-24
    * - Model receiver IIP3 less transistor chain receiver IIP3, magnitude
      - max 1.5 at tt
      - dB
-     - 0.88
+     - 0.86
      -
      -
      - model
-     - model, sign-off 2026-12-23
+     - model, sign-off 2026-12-24
    * - Receiver IIP3, transistor two-tone at code 011, -44 and -38 dBm per tone
      -
      - dBm
-     - -17.35
+     - -17.51
      -
      -
      - extracted
-     - two_tone, sign-off 2026-12-23
+     - two_tone, sign-off 2026-12-24
    * - LNA IIP3 at the receiver's tones, 5.21 and 5.22 GHz, at the recorded sinker code
      -
      - dBm
@@ -423,7 +445,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - -0.13
      - 10.02
      - extracted
-     - model, sign-off 2026-12-23
+     - model, sign-off 2026-12-24
    * - Mixer and IF amplifier intercept at the mixer input, worse IM3 side
      -
      - dBV
@@ -431,16 +453,120 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - -11.95
      - -11.37
      - schematic
-     - model, sign-off 2026-12-23
+     - model, sign-off 2026-12-24
+   * - VCO vtune for 10.38 GHz, margin inside 0.2 V to vdd - 0.2 V (project row)
+     - min 0
+     - V
+     - 0.336
+     - 0.245
+     - 0.364
+     - schematic
+     - vco_tune, sign-off 2026-12-24
+   * - VCO frequency at the recorded band and vtune, off 10.38 GHz (project row)
+     - max 5
+     - MHz
+     - 0.12
+     - 0.55
+     - 0.12
+     - schematic
+     - vco_tune, sign-off 2026-12-24
+   * - VCO tuning slope at the tuned point
+     -
+     - MHz/V
+     - 803
+     - 730
+     - 929
+     - schematic
+     - vco_tune, sign-off 2026-12-24
+   * - VCO supply and reference current with its buffer, at 10.38 GHz (project row)
+     - max 4 at tt
+     - mA
+     - 3.26
+     - 2.69
+     - 3.53
+     - schematic
+     - vco_tune, sign-off 2026-12-24
+   * - VCO start-up from the supply ramp to 90 % of the tank amplitude (project row)
+     - max 20
+     - ns
+     - 12.6
+     - 18.0
+     - 12.2
+     - schematic
+     - vco_startup, sign-off 2026-12-24
+   * - VCO swing at the divider's clock gates, peak per side
+     -
+     - V
+     - 0.218
+     - 0.188
+     - 0.208
+     - schematic
+     - vco_startup, sign-off 2026-12-24
+   * - VCO swing over the divider's least clock amplitude (project row)
+     - min 6
+     - dB
+     - 13.1
+     - 7.9
+     - 15.6
+     - schematic
+     - vco_startup, sign-off 2026-12-24
+   * - VCO phase noise at 1 MHz offset, estimate from the impulse sensitivity function (project row)
+     - max -104
+     - dBc/Hz
+     - -105.20
+     - -107.03
+     - -104.45
+     - schematic
+     - vco_phase_noise, sign-off 2026-12-24
+   * - VCO figure of merit, from the estimate and the core's power
+     -
+     - dBc/Hz
+     - 180.9
+     - 183.6
+     - 179.6
+     - schematic
+     - vco_phase_noise, sign-off 2026-12-24
+   * - Tail-current shaping benefit, phase noise without the tail capacitor less with it (project row)
+     - min 3 at tt
+     - dB
+     - 2.35 (missed)
+     -
+     -
+     - schematic
+     - vco_phase_noise, sign-off 2026-12-24
+   * - IF tone over its image in I + jQ on the on-chip LO, RF 20 MHz above half the LO measured in the run (project row)
+     - min 20
+     - dB
+     - 49.1
+     - 44.3
+     - 59.4
+     - extracted
+     - chain_vco, sign-off 2026-12-24
+   * - Conversion gain on the on-chip LO
+     -
+     - dB
+     - 33.9
+     - 34.1
+     - 32.0
+     - extracted
+     - chain_vco, sign-off 2026-12-24
+   * - Total power on the on-chip LO, bench reference current included (project row)
+     - max 30 at tt
+     - mW
+     - 22.0
+     - 16.2
+     - 28.0
+     - extracted
+     - chain_vco, sign-off 2026-12-24
 
-The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. With mismatch, an I/Q phase error of 0.87 degrees alone limits the image rejection to about 42 dB. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is double sideband and is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model, and the mixer's estimate averages .noise runs with the LO frozen at 16 phases of its period, which counts the switching pair near the crossings. The model's agreement with the transistors on the receiver intercept is judged at tt only, and the figures at the other corners are printed for information. The two transistor intercepts at tt come from separate runs of the same chain (the model bench's own and two_tone) and differ by 0.05 dB.
+The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. On the on-chip LO the sideband figure is read 8 ns after the RF tone starts, and at ss_cold the LO had moved 4.7 MHz between its measurement and the window, which put the IF at 22.7 MHz. With mismatch, an I/Q phase error of 0.87 degrees alone limits the image rejection to about 42 dB. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is double sideband and is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model, and the mixer's estimate averages .noise runs with the LO frozen at 16 phases of its period, which counts the switching pair near the crossings. The model's agreement with the transistors on the receiver intercept is judged at tt only, and the figures at the other corners are printed for information. The two transistor intercepts at tt come from separate runs of the same chain (the model bench's own and two_tone) and differ by 0.05 dB.
 
 Sinker trim
 -----------
 
 The sinker M3 is a narrow PMOS common-gate device in weak inversion, AC-coupled to the cascode node through Cc. Its third-order current cancels part of M1's before it reaches the cascode device. The code on sink[2:0] sets only the magnitude of that current. Code 000 pulls the sinker gate reference to vdd and turns M3 off. Any other code switches in eight offset units and then 1, 2 and 4 units for sink0, sink1 and sink2, which gives 9 to 15 units of nominally 2.5 uA into the gate reference. M3 then carries 3.9 to 6.5 uA at tt. The steps are 1.11 at most, over a span of 1.67, centred on the tt optimum.
 
-The chosen codes of the sign-off run are the following (extracted, lna_trim, sign-off 2026-12-23). They are also the codes that benches/sinker_codes.toml records for each corner, which the model bench runs at, and the project's own row sinker_code holds the search to them.
+The chosen codes of the sign-off run are the following (extracted, lna_trim, sign-off 2026-12-24). They are also the codes that benches/sinker_codes.toml records for each corner, which the model bench runs at, and the project's own row sinker_code holds the search to them.
 
 .. list-table::
    :header-rows: 1
@@ -567,7 +693,7 @@ Mismatch moves the optimum code. Over 10 fixed-seed mismatch samples at tt on th
 LO and I/Q
 ----------
 
-The divider takes the 10.38 GHz LO through 0.3 pF coupling capacitors onto a clock bias set by a replica. Two CML latches in a loop divide by two, and a 2 mA CML buffer for each of I and Q drives the mixers, whose switch gates are AC-coupled and biased by a replica of the switch and transconductor. The figures below are from divider_iq on the schematic, loaded by both mixers, as recorded by ``make divider-startup``.
+The divider takes the 10.38 GHz LO through 0.3 pF coupling capacitors from lo2_p and lo2_n, and through another 0.3 pF per side from the VCO's buffer, onto its clock gates. Two CML latches in a loop divide by two. Each latch has a clocked tail under each of its pairs, and the clock bias is the gate of a diode-connected finger fed 100 uA, which alone sets the latch current. A 2 mA CML buffer for each of I and Q drives the mixers, whose switch gates are AC-coupled and biased by a replica of the switch and transconductor. The figures below are from divider_iq on the schematic in the bench-LO mode, loaded by both mixers and by the VCO's buffer switched off, as recorded by ``make divider-startup``.
 
 .. list-table::
    :header-rows: 1
@@ -598,7 +724,123 @@ The divider takes the 10.38 GHz LO through 0.3 pF coupling capacitors onto a clo
      - 10.6
      - 11.2 to 12.3
 
-Every run starts from a supply ramp of 2 ns with no initial condition on any node. Start is the time from the beginning of the ramp at which the I LO at the mixers first reaches half its final amplitude, over the nominal run and the 20 samples. All 63 runs divide. The divider starts by itself because a 0.15/8 um NMOS sinks 0.28 uA from one master latch output, which tips the loop off its balance point at power-up and moves the nominal I/Q phase by under 0.005 degrees. Start-up is set mostly by the clock bias replica, which charges about 1 pF from 100 uA.
+Every run starts from a supply ramp of 2 ns with no initial condition on any node. Start is the time from the beginning of the ramp at which the I LO at the mixers first reaches half its final amplitude, over the nominal run and the 20 samples. All 63 runs divide. The divider starts by itself because a 0.15/8 um NMOS sinks 0.28 uA from one master latch output, which tips the loop off its balance point at power-up and moves the nominal I/Q phase by under 0.005 degrees. Start-up is set mostly by the clock bias, which charges its decoupling and both couplings from 100 uA.
+
+On-chip LO
+----------
+
+A cross-coupled NMOS pair (16/0.13 um each) on a differential tank of two 0.6 nH inductors with Q 10 at 10.38 GHz oscillates at 10.38 GHz. Two PMOS varactors (16/0.5 um, gate on the tank, well on vtune) tune it finely, and a bank of two switched MIM units (24 and 48 fF per side) sets four coarse bands. A 200/1 um tail device carries 2 mA, and a 2.4 pF capacitor from the common-source node to vss takes the pair's current pulses and shunts the tail's noise at twice the oscillation frequency. The tail is mirrored with a ratio of 5 from a 400 uA output of the bias block, through a 2.4 Mohm filter whose capacitor is the tail gates themselves. A rising lo_sel or en bypasses that filter for about 20 ns, so the VCO starts with the bias block. A differential pair of 8/0.13 um at 1 mA with a 2.2 nH tuned load and an 800 ohm de-Q resistor buffers the tank into the divider's clock gates through 0.3 pF per side. The four inductors are lumped models outside the VCO's core. The VCO's kit MOS models run with the kit's default rfmode.
+
+With lo_sel high the VCO and its buffer run and drive the divider. Leave lo2_p and lo2_n open, or held through 10 kohm or more, because a source on them would load the clock gates through their own 0.3 pF. With lo_sel low the VCO, its buffer and its share of the bias are off, and the buffer's tuned load hangs on the clock gates through its coupling. The bench LO on lo2_p and lo2_n then drives the divider as before, and every row of the specification is measured in that mode. vtune takes 0.2 V to vdd - 0.2 V from the loop filter of a PLL outside the IP. band1 and band0 are CMOS levels, code 00 the highest band.
+
+Every deck that runs the VCO uses the trapezoidal rule at a fixed step of 0.25 ps. ``make vco-step`` reruns vco_startup at 0.125 ps, which moves the frequency by 0.18 MHz at most (doc/results/vco_step.txt). The VCO benches measure after 28 ns, when the filter's bypass has opened.
+
+Tuning
+  vco_tune runs the VCO into the divider, fed by the bias block, and searches the band whose middle lies nearest 10.38 GHz, then vtune by the secant rule to within 1 MHz. The benches of the on-chip LO run at the band and vtune that benches/vco_tuning.toml records for each corner, and the row vco_recorded_tuning holds the frequency there to within 5 MHz of 10.38 GHz.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 14 10 14 16 16 18
+
+     * - Corner
+       - Band
+       - vtune (V)
+       - Slope (MHz/V)
+       - Current (mA)
+       - Recorded point off 10.38 GHz (MHz)
+     * - tt
+       - 01
+       - 0.536
+       - 803
+       - 3.26
+       - 0.12
+     * - ss_cold
+       - 00
+       - 0.445
+       - 730
+       - 2.69
+       - 0.55
+     * - ff_hot
+       - 10
+       - 0.564
+       - 929
+       - 3.53
+       - 0.12
+
+  The figures come from vco_tune, sign-off 2026-12-24. The current is the VCO block's supply and its 400 uA reference, buffer included.
+
+  ``make vco-range`` records the frequency at both ends of vtune in every band at the corners and at the passive crossings (doc/results/vco_range.txt).
+
+  The tuning range record was not rerun on the final VCO, so no band ranges are given here. At the middle of vtune the four bands lie about 2 % apart, and each spans about 5.5 % over vtune (vco_tune's band scan, sign-off 2026-12-24).
+
+Phase noise
+  ngspice has no periodic noise analysis, so the phase noise is an estimate from the impulse sensitivity function. One transient at the recorded tuning runs three copies of the VCO, each into a stand-in of the divider's clock input (0.3 pF into 100 fF and 2 kohm). The first is left alone, the second takes 32 charge impulses of 1 % of q_max into tank_p and the third takes a tenth of that charge into the common-source node, 1.5 ns apart on the step grid. Each impulse's permanent phase step against the first copy gives the ISF of the node at its phase. The noise densities of the pair devices, of the tail with its filter, diode and the bias block's output, and of the tank's losses are taken from .noise runs on frozen copies at 32 phases of the period (the tank's at its mean bias). Each is weighted by the ISF of the node where it enters: the tail at the common-source node, the pair devices by the difference of their drain's and the common-source node's ISF, and the tank at the tank nodes. Flicker noise enters through the mean of the effective ISF. The stand-in runs the VCO 10 MHz below the divider at the same tuning at tt.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 14 18 14 16 16 22
+
+     * - Corner
+       - L(1 MHz), estimate (dBc/Hz)
+       - FoM (dBc/Hz)
+       - Core current (mA)
+       - Buffer current (mA)
+       - Tail path's share (%)
+     * - tt
+       - -105.20
+       - 180.9
+       - 2.40
+       - 1.01
+       - 70.1
+     * - ss_cold
+       - -107.03
+       - 183.6
+       - 2.17
+       - 0.90
+       - 69.1
+     * - ff_hot
+       - -104.45
+       - 179.6
+       - 2.47
+       - 1.05
+       - 64.6
+
+  The figures come from vco_phase_noise, sign-off 2026-12-24. The FoM counts the core's power (pair, tail and reference) at the supply voltage. At tt the VCO without its tail capacitor gives -102.85 dBc/Hz, so the shaping benefit is 2.35 dB. The pair devices give 19 % and the tank's loss 11 % at tt.
+
+  The estimate leaves out the divider's own noise, the buffer's, supply noise and the varactors' loss, which the kit's quasi-static model reads as a Q over 1000 at 10.38 GHz. The tank's loss is the inductors' Q of 10. The tail path still gives 70 % of the phase noise at tt, because the tail capacitor does not shunt its low-frequency noise, which moves the frequency through the tail current. That is also why the shaping benefit (the same VCO with its tail capacitor removed in a bench copy) stays at 2.35 dB against the 3 dB that the project's row asks, in signoff/pending.
+
+Start-up and drive
+  vco_startup runs the VCO and the divider from a 2 ns supply ramp with no initial condition, fed by the bias block, and reads the time to 90 % of the tank's amplitude over 25 to 30 ns. A long, narrow NMOS (0.15/8 um) sinks about 0.3 uA from one tank node, which tips the tank off its balance point at power-up. The divider's least clock amplitude at 10.38 GHz comes from ``make divider-sensitivity`` (doc/results/divider_sensitivity.txt), and the row vco_divider_drive holds the VCO's swing at the clock gates 6 dB above it.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 14 18 22 22 24
+
+     * - Corner
+       - Start-up (ns)
+       - Clock swing, peak per side (V)
+       - Divider's least clock amplitude (V)
+       - Margin (dB)
+     * - tt
+       - 12.6
+       - 0.218
+       - 0.048
+       - 13.1
+     * - ss_cold
+       - 18.0
+       - 0.188
+       - 0.076
+       - 7.9
+     * - ff_hot
+       - 12.2
+       - 0.208
+       - 0.035
+       - 15.6
+
+  The figures come from vco_startup, sign-off 2026-12-24. At ss, 85 C and 1.08 V the divider needs 0.135 V per side (doc/results/divider_sensitivity.txt), which no row judges. At ss_cold the tank reaches 0.91 V against about 1.0 V at the other corners, because the bias block is still settling when the filter's bypass opens.
+
+Mode change
+  ``make lo-mode`` runs the channel on the bench LO, raises lo_sel at 80 ns while the bench LO is disconnected, and lowers it again at 180 ns (doc/results/lo_mode.txt, tt). The IF tone returns within 1 dB of its final level 20 ns after lo_sel rises and never leaves that band when lo_sel falls, and on the VCO it lies 0.78 dB under its level on the bench LO.
 
 Enable and standby
 ------------------
@@ -709,6 +951,14 @@ Typical performance curves
 
    IF spectrum of I and Q for a 5.21 GHz tone at tt, extracted LNA core (chain, ``make if-tone``).
 
+.. figure:: plots/phase_noise.png
+
+   VCO phase noise estimate from the impulse sensitivity function against offset at tt, with and without the tail capacitor (vco_phase_noise, ``make phase-noise-plot``).
+
+.. figure:: plots/vco_tail_current.png
+
+   Tank voltage and the pair's current from the common-source node over one period at tt (vco_phase_noise, ``make phase-noise-plot``).
+
 Away from the LO the conversion gain falls mostly through the IF poles (78 MHz at the mixer output and 236 MHz at the IF amplifier at tt), because the IF is the distance from 5.19 GHz. It stays above 28.2 dB from 5.10 to 5.30 GHz at tt (doc/results/model_cg_frequency_tt.txt, 28.29 to 34.25 dB). The receiver IM3 curves stop at -30 dBm per tone, because a cubic model holds only below its 1 dB compression point.
 
 Behavioural model
@@ -807,7 +1057,7 @@ The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds
      - 199.6
      - 271.1
 
-The coefficients are those that the model bench printed in the sign-off run of 2026-12-23 (recorded codes 011, 000 and 001). The LNA at ss_cold runs at code 000, where its cubic term has the opposite sign to that at tt.
+The coefficients are those that the model bench printed in the sign-off run of 2026-12-23 (commit e2ae8c1, before the on-chip LO stage) (recorded codes 011, 000 and 001). The LNA at ss_cold runs at code 000, where its cubic term has the opposite sign to that at tt.
 
 Receiver intercept and noise budget
 -----------------------------------
@@ -825,7 +1075,7 @@ Intercepts add as 1/A^2 = 1/A_lna^2 + (G/A_mix)^2 + (G G_mix/A_if)^2, where A is
    * - LNA
      - 0.66 V incident, 2 % of the IM3
      - 0.71 V incident (+7.07 dBm)
-     - model bench, sign-off 2026-12-23
+     - model bench, sign-off 2026-12-24
    * - Mixer
      - 0.95 V at lna_out, 1.23 nV/rtHz
      - 0.59 V at lna_out
@@ -837,7 +1087,7 @@ Intercepts add as 1/A^2 = 1/A_lna^2 + (G/A_mix)^2 + (G G_mix/A_if)^2, where A is
    * - Mixer and IF amplifier together
      - 0.60 V and 1.6 nV/rtHz at lna_out
      - 0.29 V (-10.78 dBV) and 2.67 nV/rtHz at lna_out
-     - model bench, sign-off 2026-12-23
+     - model bench, sign-off 2026-12-24
 
 The IF amplifier still sets about three quarters of the receiver's IM3, and the mixer's noise behind the LNA's gain sets its noise figure. The IF pair's loads can drop about 0.5 V before it leaves saturation at ff_hot, and the gain row then leaves room for about 10 ohm of degeneration, so its intercept grew by 2.6 dB only. A rebuilt mixer with four times the current, source inductance and a current bleed halved its noise, but its input added IM3 at lna_out that the sinker cannot cancel, and it was not kept (design notes, "Rebuilt mixer broke the sinker").
 
@@ -945,9 +1195,9 @@ Noise figure
 Out of scope and later work
 ---------------------------
 
-The LO comes from a bench source at 10.38 GHz through 50 ohm per side. The original's LC oscillator (report, Section IV) is not part of the IP. Later work replaces the bench LO with an on-chip 10.4 GHz LC oscillator with tail-current shaping.
+The VCO replaces the original's LC oscillator (report, Section IV), whose tail current is shaped by a cascode, with a tail capacitor at the common-source node. The PLL that would close a loop around vtune is outside the IP, and the VCO's core is drawn in a later stage.
 
-The IP contains no control logic. Enable and the sinker trim are pins, and you must drive them at CMOS levels and choose the sinker code yourself. The IP also needs an external 100 uA reference current. Only the LNA core is drawn. The inductors, the load tank, the bias block, the divider, the mixers and the IF amplifiers are schematics with estimated wire loads.
+The IP contains no control logic. Enable and the sinker trim are pins, and you must drive them at CMOS levels and choose the sinker code yourself. The IP also needs an external 100 uA reference current. Only the LNA core is drawn. The inductors, the load tank, the bias block, the VCO, the divider, the mixers and the IF amplifiers are schematics with estimated wire loads.
 
 Verification
 ------------
@@ -958,7 +1208,7 @@ The project judges every figure with the ``signoff`` command, and only its verdi
 
    make test
 
-``make test``, which ``.ci/run`` calls, runs the tests of the measurement, model and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-23 (commit e2ae8c1, 18.6 minutes on 8 cores), signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN, so the channel is not signed off. Its two failing rows stand in signoff/pending. Both planted circuit faults were caught in that run: IF amplifier load resistors at half their length fail ifamp_gain, and Ls entered as 7 nH fails s11. The planted layout fault of signoff/lna_core.toml fails LVS.
+``make test``, which ``.ci/run`` calls, runs the tests of the measurement, model and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-24 (commit 5cfb998, 34.5 minutes on 8 cores, over the 30 minutes that CI aims at), signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN, so the channel is not signed off. Its three failing rows stand in signoff/pending. Both planted circuit faults were caught in that run: IF amplifier load resistors at half their length fail ifamp_gain, and Ls entered as 7 nH fails s11. The planted layout fault of signoff/lna_core.toml fails LVS.
 
 .. list-table::
    :header-rows: 1
@@ -967,9 +1217,12 @@ The project judges every figure with the ``signoff`` command, and only its verdi
    * - Open item
      - Status
      - Best figure
+   * - shaping_benefit
+     - missed, pending
+     - 2.35 dB at tt against 3 dB, in four recorded attempts (design notes). The tail path's low-frequency noise, which the tail capacitor does not shunt, sets most of the phase noise.
    * - sinker_benefit_mismatch
      - missed, pending
-     - Worst of 10 samples 4.23 dB (sample 5, code 001), and 5.50 dB in sample 8 (code 111), on the extracted core with the eight-finger replica. Three recorded attempts after the replica change gave worst 5.26, 3.78 and 5.42 dB (design notes). The optimum code follows M1's current, and a later stage moves M1's bias further from its g3 zero.
+     - Worst of 10 samples 4.58 dB (sample 8, code 001), and 5.44 dB in sample 5 (code 111), on the extracted core with the eight-finger replica and the widened bias turn (4.23 and 5.50 dB before it). Three recorded attempts after the replica change gave worst 5.26, 3.78 and 5.42 dB (design notes). The optimum code follows M1's current, and a later stage moves M1's bias further from its g3 zero.
    * - lna_headroom
      - missed, pending
      - M1 Vds 0.379 V at ss_cold against 0.45 V. Three recorded attempts with a wider cascode device reached 0.453 V but cut the tt sinker benefit to 1.0 to 2.4 dB.

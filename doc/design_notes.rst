@@ -281,6 +281,9 @@ Full charge at the common-source node cut the step
 Impulse phases drifted with the earlier steps
   Reading each impulse's phase against the unperturbed copy alone gave an ISF offset that grew with the charge (-0.027 at +1 % of q_max, -0.056 at +2 %), because the perturbed copy runs ahead by the sum of the earlier steps. Each phase is now read against the unperturbed crossings moved by the shift measured just before that impulse. On the ideal tank the fit is then cos 1.0000, sin -0.0121 and offset 0.0000 for every charge, and L(f) lands 0.03 dB under k T / (R C^2 V0^2 (2 pi f)^2) at 100 kHz, 1 MHz and 10 MHz (tests/test_phase_noise.py).
 
+VCO benches pushed CI past 30 minutes
+  The first clean-clone CI with the VCO benches was stopped after 19 minutes with chain_vco, vco_tune and vco_startup not yet started, so it would have ended well past 30 minutes. vco_tune ran its band search and secant with the divider, nine runs of about a minute at each corner. It now chooses the band on the VCO alone into the phase-noise bench's stand-in (about 10 MHz from the VCO into the divider at tt) and starts the secant with the divider at the recorded vtune, which needs two runs with the divider when the record holds (3.8 minutes at ss_cold).
+
 Gear's error on the oscillator's frequency
   With second-order gear at a fixed 0.25 ps, halving the step moved the VCO's frequency by 0.68 MHz, against 0.18 MHz with the trapezoidal rule (hand runs at tt, VCO with the divider stand-in). Every deck that runs the VCO uses the trapezoidal rule.
 

@@ -156,7 +156,7 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - The latch tail is mirrored to 2.5 mA, but the clock-bias replica pins its tail node near 0.14 to 0.18 V, so at ss and 1.08 V the tail runs in triode and the latch draws about 1.3 mA.
      - serious
      - The clock devices are the latch tails, one under each pair, and the clock bias is the gate of a diode-connected finger fed 100 uA, which alone sets the latch current (0.50, 0.68 and 0.88 mA per tail at ss_cold, tt and ff_hot). No variant with a separate tail kept it in saturation at 1.08 V and still started (design notes). The clocked tails leave saturation at the clock peaks, where they switch. The divider's least clock amplitude at 10.38 GHz is recorded at every corner and crossing before the VCO's buffer was sized.
-     - divider_iq and iq_phase_error over 20 samples at every corner in the clean-clone CI run of «commit». ``make divider-sensitivity`` records doc/results/divider_sensitivity.txt and benches/divider_sensitivity.toml, which the row vco_divider_drive reads.
+     - divider_iq and iq_phase_error over 20 samples at every corner in the clean-clone CI run of 5cfb998. ``make divider-sensitivity`` records doc/results/divider_sensitivity.txt and benches/divider_sensitivity.toml, which the row vco_divider_drive reads.
    * - H7
      - The IF fault's effect on the model was claimed but no run showed it, and the Ls fault's patch also rewrote the device comment.
      - minor
@@ -186,12 +186,12 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - The simulated frequency of a 10.38 GHz tank moves with the time step, so a search bench and a chain with other steps would put the IF half a bin apart.
      - serious
      - Every deck that runs the VCO uses the trapezoidal rule at a fixed 0.25 ps step (gear moved the frequency 0.68 MHz on halving, the trapezoidal rule 0.18 MHz). chain_vco measures the LO in its own run, stops the transient, places the RF tone 20 MHz above half of it and resumes. The ISF impulses come from a B source on the step grid, because an independent PWL source cut the step at its corners.
-     - ``make vco-step`` records doc/results/vco_step.txt: halving the step moves the frequency by 0.18 MHz at most. chain_vco at every corner in the clean-clone CI run of «commit».
+     - ``make vco-step`` records doc/results/vco_step.txt: halving the step moves the frequency by 0.18 MHz at most. chain_vco at every corner in the clean-clone CI run of 5cfb998.
    * - J5
      - The tail device injects at the common-source node, so weighting its noise by the tank node's ISF counts the noise that the shaping removes, and the inductor cell's default f0 doubles a VCO inductor's Q.
      - serious
      - vco_phase_noise weights the tail path's noise by the ISF measured with impulses at the common-source node, the pair devices by the difference of their drain's and the common-source node's ISF, and the tank by the tank's ISF. Every VCO inductor has f0 = 10.38 GHz. The tail path includes the bias block's output, which showed that the reference chain's low-frequency noise set most of the phase noise (design notes).
-     - tests/test_phase_noise.py (ideal tank within 1 dB of k T / (R C^2 V0^2 (2 pi f)^2) at 100 kHz, 1 MHz and 10 MHz, sign, charge and garbled waveforms). vco_phase_noise and shaping_benefit in the clean-clone CI run of «commit»: «pn_summary».
+     - tests/test_phase_noise.py (ideal tank within 1 dB of k T / (R C^2 V0^2 (2 pi f)^2) at 100 kHz, 1 MHz and 10 MHz, sign, charge and garbled waveforms). vco_phase_noise and shaping_benefit in the clean-clone CI run of 5cfb998: -105.20, -107.03 and -104.45 dBc/Hz at 1 MHz (estimates), and a shaping benefit of 2.35 dB at tt against the project's 3 dB, in signoff/pending.
    * - K1
      - A clean clone's .ci/run took 42.1 minutes and 264.7 CPU-minutes. One lna_trim took 12.5 to 13.4 minutes, and the model bench 20 to 21 minutes a corner because it ran its own trim.
      - serious

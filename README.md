@@ -22,7 +22,7 @@ giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GH
 
 ## Results
 
-The figures come from the signoff run of both configurations that `.ci/run` (`make test`) made on a clean clone of main at commit e2ae8c1 on 2026-12-23, at the specification's three corners tt, ss_cold and ff_hot, with the extracted LNA core in every bench. The table gives the worst corner of each row. The datasheet's electrical characteristics (doc/datasheet.rst) give every figure at every corner, once, with its source and run.
+The figures come from the signoff run of both configurations that `.ci/run` (`make test`) made on a clean clone of main at commit 5cfb998 on 2026-12-24, at the specification's three corners tt, ss_cold and ff_hot, with the extracted LNA core in every bench. The table gives the worst corner of each row. The datasheet's electrical characteristics (doc/datasheet.rst) give every figure at every corner, once, with its source and run.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -31,19 +31,28 @@ The figures come from the signoff run of both configurations that `.ci/run` (`ma
 | LNA NF (dB) | <= 4.5 | 3.09 at ff_hot | met |
 | LNA IIP3 after trim (dBm) | >= -8 | 0.09 at ss_cold | met |
 | Sinker benefit at tt (dB) | >= 6 | 8.01 | met |
-| I/Q phase error, 20 mismatch samples (deg) | <= 3 | 0.87 at ff_hot | met |
-| Total power at tt (mW) | <= 30 | 17.9 | met |
-| IF tone over its image, nominal function checks (dB) | >= 20 | 84.4 at ss_cold | met |
+| I/Q phase error, 20 mismatch samples (deg) | <= 3 | 0.78 at ff_hot | met |
+| Total power at tt, bench LO (mW) | <= 30 | 18.5 | met |
+| IF tone over its image, nominal function checks (dB) | >= 20 | 68.0 at ss_cold | met |
 | LNA stability mu | >= 1 | 1.22 at ss_cold | met |
-| Model against transistor conversion gain (dB) | <= 1 | 0.11 at ss_cold | met |
-| Model against transistor receiver IIP3 at tt (dB), project row | <= 1.5 | 0.88 | met |
-| Receiver IIP3 from the model (dBm), stretch | >= -10 | -17.14 at ss_cold | missed, gates nothing |
-| Cascaded NF from the model, double sideband (dB), stretch | <= 3.5 | 6.48 at ff_hot (4.86 at tt) | missed, gates nothing |
-| Sinker benefit over 10 mismatch samples (dB), project row | >= 6 | 4.23 | missed, pending |
+| Model against transistor conversion gain (dB) | <= 1 | 0.15 at ss_cold | met |
+| Model against transistor receiver IIP3 at tt (dB), project row | <= 1.5 | 0.86 | met |
+| VCO vtune margin inside 0.2 V to vdd - 0.2 V (V), project row | >= 0 | 0.245 at ss_cold | met |
+| VCO at its recorded tuning, off 10.38 GHz (MHz), project row | <= 5 | 0.55 at ss_cold | met |
+| VCO current at tt (mA), project row | <= 4 | 3.26 | met |
+| VCO start-up from the supply ramp (ns), project row | <= 20 | 18.0 at ss_cold | met |
+| VCO swing over the divider's least clock amplitude (dB), project row | >= 6 | 7.9 at ss_cold | met |
+| VCO phase noise at 1 MHz, ISF estimate (dBc/Hz), project row | <= -104 | -104.45 at ff_hot | met |
+| Tail-current shaping benefit at tt (dB), project row | >= 3 | 2.35 | missed, pending |
+| IF tone over its image on the on-chip LO (dB), project row | >= 20 | 44.3 at ss_cold | met |
+| Total power on the on-chip LO at tt (mW), project row | <= 30 | 22.0 | met |
+| Receiver IIP3 from the model (dBm), stretch | >= -10 | -17.06 at ss_cold | missed, gates nothing |
+| Cascaded NF from the model, double sideband (dB), stretch | <= 3.5 | 6.22 at ff_hot (4.83 at tt) | missed, gates nothing |
+| Sinker benefit over 10 mismatch samples (dB), project row | >= 6 | 4.58 | missed, pending |
 | M1 drain-source voltage (V), project row | >= 0.45 | 0.379 at ss_cold | missed, pending |
 | Mixer headroom, bias drift, sinker code and phase, mixer and IF gains, project rows | | | met |
 
-The verdicts of that run are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose two failing rows stand in signoff/pending. Both planted circuit faults were caught. The run took 18.6 minutes on 8 cores (make test 1115 s, 117 CPU-minutes). lna_trim takes 4 to 5 minutes at a corner and in each of its ten mismatch samples, and the model bench 10 to 12 minutes at a corner.
+The verdicts of that run are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose three failing rows stand in signoff/pending. Both planted circuit faults were caught. The run took 34.5 minutes on 8 cores (make test 2065 s, 195 CPU-minutes), over the 30 minutes that CI aims at. Two design runs outside CI (``make lo-mode`` and ``make phase-noise-plot``) ran beside it for about 25 minutes of it. chain_vco takes about 10 minutes a corner at its fixed 0.25 ps step, lna_trim 4 to 5 minutes a run and the model bench 10 to 12 minutes a corner.
 
 The receiver misses both stretch goals. The IF amplifier sets about three quarters of the receiver's IM3 and the mixer's noise sets most of the noise figure behind the LNA's gain. The IF amplifier was rebuilt with degeneration, which raised the receiver IIP3 by 1.0 to 3.2 dB, and a lower-noise mixer was tried and not kept, because its input stopped the sinker from working (datasheet, "Receiver intercept and noise budget"; design notes, "Mixer and IF amplifier").
 
@@ -67,7 +76,6 @@ Design runs outside CI are recorded under doc/results/, each file naming its gen
 | doc/results/mixer_vds.txt | `make mixer-vds` | the mixer transconductor's Vds less Vdsat at the LO crossing |
 | doc/results/divider_sensitivity.txt | `make divider-sensitivity` | the divider's least clock amplitude at 10.38 GHz at the corners and crossings, by bisection of the bench LO |
 | doc/results/vco_step.txt | `make vco-step` | the VCO's frequency at the 0.25 ps step and at half of it, at the recorded tuning |
-| doc/results/vco_range.txt | `make vco-range` | the VCO's frequency at both ends of vtune in every band, at the corners and the passive crossings |
 | doc/results/lo_mode.txt | `make lo-mode` | the IF tone through a change from the bench LO to the VCO and back, with the channel running |
 
 The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), the LNA's IM3 against level with the sinker off and trimmed (`make iip3-sweep`), the layout of the core (`make layout-plot`), and, from the model with coefficients of the extracted core at tt, the conversion gain against RF frequency (`make model-cg-frequency`) and the receiver's IM3 against level with the sinker trimmed and off (`make model-im3`), and the VCO's phase noise estimate against offset with and without its tail capacitor and its tail current over one period (`make phase-noise-plot`). The first three come from transistor runs at tt on the extracted core. doc/datasheet.rst is the datasheet, with every figure's source and run.
@@ -90,7 +98,7 @@ The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum 
 
 ## Open items
 
-The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. Every part of the specification is built. Two rows of the project's own are open. sinker_benefit_mismatch is missed in two of its ten samples, worst 4.23 dB against 6 dB, because the sinker's optimum code follows M1's current and the spread of that current reaches both ends of the DAC (design notes, "Device shares leave most of the spread unexplained"). lna_headroom is missed at ss_cold, where M1 keeps 0.379 V of Vds against 0.45 V, because a wider cascode device that raises node x stops the sinker from cancelling. Both rows carry three recorded attempts, and a later stage of the sinker work takes them up. The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing. The design notes record what was tried on the mixer and IF amplifier and which block sets each figure.
+The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. Every part of the specification is built. Three rows of the project's own are open. shaping_benefit is missed at 2.35 dB against 3 dB, because the VCO's tail path still sets most of its phase noise through low-frequency noise that the tail capacitor does not shunt (design notes, "Reference chain set the phase noise"). sinker_benefit_mismatch is missed in two of its ten samples, worst 4.58 dB against 6 dB, because the sinker's optimum code follows M1's current and the spread of that current reaches both ends of the DAC (design notes, "Device shares leave most of the spread unexplained"). lna_headroom is missed at ss_cold, where M1 keeps 0.379 V of Vds against 0.45 V, because a wider cascode device that raises node x stops the sinker from cancelling. These two rows carry three recorded attempts, and a later stage of the sinker work takes them up. The model records under doc/results/ (model_im3_tt, model_cg_frequency_tt, model_if_fault_tt), doc/results/crossings.txt, doc/results/standby.txt and doc/results/enable_settle.txt come from the design before the on-chip LO stage changed the divider and the bias turn, and were not rerun. ``make vco-range`` has not been run on the final VCO. The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing. The design notes record what was tried on the mixer and IF amplifier and which block sets each figure.
 
 ## Getting started
 
