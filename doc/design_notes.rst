@@ -282,7 +282,7 @@ Impulse phases drifted with the earlier steps
   Reading each impulse's phase against the unperturbed copy alone gave an ISF offset that grew with the charge (-0.027 at +1 % of q_max, -0.056 at +2 %), because the perturbed copy runs ahead by the sum of the earlier steps. Each phase is now read against the unperturbed crossings moved by the shift measured just before that impulse. On the ideal tank the fit is then cos 1.0000, sin -0.0121 and offset 0.0000 for every charge, and L(f) lands 0.03 dB under k T / (R C^2 V0^2 (2 pi f)^2) at 100 kHz, 1 MHz and 10 MHz (tests/test_phase_noise.py).
 
 VCO benches pushed CI past 30 minutes
-  The first clean-clone CI with the VCO benches was stopped after 19 minutes with chain_vco, vco_tune and vco_startup not yet started, so it would have ended well past 30 minutes. vco_tune ran its band search and secant with the divider, nine runs of about a minute at each corner. It now chooses the band on the VCO alone into the phase-noise bench's stand-in (about 10 MHz from the VCO into the divider at tt) and starts the secant with the divider at the recorded vtune, which needs two runs with the divider when the record holds (3.8 minutes at ss_cold).
+  The first clean-clone CI with the VCO benches was stopped after 19 minutes with chain_vco, vco_tune and vco_startup not yet started, so it would have ended well past 30 minutes. vco_tune ran its band search and secant with the divider, nine runs of about a minute at each corner. It now chooses the band on the VCO alone into the phase-noise bench's stand-in (about 10 MHz from the VCO into the divider at tt) and starts the secant with the divider at the recorded vtune, which needs two runs with the divider when the record holds (3.8 minutes at ss_cold). The clean-clone CI of commit 5cfb998 still took 34.5 minutes (195 CPU-minutes), with two design runs beside it for part of the time. The three chain_vco runs, about 10 minutes each at the fixed 0.25 ps step, started only 25 minutes in, behind the model bench and the lna_trim samples. This is not fixed.
 
 Gear's error on the oscillator's frequency
   With second-order gear at a fixed 0.25 ps, halving the step moved the VCO's frequency by 0.68 MHz, against 0.18 MHz with the trapezoidal rule (hand runs at tt, VCO with the divider stand-in). Every deck that runs the VCO uses the trapezoidal rule.
