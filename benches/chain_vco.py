@@ -15,10 +15,10 @@ from measure.spectrum import dbv, phasor, read_wrdata  # noqa: E402
 
 BENCH = "chain_vco"
 F_IF = 20e6
-SETTLE = 28e-9
-MEASURE = 32e-9
+SETTLE = 6e-9
+MEASURE = 10e-9
 PERIODS = 31
-WINDOW = (40e-9, 90e-9)
+WINDOW = (20e-9, 70e-9)
 
 
 def main():
@@ -31,8 +31,8 @@ def main():
                    "@giebel_rx@": os.path.join(ROOT, "circuits", "giebel_rx.sp"),
                    "@settle@": f"{SETTLE:g}", "@measure@": f"{MEASURE:g}", "@periods@": str(PERIODS),
                    "@stop@": f"{WINDOW[1]:g}"})
-    print(f"chain_vco at {corner}: band {band:02b}, vtune {vtune:.3f} V, lo measured from "
-          f"{SETTLE * 1e9:g} ns, rf tone 20 MHz above half of it from {MEASURE * 1e9:g} ns, "
+    print(f"chain_vco at {corner}: operating point with everything on, band {band:02b}, vtune {vtune:.3f} V, "
+          f"lo measured from {SETTLE * 1e9:g} ns, rf tone 20 MHz above half of it from {MEASURE * 1e9:g} ns, "
           f"window {WINDOW[0] * 1e9:g} to {WINDOW[1] * 1e9:g} ns, step {values['@step@']}s")
 
     try:
@@ -41,7 +41,7 @@ def main():
         if not match:
             raise MeasureError(f"{BENCH}.log prints no rf_freq_run")
         f_rf = float(match.group(1))
-        time, (emf, out_i, out_q, power, tank) = read_wrdata(os.path.join(folder, "chain_vco.txt"))
+        time, (emf, out_i, out_q, power, tank, filter_error) = read_wrdata(os.path.join(folder, "chain_vco.txt"))
         if time[-1] < WINDOW[1] * 0.999:
             raise MeasureError(f"the run stopped at {time[-1] * 1e9:.2f} ns")
 
@@ -55,6 +55,7 @@ def main():
         gain = dbv(phasor(time, out_i, abs(f_if), t0, t1)) - dbv(incident)
         sideband = sideband_db(time, out_i, out_q, f_if, t0, t1)
         supply = phasor(time, power, 0, *WINDOW).real
+        settle_error = phasor(time, filter_error, 0, *WINDOW).real
     except MeasureError as error:
         fail(BENCH, str(error))
 
@@ -65,6 +66,7 @@ def main():
     print(f"cg_db = {gain:.3f}")
     print(f"sideband_db = {sideband:.3f}")
     print(f"power_mw = {supply * 1e3:.3f}")
+    print(f"tgate_tbias_mv = {settle_error * 1e3:.2f}")
 
 
 if __name__ == "__main__":

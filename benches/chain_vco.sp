@@ -5,18 +5,20 @@ giebel-rx chain on the on-chip lo
 .include @divider@
 .include @giebel_rx@
 
-* supply ramp from 0 V, reference current follows it
-vdd vdd 0 pwl(0 0 2n {vdd})
+* everything on at the operating point, so the vco's tail filter starts settled
+vdd vdd 0 {vdd}
 vss vss 0 0
-iref vdd ibias pwl(0 0 2n 100u)
-ven en_pin 0 pwl(0 0 2n {vdd})
-vsink sink vss pwl(0 0 2n {vdd})
+iref vdd ibias 100u
+ven en_pin 0 {vdd}
+vsink sink vss {vdd}
 
-* on-chip lo at the recorded band and vtune
-vsel lo_sel vss pwl(0 0 2n {vdd})
-vtune vtune vss @vtune@
-vb1 band1 vss pwl(0 0 2n {@band1@*vdd})
-vb0 band0 vss pwl(0 0 2n {@band0@*vdd})
+* on-chip lo at the recorded band and vtune, vtune through the loop filter's impedance
+vsel lo_sel vss {vdd}
+vtune vtune_src vss @vtune@
+rvtune vtune_src vtune 10k
+cvtune vtune vss 10p
+vb1 band1 vss {@band1@*vdd}
+vb0 band0 vss {@band0@*vdd}
 
 * bench lo pins left open, held at dc through 10 kohm
 rlop lo2_p vss 10k
@@ -35,11 +37,14 @@ cli if_i_p if_i_n 1p
 rlq if_q_p if_q_n 10k
 clq if_q_p if_q_n 1p
 
+* A balanced tank at its operating point holds still, so one side starts a few millivolts off.
+.ic v(xdut.xvco.tank_p)=@kick@
+
 * trapezoidal rule: at 0.25 ps it moves the frequency a quarter as much as gear
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
-save emf if_i_p if_i_n if_q_p if_q_n vdd i(vdd) xdut.xvco.tank_p xdut.xvco.tank_n
+save emf if_i_p if_i_n if_q_p if_q_n vdd i(vdd) xdut.xvco.tank_p xdut.xvco.tank_n xdut.xvco.tgate xdut.xvco.tbias
 
 * measure the lo, then start the rf tone 20 MHz above half of it in the same run
 stop when time > @measure@
@@ -59,9 +64,10 @@ let tank = v(xdut.xvco.tank_p) - v(xdut.xvco.tank_n)
 let out_i = v(if_i_p) - v(if_i_n)
 let out_q = v(if_q_p) - v(if_q_n)
 let power = -v(vdd) * i(vdd)
+let filter = v(xdut.xvco.tgate) - v(xdut.xvco.tbias)
 set wr_singlescale
 set wr_vecnames
-wrdata chain_vco.txt emf out_i out_q power tank
+wrdata chain_vco.txt emf out_i out_q power tank filter
 echo "chain_vco_done = 1"
 .endc
 .end

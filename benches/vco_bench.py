@@ -44,7 +44,9 @@ def environment(bench, needs, around):
     step = os.environ.get("VCO_STEP", "0.25p")
     if not re.fullmatch(r"0?\.\d+p", step) or float(step[:-1]) > 0.25:
         fail(bench, f"VCO_STEP {step!r} is not a step of 0.25 ps or less, such as 0.25p")
-    values = {"@header@": header, "@netlist@": netlist, "@around@": includes, "@step@": step}
+    # A balanced tank at its operating point holds still, so decks start tank_p 5 mV below vdd.
+    values = {"@header@": header, "@netlist@": netlist, "@around@": includes, "@step@": step,
+              "@load@": os.path.join(ROOT, "benches", "vco_load.sp"), "@kick@": f"{vdd - 0.005:.4f}"}
     return values, folder, vdd, os.environ.get("SIGNOFF_CORNER", "?")
 
 

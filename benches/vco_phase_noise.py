@@ -23,13 +23,14 @@ FLICKER_FREQ = 1e6
 PHASES = 32
 REFERENCE = 400e-6
 
-# Short run for the period. Both runs wait for the tail filter's bypass to open, near 22 ns.
-PERIOD_START = 28e-9
-PERIOD_STOP = 32.5e-9
+# Short run for the period. Both runs start from the settled tail filter with the tank kicked,
+# and the frequency settles within 0.01 MHz in about 5 ns.
+PERIOD_START = 6e-9
+PERIOD_STOP = 10.5e-9
 PERIOD_COUNT = 41
 
 # impulse train
-IMPULSE_START = 30e-9
+IMPULSE_START = 8e-9
 SPACING = 1.5e-9
 CHARGE_FRACTION = 0.01
 CS_CHARGE = 0.1
@@ -290,11 +291,11 @@ def noise_run(values, folder, tag, netlist, sampled, vdd, band, vtune):
     bits = band_values(band, vtune)
     # the filter's bypass is open once the VCO runs
     fixed = {"vdd": vdd, "vtune": vtune, "band1": float(bits["@band1@"]) * vdd,
-             "band0": float(bits["@band0@"]) * vdd, "bypass": 0.0}
+             "band0": float(bits["@band0@"]) * vdd}
 
     def at(phase):
         held = dict(fixed)
-        for node in ("tank_p", "tank_n", "cs", "tbias", "tgate", "btail", "sel_b"):
+        for node in ("tank_p", "tank_n", "cs", "tbias", "tgate", "btail", "sel_b", "dref", "far", "far_b", "close"):
             held[node] = sampled[f"v(xvco1.{node})"][phase]
         return held
 
@@ -446,8 +447,10 @@ def estimate(values, folder, tag, netlist, vdd, band, vtune, tail_cap):
     # average the currents over whole periods
     crossings = rising_crossings(time, signals["v(xvco1.tank_p)"] - signals["v(xvco1.tank_n)"])
     crossings = crossings[crossings >= IMPULSE_START]
-    supply, buffer, tail = (phasor(time, signals[name], 0, crossings[0], crossings[-1]).real for name in
-                            ("i(vdd1)", "@n.xvco1.xmbt.nsg13_lv_nmos[ids]", "@n.xvco1.xmt.nsg13_lv_nmos[ids]"))
+    supply, reference, buffer, tail = (phasor(time, signals[name], 0, crossings[0], crossings[-1]).real for name in
+                                       ("i(vdd1)", "i(vref1)", "@n.xvco1.xmbt.nsg13_lv_nmos[ids]",
+                                        "@n.xvco1.xmt.nsg13_lv_nmos[ids]"))
+    supply += reference
     return {"level": level, "shares": shares, "period": period, "amplitude": amplitude, "supply": supply,
             "buffer": buffer, "tail": tail, "densities": densities, "time": time, "signals": signals,
             "crossing": crossing, "q_max": q_max,

@@ -15,8 +15,10 @@ from measure.ngspice import run_batch  # noqa: E402
 from measure.spectrum import phasor, read_wrdata  # noqa: E402
 
 BENCH = "vco_startup"
-STOP = 30e-9
-FINAL = (25e-9, 30e-9)
+EN_AT = 1e-9
+EN_EDGE = 100e-12
+STOP = 31e-9
+FINAL = (26e-9, 31e-9)
 SENSITIVITY = os.path.join(ROOT, "benches", "divider_sensitivity.toml")
 
 
@@ -52,16 +54,17 @@ def least_amplitude(corner):
 
 
 def main():
-    values, folder, vdd, corner = environment(BENCH, ["vco", "cml_latch", "bias"], ["inductor", "divider"])
+    values, folder, vdd, corner = environment(BENCH, ["vco", "cml_latch", "bias", "mixer"], ["inductor", "divider"])
     band, vtune = recorded_point(BENCH, corner)
     values.update(band_values(band, vtune))
-    values["@stop@"] = f"{STOP:g}"
-    print(f"vco_startup at {corner}: band {band:02b}, vtune {vtune:.3f} V, supply ramp from 0 V, "
-          f"no initial condition, bias block, step {values['@step@']}s")
+    values.update({"@stop@": f"{STOP:g}", "@en_at@": f"{EN_AT:g}", "@en_done@": f"{EN_AT + EN_EDGE:g}"})
+    print(f"vco_startup at {corner}: band {band:02b}, vtune {vtune:.3f} V, operating point with en low, "
+          f"en rising at {EN_AT * 1e9:g} ns in {EN_EDGE * 1e12:g} ps, divider with both mixers, "
+          f"step {values['@step@']}s")
 
     try:
         run_batch(folder, BENCH, fill("vco_startup.sp", values))
-        time, (tank, clock, clock_p, out_i, out_q) = read_wrdata(os.path.join(folder, "vco_startup.txt"))
+        time, (tank, clock, clock_p, out_i, out_q, filter_error) = read_wrdata(os.path.join(folder, "vco_startup.txt"))
         if time[-1] < STOP * 0.999:
             raise MeasureError(f"the run stopped at {time[-1] * 1e9:.2f} ns")
         freq = frequency(time, tank, *FINAL)
@@ -70,7 +73,8 @@ def main():
         if final < 0.1:
             raise MeasureError(f"the VCO did not oscillate (amplitude {final:.3g} V)")
         above = np.nonzero(peaks >= 0.9 * final)[0]
-        startup = starts[above[0]] + 1 / freq
+        startup = starts[above[0]] + 1 / freq - EN_AT
+        settle_error = np.mean(filter_error[(time >= FINAL[0]) & (time <= FINAL[1])])
 
         # divider: I at half the VCO frequency and Q a quarter period behind, over whole output periods
         divided = frequency(time, out_i, *FINAL)
@@ -94,6 +98,7 @@ def main():
     print(f"freq_ghz = {freq / 1e9:.5f}")
     print(f"divide_ratio = {ratio:.4f}")
     print(f"clock_swing = {swing:.4f}")
+    print(f"tgate_tbias_mv = {settle_error * 1e3:.2f}")
 
     # margin over the divider's least input at this corner
     least = least_amplitude(corner)

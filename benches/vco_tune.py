@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """VCO band and vtune search"""
 
+import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -14,9 +14,9 @@ from measure.ngspice import run_batch  # noqa: E402
 BENCH = "vco_tune"
 TARGET = 10.38e9
 BANDS = range(4)
-START = 28e-9
+START = 6e-9
 PERIODS = 31
-STOP = 31.5e-9
+STOP = 9.5e-9
 EDGE = 0.2
 TOLERANCE = 1e6
 SECANT_STEPS = 4
@@ -27,7 +27,7 @@ def simulate(values, folder, band, vtune, runs, name=None):
     """Frequency, differential amplitude and supply current at one band and vtune, logged in runs."""
     name = name or f"run{len(runs):02d}_band{band:02b}"
     log = run_batch(folder, name, fill("vco_tune.sp", dict(values, **band_values(band, vtune))))
-    found = printed(log, name, ("freq", "amplitude", "current"))
+    found = printed(log, name, ("freq", "amplitude", "current", "filter_offset"))
     if found["amplitude"] < 0.1:
         raise MeasureError(f"{name}: the VCO did not oscillate (amplitude {found['amplitude']:.3g} V)")
     runs.append((band, vtune, found))
@@ -36,31 +36,18 @@ def simulate(values, folder, band, vtune, runs, name=None):
     return found
 
 
-def scan(values, folder, band, vtune):
-    """Frequency of the VCO alone into the divider stand-in of the phase-noise bench, for the band choice."""
-    name = f"scan_band{band:02b}"
+def stand_in(values, folder, band, vtune):
+    """Frequency and amplitude of the VCO into the divider clock stand-in of the phase-noise bench."""
+    name = f"stand_in_band{band:02b}"
     log = run_batch(folder, name, fill("vco_pn_period.sp", dict(values, **band_values(band, vtune))))
     found = printed(log, name, ("freq", "amplitude"))
     if found["amplitude"] < 0.1:
         raise MeasureError(f"{name}: the VCO did not oscillate (amplitude {found['amplitude']:.3g} V)")
-    print(f"vco_tune: band {band:02b}, vtune {vtune:.4f} V: {found['freq'] / 1e9:.5f} GHz into the stand-in",
-          flush=True)
-    return found["freq"]
+    return found
 
 
-def search(values, folder, vdd, recorded):
-    """Band whose middle lies nearest 10.38 GHz, then vtune by the secant rule with the divider."""
-    runs = []
-    middle = vdd / 2
-
-    # The band is chosen on the VCO alone, which runs within about 10 MHz of the VCO into the divider.
-    with ThreadPoolExecutor(2) as pool:
-        scans = {band: pool.submit(scan, values, folder, band, middle) for band in BANDS}
-        at_middle = {band: job.result() for band, job in scans.items()}
-    band = min(BANDS, key=lambda code: abs(at_middle[code] - TARGET))
-
-    # secant with the divider, from the recorded vtune when the band is the recorded one
-    start = recorded[1] if recorded and recorded[0] == band else middle
+def secant(values, folder, vdd, band, start, runs):
+    """vtune for the target in one band by the secant rule, and the points it ran."""
     first = simulate(values, folder, band, start, runs)["freq"]
     points = [(start, first)]
     if abs(first - TARGET) >= TOLERANCE:
@@ -76,10 +63,30 @@ def search(values, folder, vdd, recorded):
             raise MeasureError(f"band {band:02b}: vtune does not move the frequency")
         vtune = v2 + (TARGET - f2) * (v2 - v1) / (f2 - f1)
         vtune = min(max(vtune, 0.0), vdd)
+        if abs(vtune - v2) < 1e-4:
+            break
         points.append((vtune, simulate(values, folder, band, vtune, runs)["freq"]))
-    vtune, freq = points[-1]
+    return points
+
+
+def search(values, folder, vdd, recorded):
+    """From the recorded band and vtune, or band 01 at mid-range, step bands until vtune lands inside its range."""
+    runs = []
+    band, start = recorded if recorded else (1, vdd / 2)
+    tried = set()
+    while True:
+        tried.add(band)
+        points = secant(values, folder, vdd, band, start, runs)
+        vtune, freq = points[-1]
+        if vtune > vdd - EDGE and band > 0 and band - 1 not in tried:
+            band, start = band - 1, vdd / 2
+        elif vtune < EDGE and band < max(BANDS) and band + 1 not in tried:
+            band, start = band + 1, vdd / 2
+        else:
+            break
     if abs(freq - TARGET) >= TOLERANCE:
-        raise MeasureError(f"band {band:02b}: {SECANT_STEPS} secant steps left {freq / 1e9:.5f} GHz")
+        raise MeasureError(f"band {band:02b}: {SECANT_STEPS} secant steps left {freq / 1e9:.5f} GHz "
+                           f"at vtune {vtune:.3f} V")
     final = runs[-1][2]
 
     # tuning slope from the secant point furthest away within 0.15 V, or from one more run
@@ -90,22 +97,23 @@ def search(values, folder, vdd, recorded):
         other_vtune = vtune + SLOPE_STEP
         other_freq = simulate(values, folder, band, other_vtune, runs)["freq"]
     slope = (other_freq - freq) / (other_vtune - vtune)
-    return band, vtune, freq, slope, final, at_middle, runs, points
+    return band, vtune, freq, slope, final, runs, points
 
 
 def main():
-    values, folder, vdd, corner = environment(BENCH, ["vco", "cml_latch", "bias"], ["inductor", "divider"])
+    values, folder, vdd, corner = environment(BENCH, ["vco", "cml_latch", "bias", "mixer"], ["inductor", "divider"])
     values.update({"@start@": f"{START:g}", "@stop@": f"{STOP:g}", "@periods@": str(PERIODS)})
-    print(f"vco_tune at {corner}: bands 00 to 11 at vtune {vdd / 2:.2f} V, then vtune by the secant rule "
-          f"for {TARGET / 1e9:.2f} GHz, step {values['@step@']}s")
     recorded = recorded_point(BENCH, corner) if is_recorded(corner) else None
+    print(f"vco_tune at {corner}: vtune by the secant rule for {TARGET / 1e9:.2f} GHz from "
+          f"{'the recorded band and vtune' if recorded else f'band 01 at {vdd / 2:.2f} V'}, the next band "
+          f"where vtune leaves {EDGE:g} V to vdd - {EDGE:g} V, VCO into the divider with both mixers, "
+          f"operating point with everything on, step {values['@step@']}s")
     try:
-        band, vtune, freq, slope, final, at_middle, runs, points = search(values, folder, vdd, recorded)
+        band, vtune, freq, slope, final, runs, points = search(values, folder, vdd, recorded)
+        alone = stand_in(values, folder, band, vtune)
     except MeasureError as error:
         fail(BENCH, str(error))
 
-    for code, value in at_middle.items():
-        print(f"vco_tune: band {code:02b} at vtune {vdd / 2:.2f} V runs at {value / 1e9:.4f} GHz into the stand-in")
     print(f"band = {band}")
     print(f"vtune = {vtune:.4f}")
     print(f"vtune_margin = {min(vtune - EDGE, vdd - EDGE - vtune):.4f}")
@@ -113,6 +121,13 @@ def main():
     print(f"slope_mhz_per_v = {slope / 1e6:.1f}")
     print(f"amplitude = {final['amplitude']:.4f}")
     print(f"current_ma = {abs(final['current']) * 1e3:.3f}")
+    print(f"tgate_tbias_mv = {final['filter_offset'] * 1e3:.2f}")
+
+    # the divider clock stand-in of the phase-noise bench against the divider with both mixers
+    print(f"vco_tune: into the stand-in the VCO runs at {alone['freq'] / 1e9:.5f} GHz, "
+          f"{alone['amplitude']:.3f} V differential")
+    print(f"stand_in_offset_mhz = {(alone['freq'] - freq) / 1e6:.2f}")
+    print(f"stand_in_amplitude_db = {20 * math.log10(alone['amplitude'] / final['amplitude']):.2f}")
 
     # the recorded point, which the other VCO benches run at
     if is_recorded(corner):

@@ -1,49 +1,31 @@
-vco tuning point, vco into the divider
+vco tuning point, vco into the divider and both mixers
 .include @header@
 .include @netlist@
 @around@
+.include @load@
 
-* supply ramp from 0 V, reference current follows it, no initial condition
-vdd vdd 0 pwl(0 0 2n {vdd})
-iref vdd ibias pwl(0 0 2n 100u)
-ven en 0 pwl(0 0 2n {vdd})
+* everything on at the operating point, so the tail filter starts settled
+vdd vdd 0 {vdd}
+iref vdd ibias 100u
+ven en 0 {vdd}
+vsel lo_sel 0 {vdd}
+vtune vtune_src 0 @vtune@
+vb1 band1 0 {@band1@*vdd}
+vb0 band0 0 {@band0@*vdd}
 
-* bias block as in the channel, its other outputs into resistors
-xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div ib_vco vdd 0 bias
-rlna ib_lna 0 500
-rsink ib_sink 0 4k
-rmixi ib_mix_i 0 4k
-rmixq ib_mix_q 0 4k
-rifi ib_if_i 0 4k
-rifq ib_if_q 0 4k
-vsel lo_sel 0 pwl(0 0 2n {vdd})
-vtune vtune 0 @vtune@
-vb1 band1 0 pwl(0 0 2n {@band1@*vdd})
-vb0 band0 0 pwl(0 0 2n {@band0@*vdd})
-
-* bench lo pins left open, held at dc through 10 kohm
-rlop lo2_p 0 10k
-rlon lo2_n 0 10k
-
-* vco into the divider, wired as in the channel, its supply and reference currents read
+* vco at the band and vtune under test, its supply and reference currents read
 vvco vdd vdd_vco 0
 vref ib_vco ib_vco_in 0
 xvco vco_p vco_n vtune band1 band0 lo_sel en ib_vco_in vdd_vco 0 vco
-xwvp vco_p 0 cparasitic c=10f
-xwvn vco_n 0 cparasitic c=10f
-xdiv lo2_p lo2_n vco_p vco_n lo_i_p lo_i_n lo_q_p lo_q_n ib_div vdd 0 divider
 
-* mixer switch gates, about 75 fF each with their wiring
-xwip lo_i_p 0 cparasitic c=75f
-xwin lo_i_n 0 cparasitic c=75f
-xwqp lo_q_p 0 cparasitic c=75f
-xwqn lo_q_n 0 cparasitic c=75f
+* A balanced tank at its operating point holds still, so one side starts a few millivolts off.
+.ic v(xvco.tank_p)=@kick@
 
 * trapezoidal rule: at 0.25 ps it moves the frequency a quarter as much as gear
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
-save xvco.tank_p xvco.tank_n i(vvco) i(vref)
+save xvco.tank_p xvco.tank_n xvco.tgate xvco.tbias i(vvco) i(vref)
 tran @step@ @stop@ 0 @step@
 let tank = v(xvco.tank_p) - v(xvco.tank_n)
 meas tran first when tank=0 rise=1 td=@start@
@@ -53,5 +35,7 @@ print freq
 meas tran amplitude max tank from=@start@ to=@stop@
 let supply = i(vvco) + i(vref)
 meas tran current avg supply from=@start@ to=@stop@
+let filter = v(xvco.tgate) - v(xvco.tbias)
+meas tran filter_offset avg filter from=@start@ to=@stop@
 .endc
 .end

@@ -1,9 +1,12 @@
 * lc vco, 10.38 GHz
 .subckt vco out_p out_n vtune band1 band0 lo_sel en ib vdd vss
 
-* select inverter
-xmpsel sel_b lo_sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmnsel sel_b lo_sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* select gate
+* en takes part, so that en low stops the VCO and empties its tail filter whatever lo_sel is.
+xmpsen sel_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmpslo sel_b lo_sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmnsen sel_b en sel_mid vss sg13_lv_nmos w=1u l=0.13u ng=1        ; stacked pair, twice the inverter's width
+xmnslo sel_mid lo_sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * tank inductors, off the core
 xlp vdd tank_p inductor l=0.6n q=10 f0=10.38g                  ; 391 ohm per side at Q 10, 1 V differential from 2 mA
@@ -27,18 +30,26 @@ xmsoff tbias sel_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; holds the diode 
 * The tail gates are the filter's capacitor (about 4 pF). A 3.8 pF capacitor added to them charged too
 * slowly at start-up, and one tied to vdd would couple the supply into the tail.
 xrfilt tbias tgate vss rhigh w=0.5u l=40u b=19                 ; about 2.4 Mohm, its own noise 3.4 nV/rtHz at the gates at 1 MHz
-xmtoff tgate sel_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; empties the filter when lo_sel falls
+xmtoff tgate sel_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; empties the filter when en or lo_sel falls
 
-* fast start of the filter
-* A rising lo_sel or en closes the bypass for about 20 ns, so the tail follows the bias block at start-up.
-xckls kick lo_sel cap_cmim w=8u l=8u                           ; 0.1 pF from each control
-xcken kick en cap_cmim w=8u l=8u
-xrkick kick vss vss rhigh w=0.5u l=15u b=3                     ; about 180 kohm, 36 ns with the two capacitors
-xmk1p kick_b kick vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmk1n kick_b kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmk2p bypass kick_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmk2n bypass kick_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmbypass tbias bypass tgate vss sg13_lv_nmos w=10u l=0.13u ng=5 ; about 150 ohm across the filter resistor
+* settle detector
+* The bypass closes while the tail gates sit more than about 10 mV under the bias diode, whatever the
+* speed of the supply or of en and lo_sel, so the tail follows the bias block at start-up and the filter
+* only has the last few millivolts to settle.
+xmdref dref tbias vss vss sg13_lv_nmos w=4u l=4u ng=1           ; 10 uA, large so that the threshold spread stays near 1 mV
+xmdpd dref dref vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xmdpm far dref vdd vdd sg13_lv_pmos w=4u l=2u ng=1              ; 10 uA into the detector node
+xmdet far tgate vss vss sg13_lv_nmos w=5u l=4u ng=1             ; 12.5 uA when settled, so it wins by 25 % and far falls
+xmdoff far sel_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; holds far low with the VCO off
+xmfip far_b far vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmfin far_b far vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmf2p close far_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmf2n close far_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* filter bypass
+* A transmission gate, because at ss_cold the diode sits near 0.7 V and an NMOS switch alone barely turns on.
+xmbyn tbias close tgate vss sg13_lv_nmos w=10u l=0.13u ng=5     ; about 150 ohm with the PMOS at tt
+xmbyp tbias far_b tgate vdd sg13_lv_pmos w=20u l=0.13u ng=10
 
 * varactors, gate on the tank, well on vtune
 * The kit's quasi-static model gives them a Q over 1000 at 10.38 GHz, so the inductors set the tank loss.
@@ -85,5 +96,5 @@ xwon out_n vss cparasitic c=10f
 xwp tank_p vss cparasitic c=10f
 xwn tank_n vss cparasitic c=10f
 xwcs cs vss cparasitic c=10f
-xwk kick vss cparasitic c=5f
+xwfar far vss cparasitic c=2f
 .ends vco
