@@ -1,12 +1,26 @@
 * divider i/q phase
 .include ../circuits/divider.sp
 
-* supply ramp from 0 V, bias references follow it
-* The divider starts by itself. Its clock bias charges about 1 pF from 100 uA, so it divides 9 to 17 ns after the ramp.
+* supply ramp from 0 V, reference current and enable follow it
+* The divider starts by itself once the bias block has turned on. Its clock bias charges about 1 pF from ib_div,
+* so the LO at the mixers reaches half its final amplitude 7 to 17 ns after the ramp.
 vsup vdd 0 pwl(0 0 2n {vdd})
-iref vdd ib pwl(0 0 2n 100u)
-iref_mix_i vdd ib_mix_i pwl(0 0 2n 100u)
-iref_mix_q vdd ib_mix_q pwl(0 0 2n 100u)
+vbias biasvdd 0 pwl(0 0 2n {vdd})
+iref biasvdd ibias pwl(0 0 2n 100u)
+ven en 0 pwl(0 0 2n {vdd})
+
+* bias block as in the channel, the outputs of the other blocks into resistors
+* The bias block has its own supply, and its outputs into the divider and the mixers pass 0 V sources,
+* so supply_ma still holds those three blocks with their reference currents.
+xbias ibias en ib_lna ib_sink ib_mix_i_out ib_mix_q_out ib_if_i ib_if_q ib_div ib_vco biasvdd 0 bias
+rlna ib_lna 0 500
+rsink ib_sink 0 4k
+rifi ib_if_i 0 4k
+rifq ib_if_q 0 4k
+rvco ib_vco 0 1k
+vrefdiv ib_div ib 0
+vrefmixi ib_mix_i_out ib_mix_i 0
+vrefmixq ib_mix_q_out ib_mix_q 0
 
 * lo source, 0.35 V peak per side from 50 ohm
 * Each sine starts at its offset, so the input coupling capacitors hold none of the swing at the start.
@@ -47,6 +61,7 @@ xcifqn if_q_n 0 cap_cmim w=5.8u l=5.8u
 
 .options method=gear reltol=1e-4
 .save v(xmixi.gate_p) v(xmixi.gate_n) v(xmixq.gate_p) v(xmixq.gate_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) i(vsup)
+.save i(vrefdiv) i(vrefmixi) i(vrefmixq)
 .save v(xdiv.clk_p) v(xdiv.clk_n) v(lo2_p) v(lo2_n) v(lo_src_p) v(lo_src_n)
 
 .control
@@ -56,7 +71,7 @@ set wr_vecnames
 tran 1p 40n 0 2p
 let lo_i = v(xmixi.gate_p) - v(xmixi.gate_n)
 let lo_q = v(xmixq.gate_p) - v(xmixq.gate_n)
-let supply = -i(vsup)
+let supply = -i(vsup) + i(vrefdiv) + i(vrefmixi) + i(vrefmixq)
 let out_i = v(lo_i_p) - v(lo_i_n)
 let out_q = v(lo_q_p) - v(lo_q_n)
 wrdata divider_iq.dat lo_i lo_q supply out_i out_q
