@@ -1,43 +1,68 @@
-* mixer and IF amplifier
-.param frf1=5.21g frf2=5.22g flo=5.19g arf=5m alo=0.15 rlna=150
+* mixer and IF amplifier on the divider's LO
+.include ../circuits/divider.sp
+.param frf1=5.21g frf2=5.22g arf=5m rlna=150
+.param lo_freq=10.38g lo_amp=0.35 lo_bias=0.6
 
-* supplies and bias references
-vsupply vdd 0 {vdd}
+* supply ramp from 0 V, reference current and enable follow it
+vsupply vdd 0 pwl(0 0 2n {vdd})
+iref vdd ibias pwl(0 0 2n 100u)
+ven en 0 pwl(0 0 2n {vdd})
 vmixer vdd vdd_mixer 0
 vifamp vdd vdd_ifamp 0
-ibmixer vdd ib_mixer 100u
-ibifamp vdd ib_ifamp 100u
 
-* lna output stand-in, two tones for 20 and 30 MHz
-vrf1 rf_src1 0 sin({vdd} {arf} {frf1} 0 0 0)
+* bias block as in the channel, the lna's and vco's outputs into resistors
+xbias ibias en ib_lna ib_sink ib_mix_i ib_mix_q ib_if_i ib_if_q ib_div ib_vco vdd 0 bias
+rlnabias ib_lna 0 500
+rsink ib_sink 0 4k
+rvco ib_vco 0 1k
+
+* lna output stand-in on the supply, two tones for 20 and 30 MHz
+vrf1 rf_src1 vdd sin(0 {arf} {frf1} 0 0 0)
 vrf2 rf_src rf_src1 sin(0 {arf} {frf2} 0 0 0)
 rlna rf_src rf {rlna}
 
-* divider output stand-in, biased at its CML level
-vlop lo_p_src 0 sin({vdd-0.25} {alo} {flo} 0 0 0)
-vlon lo_n_src 0 sin({vdd-0.25} {alo} {flo} 0 0 180)
-rlop lo_p_src lo_p 50
-rlon lo_n_src lo_n 50
-clop lo_p 0 30f
-clon lo_n 0 30f
+* bench lo into the divider, 0.35 V peak per side from 50 ohm
+vlop lo_src_p 0 sin({lo_bias} {lo_amp} {lo_freq} 0 0 0)
+vlon lo_src_n 0 sin({lo_bias} {lo_amp} {lo_freq} 0 0 180)
+rlop lo_src_p lo2_p 50
+rlon lo_src_n lo2_n 50
 
-* blocks under test
-xmixer rf lo_p lo_n if_p if_n ib_mixer vdd_mixer 0 mixer
-xifamp if_p if_n out_p out_n ib_ifamp vdd_ifamp 0 ifamp
+* on-chip lo input with the vco off: its buffer's tuned load and wiring
+xlvp vdd vco_p inductor l=2.2n q=10 f0=10.38g
+xlvn vdd vco_n inductor l=2.2n q=10 f0=10.38g
+xrvp vdd vco_p 0 rppd w=2u l=6u b=0
+xrvn vdd vco_n 0 rppd w=2u l=6u b=0
+xcvp vco_p 0 cparasitic c=35f
+xcvn vco_n 0 cparasitic c=35f
 
-* output load
+* divider and its wiring to the mixers
+xdiv lo2_p lo2_n vco_p vco_n lo_i_p lo_i_n lo_q_p lo_q_n ib_div vdd 0 divider
+xwip lo_i_p 0 cparasitic c=10f
+xwin lo_i_n 0 cparasitic c=10f
+xwqp lo_q_p 0 cparasitic c=10f
+xwqn lo_q_n 0 cparasitic c=10f
+
+* I mixer and IF amplifier under test
+xmixer rf lo_i_p lo_i_n if_p if_n ib_mix_i vdd_mixer 0 mixer
+xifamp if_p if_n out_p out_n ib_if_i vdd_ifamp 0 ifamp
 rload out_p out_n 10k
 cload out_p out_n 1p
+
+* Q mixer and IF amplifier, driven from the inverted divider output as in the channel
+xmixq rf lo_q_n lo_q_p if_q_p if_q_n ib_mix_q vdd 0 mixer
+xifq if_q_p if_q_n out_q_p out_q_n ib_if_q vdd 0 ifamp
+rloadq out_q_p out_q_n 10k
+cloadq out_q_p out_q_n 1p
 
 .options method=gear reltol=1e-4
 .tran 2p 130n 20n 2p
 
 .control
 set num_threads=1
-save rf xmixer.gate if_p if_n out_p out_n i(vmixer) i(vifamp)
+save rf xmixer.gate if_p if_n out_p out_n i(vmixer) i(vifamp) xmixer.gate_p xmixer.gate_n
 run
 set wr_singlescale
 set wr_vecnames
-wrdata mixer_ifamp.dat v(rf) v(xmixer.gate) v(if_p) v(if_n) v(out_p) v(out_n) i(vmixer) i(vifamp)
+wrdata mixer_ifamp.dat v(rf) v(xmixer.gate) v(if_p) v(if_n) v(out_p) v(out_n) i(vmixer) i(vifamp) v(xmixer.gate_p) v(xmixer.gate_n)
 .endc
 .end

@@ -12,21 +12,43 @@ from measure.spectrum import phasor, read_wrdata  # noqa: E402
 
 RF1, RF2, LO = 5.21e9, 5.22e9, 5.19e9
 IF1, IF2 = RF1 - LO, RF2 - LO
-WINDOW = (30e-9, 130e-9)
+WINDOW = (30e-9, 130e-9)     # the divider's LO is up 7 to 17 ns after the supply ramp
+MIN_LO = 0.05                # V, differential at the switch gates
 
 
 def gain_db(output, reference):
     return 20 * np.log10(abs(output) / abs(reference))
 
 
+def check_lo(time, lo, t0, t1):
+    """Return the LO amplitude at the switch gates after checking that the divider divides."""
+    whole = phasor(time, lo, LO, t0, t1)
+    double = phasor(time, lo, 2 * LO, t0, t1)
+    if abs(whole) < MIN_LO:
+        raise MeasureError(f"{abs(whole):.3g} V of 5.19 GHz LO at the switch gates, the divider did not divide")
+    if abs(double) > 0.5 * abs(whole):
+        raise MeasureError("the 10.38 GHz clock dominates the LO at the switch gates")
+
+    # a locked divider gives the same LO in both halves of the window
+    middle = t0 + round(0.5 * (t1 - t0) * LO) / LO
+    first = abs(phasor(time, lo, LO, t0, middle))
+    second = abs(phasor(time, lo, LO, middle, t1))
+    if abs(second / first - 1) > 0.02:
+        raise MeasureError(f"LO at the switch gates not settled ({first:.3g} V, then {second:.3g} V)")
+    return abs(whole)
+
+
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "mixer_ifamp.dat")
     print(f"reading {path}", file=sys.stderr)
     time, columns = read_wrdata(path)
-    if len(columns) != 8:
-        raise MeasureError(f"{path}: {len(columns)} signals, not 8")
-    rf, gate, if_p, if_n, out_p, out_n, i_mixer, i_ifamp = columns
+    if len(columns) != 10:
+        raise MeasureError(f"{path}: {len(columns)} signals, not 10")
+    rf, gate, if_p, if_n, out_p, out_n, i_mixer, i_ifamp, gate_p, gate_n = columns
     t0, t1 = WINDOW
+    if time[-1] < t1 * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run stopped at {time[-1] * 1e9:.3f} ns, before {t1 * 1e9:.0f} ns")
+    lo_gate = check_lo(time, gate_p - gate_n, t0, t1)
 
     # measure the tones at the gate, the mixer output and the IF output
     if_diff = if_p - if_n
@@ -55,6 +77,7 @@ def main():
         "ifamp_current_ma": 1e3 * phasor(time, i_ifamp, 0, t0, t1).real,
         "mixer_cm_v": phasor(time, 0.5 * (if_p + if_n), 0, t0, t1).real,
         "ifamp_cm_v": phasor(time, 0.5 * (out_p + out_n), 0, t0, t1).real,
+        "lo_gate_v": lo_gate,
     }
     for name, value in figures.items():
         if not np.isfinite(value):

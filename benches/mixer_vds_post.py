@@ -10,7 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from measure.errors import MeasureError  # noqa: E402
 from measure.spectrum import read_wrdata  # noqa: E402
 
-END = 25e-9
+END = 45e-9
+LO = 5.19e9
 
 
 def main():
@@ -28,6 +29,12 @@ def main():
     index = np.nonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)[0]
     if len(index) < 4:
         raise MeasureError(f"only {len(index)} LO crossings in the window")
+
+    # the divider must be dividing: two crossings in every 5.19 GHz period
+    expected = 2 * LO * (time[-1] - time[0])
+    if abs(len(index) - expected) > 2:
+        raise MeasureError(f"{len(index)} LO crossings where a 5.19 GHz LO gives {expected:.1f}, "
+                           "the divider is not dividing")
     fraction = difference[index] / (difference[index] - difference[index + 1])
     at_crossing = [column[index] + fraction * (column[index + 1] - column[index])
                    for column in (vds, vdsat)]
