@@ -7,6 +7,8 @@ xmpsen sel_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmpslo sel_b lo_sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmnsen sel_b en sel_mid vss sg13_lv_nmos w=1u l=0.13u ng=1        ; stacked pair, twice the inverter's width
 xmnslo sel_mid lo_sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmpsel sel sel_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmnsel sel sel_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * tank inductors, off the core
 xlp vdd tank_p inductor l=0.6n q=10 f0=10.38g                  ; 391 ohm per side at Q 10, 1 V differential from 2 mA
@@ -27,29 +29,33 @@ xct cs vss cap_cmim w=40u l=40u                               ; 2.4 pF, 3 ohm at
 xmdiode tbias tbias vss vss sg13_lv_nmos w=40u l=1u ng=8     ; takes the 400 uA reference, mirror ratio 5
 xmson tbias sel_b ib vdd sg13_lv_pmos w=16u l=0.13u ng=8      ; passes the reference in VCO mode, lets ib rise to vdd when off
 xmsoff tbias sel_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; holds the diode off
-* The tail gates are the filter's capacitor (about 4 pF). A 3.8 pF capacitor added to them charged too
-* slowly at start-up, and one tied to vdd would couple the supply into the tail.
+* The tail gates are the filter's capacitor (about 4 pF), emptied through the closed bypass and xmsoff.
+* A 3.8 pF capacitor added to them charged too slowly at start-up, and one tied to vdd would couple the
+* supply into the tail.
 xrfilt tbias tgate vss rhigh w=0.5u l=40u b=19                 ; about 2.4 Mohm, its own noise 3.4 nV/rtHz at the gates at 1 MHz
-xmtoff tgate sel_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; empties the filter when en or lo_sel falls
 
 * settle detector
-* The bypass closes while the tail gates sit more than about 10 mV under the bias diode, whatever the
+* The bypass closes while the tail gates sit more than about 15 mV under the bias diode, whatever the
 * speed of the supply or of en and lo_sel, so the tail follows the bias block at start-up and the filter
-* only has the last few millivolts to settle.
-xmdref dref tbias vss vss sg13_lv_nmos w=4u l=4u ng=1           ; 10 uA, large so that the threshold spread stays near 1 mV
+* only has the last few millivolts to settle. The tail devices' gate leakage through the filter resistor
+* leaves the gates 3.5 mV low when settled at ff_hot, inside that threshold by ten times its spread.
+xmdref dref tbias vss vss sg13_lv_nmos w=4u l=4u ng=1           ; large, so that the threshold spread stays near 2 mV
 xmdpd dref dref vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xmdpm far dref vdd vdd sg13_lv_pmos w=4u l=2u ng=1              ; 10 uA into the detector node
-xmdet far tgate vss vss sg13_lv_nmos w=5u l=4u ng=1             ; 12.5 uA when settled, so it wins by 25 % and far falls
-xmdoff far sel_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; holds far low with the VCO off
-xmfip far_b far vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmfin far_b far vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmf2p close far_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmf2n close far_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmdpm far dref vdd vdd sg13_lv_pmos w=4u l=2u ng=1              ; the reference current into the detector node
+xmdet far tgate vss vss sg13_lv_nmos w=4.3u l=4u ng=1           ; 7.5 % wider than the reference, so it wins when settled and far falls
+xmdon far sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; holds far high with the VCO off, so the bypass is closed when it starts
+* Weak drivers turn the bypass off over tens of nanoseconds, so its channel charge drains into the
+* diode rather than onto the tail gates, where a fast edge left them 30 mV low.
+xmfip far_b far vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+xmfin far_b far vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+xmf2p close far_b vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+xmf2n close far_b vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * filter bypass
-* A transmission gate, because at ss_cold the diode sits near 0.7 V and an NMOS switch alone barely turns on.
-xmbyn tbias close tgate vss sg13_lv_nmos w=10u l=0.13u ng=5     ; about 150 ohm with the PMOS at tt
-xmbyp tbias far_b tgate vdd sg13_lv_pmos w=20u l=0.13u ng=10
+* At ss_cold the diode sits near 0.5 V, where an NMOS switch with its gate at vdd and a PMOS with its
+* gate at vss are both near threshold, so both are wide and the PMOS well sits on the diode.
+xmbyn tbias close tgate vss sg13_lv_nmos w=40u l=0.13u ng=20
+xmbyp tbias far_b tgate tbias sg13_lv_pmos w=80u l=0.13u ng=40
 
 * varactors, gate on the tank, well on vtune
 * The kit's quasi-static model gives them a Q over 1000 at 10.38 GHz, so the inductors set the tank loss.
