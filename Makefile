@@ -5,7 +5,7 @@ CORNER ?= tt
 EXTRACTED := build/extracted/lna_core.merged.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch sinker-sensitivity trim-convergence layout-plot model-im3 model-cg-frequency model-if-fault standby enable-settle divider-sensitivity vco-step vco-range lo-mode phase-noise-plot
+.PHONY: test unit extract signoff channel pending if-tone s11 iip3-sweep g3 mixer-vds im3-contributors lock divider-startup crossings layout sinker-mismatch sinker-sensitivity trim-convergence layout-plot model-im3 model-cg-frequency model-if-fault standby enable-settle divider-sensitivity vco-step vco-range vco-ramp lo-mode phase-noise-plot
 
 # everything CI runs
 test: unit pending layout extract signoff
@@ -73,6 +73,10 @@ vco-step:
 
 vco-range:
 	$(PYTHON) scripts/vco_records.py range
+
+# vco start-up from 1 and 10 us supply ramps and a late en, at ss_cold and ff_hot
+vco-ramp:
+	$(PYTHON) scripts/vco_ramp.py
 
 # phase noise against offset with and without the tail capacitor, tail current over a period, at tt
 phase-noise-plot:

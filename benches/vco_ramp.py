@@ -15,9 +15,9 @@ AFTER = 300e-9
 FINAL = 5e-9
 EN_EDGE = 100e-12
 
-# Microsecond runs at the 0.25 ps step of the other VCO decks would take hours of one core, so these
-# run at a fixed 1 ps step. The record states how far that moves the start against 0.25 ps.
-RAMP_STEP = os.environ.get("VCO_RAMP_STEP", "1p")
+# Ten-microsecond runs at the 0.25 ps step of the other VCO decks would take about eleven hours of one
+# core, so these run at a fixed 5 ps step. The record compares the 1 us ramp at 5, 1 and 0.25 ps.
+RAMP_STEP = os.environ.get("VCO_RAMP_STEP", "5p")
 
 # name, supply ramp, en start, en end
 CASES = [
