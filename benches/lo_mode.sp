@@ -12,9 +12,11 @@ iref vdd ibias pwl(0 0 2n 100u)
 ven en_pin 0 pwl(0 0 2n {vdd})
 vsink sink vss pwl(0 0 2n {vdd})
 
-* on-chip lo at the recorded band and vtune, selected from @on@ to @off@
+* on-chip lo at the recorded band and vtune, selected from @on@ to @off@, vtune through the loop filter's impedance
 vsel lo_sel vss pwl(0 0 @on@ 0 {@on@ + 0.1n} {vdd} @off@ {vdd} {@off@ + 0.1n} 0)
-vtune vtune vss @vtune@
+vtune vtune_src vss @vtune@
+rvtune vtune_src vtune 10k
+cvtune vtune vss 10p
 vb1 band1 vss pwl(0 0 2n {@band1@*vdd})
 vb0 band0 vss pwl(0 0 2n {@band0@*vdd})
 
