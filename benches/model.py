@@ -6,6 +6,8 @@ import math
 import os
 import re
 import sys
+import time as clock
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 
 import numpy as np
 
@@ -33,6 +35,9 @@ LO_PHASES = 16
 MIXER_LEVELS = (0.01, 0.02)
 MIXER_WINDOW = (60e-9, 160e-9)
 CHAIN_WINDOW = (100e-9, 200e-9)
+
+# Run two ngspice processes at a time, because sign-off starts this bench once per corner on 8 threads.
+PROCESSES = 2
 
 
 def fail(message):
@@ -71,10 +76,13 @@ def nearest(axis, freq, name):
     return index
 
 
-def lna(values, folder, code):
+def run_lna(values, folder, code):
+    lna_trim.run_deck("model_lna.sp", f"lna_code{code}", dict(values, **lna_trim.bits(code)), folder)
+
+
+def lna(folder, code):
     """LNA gain, load resonance and input-referred noise at one code, with the channel's bias block."""
     name = f"lna_code{code}"
-    lna_trim.run_deck("model_lna.sp", name, dict(values, **lna_trim.bits(code)), folder)
     freq, (real, imag) = data(folder, name + ".txt.ac", 2)
     gain = real + 1j * imag
     noise_freq, (inoise,) = data(folder, name + ".txt.noise", 1)
@@ -90,14 +98,18 @@ def lna(values, folder, code):
     return {"a1": abs(at_rf) / abs(shape), "f0": f0, "q": q, "en": inoise / 2}, freq, gain
 
 
-def lna_two_tone(values, folder, code):
+def run_lna_two_tone(values, folder, code, pin):
+    deck = {"@tone1@": f"{RF:g}", "@tone2@": f"{RF2:g}", "@stop@": f"{LNA_RX_WINDOW[1] + 0.05e-9:g}",
+            "@pin@": f"{pin:g}"}
+    lna_trim.run_deck("lna_two_tone.sp", f"lna_rx_code{code}_{abs(int(pin))}dbm",
+                      dict(values, **lna_trim.bits(code), **deck), folder)
+
+
+def lna_two_tone(folder, code):
     """LNA intercept at the receiver's tones, 10 MHz apart, from both of lna_trim's levels."""
-    deck = {"@tone1@": f"{RF:g}", "@tone2@": f"{RF2:g}", "@stop@": f"{LNA_RX_WINDOW[1] + 0.05e-9:g}"}
     runs = []
     for pin in lna_trim.LEVELS_DBM:
         name = f"lna_rx_code{code}_{abs(int(pin))}dbm"
-        lna_trim.run_deck("lna_two_tone.sp", name, dict(values, **lna_trim.bits(code), **deck, **{"@pin@": f"{pin:g}"}),
-                          folder)
         time, (output,) = data(folder, name + ".txt", 1)
         runs.append((pin, time, output))
 
@@ -137,16 +149,31 @@ def lna_cubic(runs, iip3_dbm, freq, gain, a1):
     return cubic_from_iip3(a1, amplitude, sign)
 
 
-def mixer_run(values, folder, amplitude):
-    name = f"mixer_{amplitude * 1e3:.0f}mv"
-    lna_trim.run_deck("model_mixer.sp", name, dict(values, **{"@amplitude@": f"{amplitude:g}"}), folder)
+def mixer_name(amplitude):
+    return f"mixer_{amplitude * 1e3:.0f}mv"
+
+
+def run_mixer(values, folder, amplitude):
+    lna_trim.run_deck("model_mixer.sp", mixer_name(amplitude), dict(values, **{"@amplitude@": f"{amplitude:g}"}),
+                      folder)
+
+
+def mixer_data(folder, amplitude):
+    name = mixer_name(amplitude)
     time, columns = data(folder, name + ".txt", 7)
     return time, dict(zip(("rf", "mix_i", "if_i", "if_q", "lo_i", "lo_q", "lo_side"), columns))
 
 
-def mixer(values, folder):
+def lo_swing(time, signals):
+    swing = abs(phasor(time, signals["lo_side"], LO, *MIXER_WINDOW))
+    if swing < 0.05:
+        fail(f"{swing:.3g} V of LO at the switch gate: the divider did not divide")
+    return swing
+
+
+def mixer(folder):
     """Mixer and IF amplifier gains, intercept and the LO's I/Q phase, driven by the divider."""
-    runs = [mixer_run(values, folder, level) for level in MIXER_LEVELS]
+    runs = [mixer_data(folder, level) for level in MIXER_LEVELS]
     time, signals = runs[0]
     window = MIXER_WINDOW
 
@@ -155,9 +182,7 @@ def mixer(values, folder):
     output = phasor(time, signals["if_i"], IF1, *window)
     lo_i = phasor(time, signals["lo_i"], LO, *window)
     lo_q = phasor(time, signals["lo_q"], LO, *window)
-    swing = abs(phasor(time, signals["lo_side"], LO, *window))
-    if swing < 0.05:
-        fail(f"{swing:.3g} V of LO at the switch gate: the divider did not divide")
+    swing = lo_swing(time, signals)
 
     # Q is driven from the inverted divider output, so it leads I by 90 degrees
     phase = float(np.degrees(np.angle(lo_q / lo_i)))
@@ -208,12 +233,22 @@ def frozen_phases(runs):
     return np.interp(moments, time, signals["lo_i"]) / 2
 
 
-def mixer_noise(values, folder, holds):
+def run_mixer_noise(values, folder):
+    """The mixer run at the lower level, then the frozen-LO noise run at its gate values."""
+    amplitude = MIXER_LEVELS[0]
+    run_mixer(values, folder, amplitude)
+    runs = [mixer_data(folder, amplitude)]
+    lo_swing(*runs[0])
+    holds = frozen_phases(runs)
+    listed = " ".join(f"({hold:.5f})" for hold in holds)
+    log = lna_trim.run_deck("model_mixer_noise.sp", "mixer_noise",
+                            dict(values, **{"@peak@": f"{np.max(holds):.5f}", "@holds@": listed}), folder)
+    return holds, log
+
+
+def mixer_noise(folder, holds, log):
     """Poles with the LO held at its peak, and output noise averaged over frozen LO phases."""
     name = "mixer_noise"
-    listed = " ".join(f"({hold:.5f})" for hold in holds)
-    log = lna_trim.run_deck("model_mixer_noise.sp", name,
-                            dict(values, **{"@peak@": f"{np.max(holds):.5f}", "@holds@": listed}), folder)
     freq, (z_mix, a_if) = data(folder, name + ".txt.ac", 2)
     densities = [float(found) for found in re.findall(r"frozen phase \d+: .* output noise (\S+) V/rtHz", log)]
     if len(densities) != len(holds):
@@ -233,13 +268,17 @@ def mixer_noise(values, folder, holds):
     return mixer_pole, if_pole, onoise
 
 
-def chain(values, folder, code):
+def run_chain(values, folder, code, pin):
+    lna_trim.run_deck("model_chain.sp", f"chain_code{code}_{abs(int(pin))}dbm",
+                      dict(values, **lna_trim.bits(code), **{"@pin@": f"{pin:g}"}), folder)
+
+
+def chain(folder, code):
     """Conversion gain and receiver intercept of the transistor chain at the trimmed code."""
     window = CHAIN_WINDOW
     levels = []
     for pin in RX_LEVELS_DBM:
         name = f"chain_code{code}_{abs(int(pin))}dbm"
-        lna_trim.run_deck("model_chain.sp", name, dict(values, **lna_trim.bits(code), **{"@pin@": f"{pin:g}"}), folder)
         time, (emf, if_i) = data(folder, name + ".txt", 2)
         incident = abs(phasor(time, emf, RF, *window)) / 2
         amplitudes = {f: abs(phasor(time, if_i, abs(f - LO), *window)) for f in (RF, RF2) + RX_IM3}
@@ -261,26 +300,65 @@ def chain(values, folder, code):
     return gain_db, min(sides)[0]
 
 
+def timed(name, job, *arguments):
+    began = clock.perf_counter()
+    result = job(*arguments)
+    print(f"model: {name} done in {clock.perf_counter() - began:.0f} s", flush=True)
+    return result
+
+
+def run_all(jobs):
+    """Run the jobs PROCESSES at a time, in the order given, and return their results by name."""
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        futures = {name: pool.submit(timed, name, *job) for name, job in jobs.items()}
+        done, _ = wait(futures.values(), return_when=FIRST_EXCEPTION)
+        failed = [future.exception() for future in done if future.exception() is not None]
+        if failed:
+            pool.shutdown(cancel_futures=True)
+            raise failed[0]
+    return {name: future.result() for name, future in futures.items()}
+
+
 def main():
     values, folder = environment()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"model at {corner}: block runs, the chain model and the transistor chain", flush=True)
-
-    # lna: intercepts at the receiver's tones at the corner's recorded code and with the sinker off,
-    # then gain, resonance and noise at both
     code = lna_trim.recorded_code(corner)
     print(f"model: sinker code {code:03b} recorded for {corner}", flush=True)
+
+    # Run code 000 only on request. Its coefficients go to the model records (make model-im3) and
+    # to no figure of this bench.
+    sinker_off = os.environ.get("MODEL_SINKER_OFF", "0")
+    if sinker_off not in ("0", "1"):
+        fail(f"MODEL_SINKER_OFF {sinker_off!r} is neither 0 nor 1")
+    codes = sorted({code, 0}) if sinker_off == "1" else [code]
+
+    # transistor runs, longest first
+    jobs = {}
+    for pin in RX_LEVELS_DBM:
+        jobs[f"chain_code{code}_{abs(int(pin))}dbm"] = (run_chain, values, folder, code, pin)
+    jobs[f"{mixer_name(MIXER_LEVELS[0])} and mixer_noise"] = (run_mixer_noise, values, folder)
+    for level in MIXER_LEVELS[1:]:
+        jobs[mixer_name(level)] = (run_mixer, values, folder, level)
+    for each in codes:
+        for pin in lna_trim.LEVELS_DBM:
+            jobs[f"lna_rx_code{each}_{abs(int(pin))}dbm"] = (run_lna_two_tone, values, folder, each, pin)
+        jobs[f"lna_code{each}"] = (run_lna, values, folder, each)
+    print(f"model: {len(jobs)} transistor jobs, {PROCESSES} at a time", flush=True)
+    holds, noise_log = run_all(jobs)[f"{mixer_name(MIXER_LEVELS[0])} and mixer_noise"]
+
+    # lna: intercept at the receiver's tones, then gain, resonance and noise
     blocks, intercepts = {}, {}
-    for each in sorted({code, 0}):
-        block, freq, gain = lna(values, folder, each)
-        intercepts[each], runs = lna_two_tone(values, folder, each)
+    for each in codes:
+        block, freq, gain = lna(folder, each)
+        intercepts[each], runs = lna_two_tone(folder, each)
         block["a3"] = lna_cubic(runs, intercepts[each], freq, gain, block["a1"])
         blocks[each] = block
-    lna_on, lna_off, lna_iip3 = blocks[code], blocks[0], intercepts[code]
+    lna_on, lna_iip3 = blocks[code], intercepts[code]
 
     # mixer and IF amplifier driven by the divider, then frozen for noise
-    found = mixer(values, folder)
-    mixer_pole, if_pole, onoise = mixer_noise(values, folder, frozen_phases(found["runs"]))
+    found = mixer(folder)
+    mixer_pole, if_pole, onoise = mixer_noise(folder, holds, noise_log)
     path = lambda f: one_pole(f, mixer_pole) * one_pole(f, if_pole)  # noqa: E731
     c3 = mixer_cubic(found["runs"], path)
     gain_20 = found["gain"] * found["if_gain"]
@@ -294,9 +372,11 @@ def main():
         "if_a0": found["if_gain"] / abs(one_pole(IF1, if_pole)), "if_fp": if_pole,
         "lo_freq": LO, "lo_phase_error_deg": found["phase_error_deg"],
     }
-    sinker_off = dict(params, **{f"lna_{key}": lna_off[key] for key in ("a1", "a3", "f0", "q", "en")})
+    record = {"corner": corner, "code": code, "trimmed": params}
+    if sinker_off == "1":
+        record["sinker_off"] = dict(params, **{f"lna_{key}": blocks[0][key] for key in ("a1", "a3", "f0", "q", "en")})
     with open(os.path.join(folder, "model_params.json"), "w") as handle:
-        json.dump({"corner": corner, "code": code, "trimmed": params, "sinker_off": sinker_off}, handle, indent=1)
+        json.dump(record, handle, indent=1)
     for key, value in params.items():
         print(f"model: {key} {value:.5g}")
 
@@ -308,7 +388,7 @@ def main():
         nf = chain_model.noise_figure_db(vvp, params, folder)
     except MeasureError as error:
         fail(f"chain model: {error}")
-    transistor_cg, transistor_iip3 = chain(values, folder, code)
+    transistor_cg, transistor_iip3 = chain(folder, code)
     lna_nf = 10 * math.log10(1 + (2 * lna_on["en"]) ** 2 / (4 * BOLTZMANN * T_REFERENCE * 50))
     print(f"model: LNA NF {lna_nf:.2f} dB and IIP3 {lna_iip3:.2f} dBm at 5.21 and 5.22 GHz, code {code:03b}; "
           f"receiver IIP3 slope {slope:.2f}")

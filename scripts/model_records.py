@@ -32,8 +32,8 @@ def params_path(corner):
 
 
 def make_params(corner):
-    """Run the model bench, whose block simulations give the coefficients."""
-    run_bench("model", corner, out=run_folder(corner))
+    """Run the model bench, whose block simulations give the coefficients, with code 000 as well."""
+    run_bench("model", corner, out=run_folder(corner), environment={"MODEL_SINKER_OFF": "1"})
     if not os.path.isfile(params_path(corner)):
         sys.exit(f"the model bench wrote no {params_path(corner)}")
 
