@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -502,13 +503,15 @@ def main():
           f"estimate from the impulse sensitivity function", flush=True)
     print(f"{BENCH}: the divider's own noise and the output buffer's are left out of the estimate", flush=True)
 
-    # with the tail capacitor, and at tt without it
-    results = {}
+    # with the tail capacitor, and at tt without it, side by side
     try:
-        results["tail_cap"] = estimate(values, folder, "tail_cap", netlist, vdd, band, vtune, True)
+        cases = [("tail_cap", netlist, True)]
         if corner == "tt":
-            bare = without_tail_cap(netlist, folder)
-            results["no_tail_cap"] = estimate(values, folder, "no_tail_cap", bare, vdd, band, vtune, False)
+            cases.append(("no_tail_cap", without_tail_cap(netlist, folder), False))
+        with ThreadPoolExecutor(len(cases)) as pool:
+            jobs = {tag: pool.submit(estimate, values, folder, tag, path, vdd, band, vtune, cap)
+                    for tag, path, cap in cases}
+            results = {tag: job.result() for tag, job in jobs.items()}
     except MeasureError as error:
         fail(BENCH, str(error))
     for tag, result in results.items():
