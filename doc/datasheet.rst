@@ -175,7 +175,7 @@ Application information
 
 Drive ibias with 100 uA sourced into the pin. The channel takes it whatever the state of en, so switch the reference off yourself if you need the standby current below. Drive lo2_p and lo2_n with a 10.38 GHz sine of 0.35 V peak per side from 50 ohm, biased near 0.6 V. The inputs are AC-coupled and the divider starts by itself, so the LO needs no sequencing. The IF outputs are DC-coupled and sit near 0.70 V at tt, so connect them to an input that draws no DC current and loads each pair with no less than 10 kohm in parallel with no more than 1 pF.
 
-With lo_sel high the on-chip VCO drives the divider, and lo2_p and lo2_n must be left open. Close a PLL around vtune and choose the band in which it settles near the middle of its range (`On-chip LO`_). Raise lo_sel or en after the other, or both together with the supply, because their rising edges let the VCO's bias filter charge quickly.
+With lo_sel high the on-chip VCO drives the divider, and lo2_p and lo2_n must be left open. Close a PLL around vtune and choose the band in which it settles near the middle of its range (`On-chip LO`_). The loop filter is assumed to present about 10 kohm at DC with 10 pF from vtune to vss, which is what the benches drive vtune through. en and lo_sel need no order and no edge speed: the VCO runs whenever both are high and the supply is up, and stops with either.
 
 Set the sinker code for your part and temperature with a two-tone measurement, as the trim search of lna_trim does: take the code with the highest intercept, and keep code 000 where no code helps. The codes recorded in `Sinker trim`_ are those of the three corners. The gain, S11 and noise figures below are taken at code 111, the largest sinker current.
 

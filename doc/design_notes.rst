@@ -296,6 +296,24 @@ Stopped transient kept stopping
 Whole-period windows in the start-up bench
   The divider's swing and quadrature were first read over a fixed 5 ns window, which phasor refused as incoherent at 10.38 GHz. The window now holds a whole number of output periods ending at 30 ns.
 
+Edge kick missed slow ramps and en
+  The first fast start of the tail filter coupled the rising edges of en and lo_sel through 0.1 pF each into a 180 kohm node, which closed an NMOS bypass for about 20 ns. A ramp slower than about 60 ns never reached the inverter's threshold, so on a 1 us supply ramp at ss_cold the tail gates charged through the 2.4 Mohm filter alone and the tank had not started 3 us later, and en low left the VCO running with lo_sel high. The select gate is now a NAND of en and lo_sel, and the bypass follows a settle detector that compares the tail gates with the bias diode, so it depends on levels only.
+
+Detector threshold set by the drain voltages
+  The first detector had its tail-gate device 25 % wider than its diode reference, meant to trip about 10 mV under the diode. DC sweeps of a current pulled from the tail gates showed the bypass closing only 36 to 40 mV under the diode at the three corners, because the comparison runs in moderate inversion with unequal drain voltages. The width ratio is now 4.3 to 4, which trips at 16.8, 15.7 and 14.1 mV at ss_cold, tt and ff_hot (hand DC sweeps of the VCO on the bias block).
+
+Filter leakage against the detector's threshold
+  The tail gates sit a few millivolts under the diode when settled, because gate leakage and the filter-emptying switch draw current through the 2.4 Mohm resistor: 6.9 mV at ff_hot with the switch, 3.5 mV without it, and 16 mV with a 1/1 um switch (hand operating points). The switch is gone, and the filter now empties through the bypass, which is held closed while the VCO is off, into the diode's off switch.
+
+Detector preset low started the VCO late at ss_cold
+  With the detector's node held low while the VCO was off, the bypass waited about 10 ns at ss_cold for 1 uA of detector current to charge that node, and an NMOS switch gated at vdd and a PMOS gated at vss barely conduct near the diode's 0.5 V there. The tank started at 25 ns (vco_startup from en, ss_cold). The node is now held high while the VCO is off, so the bypass is closed when the VCO starts, and the transmission gate is 40 um and 80 um wide with the PMOS well on the diode.
+
+Bypass charge left the tail gates low
+  The wide bypass, switched off by 0.13 um inverters, put its channel charge onto the tail gates and left them about 30 mV low, just above the detector's threshold, where it reacts slowly. The start took 23.3 ns at ff_hot (vco_startup from en). Long-channel drivers now turn the bypass off over tens of nanoseconds, so the charge drains into the diode, and the gates sit within 2.2 mV of the diode at the reading at every corner (vco_startup from en: 14.2, 14.0 and 14.8 ns at tt, ss_cold and ff_hot).
+
+A measure named with "error" failed the run
+  The tuning deck's average of tgate - tbias was first called filter_error, and the batch runner, which voids a run whose log contains "error", failed every tuning run. It is now filter_offset.
+
 Top level
 ---------
 
