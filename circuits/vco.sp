@@ -42,24 +42,24 @@ xmbypass tbias bypass tgate vss sg13_lv_nmos w=10u l=0.13u ng=5 ; about 150 ohm 
 
 * varactors, gate on the tank, well on vtune
 * The kit's quasi-static model gives them a Q over 1000 at 10.38 GHz, so the inductors set the tank loss.
-xvarp vtune tank_p vtune vtune sg13_lv_pmos w=16u l=0.5u ng=16 ; 5.5 % of tuning over vtune from 0.2 to 1.0 V
-xvarn vtune tank_n vtune vtune sg13_lv_pmos w=16u l=0.5u ng=16
+xvarp vtune tank_p vtune vtune sg13_lv_pmos w=18u l=0.5u ng=18 ; 5 % of tuning at 1.08 V, so a band overlaps the next by 1 %
+xvarn vtune tank_n vtune vtune sg13_lv_pmos w=18u l=0.5u ng=18
 
 * fixed tank capacitance
-xcfp tank_p vss cap_cmim w=12.33u l=12.33u                       ; puts 10.38 GHz near vtune 0.6 V in band 01 at tt
-xcfn tank_n vss cap_cmim w=12.33u l=12.33u
+xcfp tank_p vss cap_cmim w=11.33u l=11.33u                     ; 194 fF, band 00 reaches 10.82 GHz at ss, 85 C, 1.08 V
+xcfn tank_n vss cap_cmim w=11.33u l=11.33u
 
 * band bit 0
-xc0p tank_p b0p cap_cmim w=4u l=4u                             ; 24 fF, a band step near 2 %, under half the varactor's range
-xc0n tank_n b0n cap_cmim w=4u l=4u
-xms0 b0p band0 b0n vss sg13_lv_nmos w=20u l=0.13u ng=10      ; Q near 30 in series with the unit
+xc0p tank_p b0p cap_cmim w=5u l=5u                             ; 38 fF, a band step near 3.3 %, under the varactor's range
+xc0n tank_n b0n cap_cmim w=5u l=5u
+xms0 b0p band0 b0n vss sg13_lv_nmos w=30u l=0.13u ng=15      ; Q near 30 in series with the unit
 xrb0p b0p vss vss rppd w=0.5u l=20u b=0                       ; dc for the switch, about 11 kohm
 xrb0n b0n vss vss rppd w=0.5u l=20u b=0
 
 * band bit 1
-xc1p tank_p b1p cap_cmim w=5.66u l=5.66u                       ; two units
-xc1n tank_n b1n cap_cmim w=5.66u l=5.66u
-xms1 b1p band1 b1n vss sg13_lv_nmos w=40u l=0.13u ng=20      ; twice bit 0, same Q
+xc1p tank_p b1p cap_cmim w=7.06u l=7.06u                       ; two units
+xc1n tank_n b1n cap_cmim w=7.06u l=7.06u
+xms1 b1p band1 b1n vss sg13_lv_nmos w=60u l=0.13u ng=30      ; twice bit 0, same Q
 xrb1p b1p vss vss rppd w=0.5u l=20u b=0
 xrb1n b1n vss vss rppd w=0.5u l=20u b=0
 
@@ -73,11 +73,11 @@ xmstart tank_p tbias vss vss sg13_lv_nmos w=0.15u l=8u ng=1    ; about 0.3 uA, a
 * sets a pole under 10 GHz, so the load is tuned.
 xmbp out_n tank_p btail vss sg13_lv_nmos w=8u l=0.13u ng=4     ; small, so its gate-drain capacitance pulls the tank little
 xmbn out_p tank_n btail vss sg13_lv_nmos w=8u l=0.13u ng=4
-xmbt btail tgate vss vss sg13_lv_nmos w=100u l=1u ng=20         ; 1 mA, about 0.2 V per side at the clock gates
+xmbt btail tgate vss vss sg13_lv_nmos w=110u l=1u ng=22         ; 1.1 mA, 6 dB over the divider's need at ss, 85 C, 1.08 V
 xlbp vdd out_p inductor l=2.2n q=10 f0=10.38g                    ; resonates with the clock input near 10.4 GHz
 xlbn vdd out_n inductor l=2.2n q=10 f0=10.38g
-xrqp vdd out_p vss rppd w=2u l=6u b=0                            ; 800 ohm de-Q, the clock input then moves the VCO by under 20 MHz
-xrqn vdd out_n vss rppd w=2u l=6u b=0
+xrqp vdd out_p vss rppd w=2u l=15u b=0                           ; 2 kohm de-Q, the inductor's own loss then sets most of it
+xrqn vdd out_n vss rppd w=2u l=15u b=0
 xwop out_p vss cparasitic c=10f
 xwon out_n vss cparasitic c=10f
 
