@@ -27,7 +27,7 @@ BLOCKS = [
     ("divider", ["divider_iq"]),
     ("mixer and IF amplifier", ["mixer_ifamp", "mixer_vds"]),
     ("bias", ["bias_outputs"]),
-    ("VCO", ["vco_tune"]),
+    ("VCO", ["vco_tune", "vco_startup"]),
 ]
 BENCHES = [bench for _, benches in BLOCKS for bench in benches]
 MISMATCH_BENCHES = ["divider_iq"]

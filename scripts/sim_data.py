@@ -9,9 +9,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/giebel_rx.toml"
 
 
-def bench_command(bench, corner, out=None, samples=None, config=CONFIG):
-    """The signoff sim command line of one bench at one corner."""
+def bench_command(bench, corner, out=None, samples=None, config=CONFIG, at=()):
+    """The signoff sim command line of one bench at one corner, with its --at settings."""
     command = ["signoff", "sim", config, bench, "--corner", corner]
+    for setting in at:
+        command += ["--at", setting]
     if out:
         command += ["--out", out]
     # a mismatch row on the bench would otherwise add its samples to a nominal run
@@ -22,13 +24,14 @@ def bench_command(bench, corner, out=None, samples=None, config=CONFIG):
     return command
 
 
-def run_bench(bench, corner, out=None, samples=None, environment=None, misses=False, config=CONFIG):
+def run_bench(bench, corner, out=None, samples=None, environment=None, misses=False, config=CONFIG, at=()):
     """Run the bench through signoff sim and return its spec folder.
 
     With misses, a run that misses a row still counts, and the caller checks every figure it reads.
     """
-    print(f"running {bench} at {corner}" + (f" with {samples} samples" if samples else ""), flush=True)
-    command = bench_command(bench, corner, out, samples, config)
+    print(f"running {bench} at {corner}" + "".join(f" {setting}" for setting in at)
+          + (f" with {samples} samples" if samples else ""), flush=True)
+    command = bench_command(bench, corner, out, samples, config, at)
     result = subprocess.run(command, cwd=ROOT, env=dict(os.environ, **(environment or {})))
     if result.returncode != 0 and not misses:
         sys.exit(f"{bench} at {corner} failed")
@@ -36,6 +39,12 @@ def run_bench(bench, corner, out=None, samples=None, environment=None, misses=Fa
         print(f"{bench} at {corner}: signoff sim exited with {result.returncode}; reading every figure", flush=True)
     name = os.path.splitext(os.path.basename(config))[0]
     folder = os.path.join(ROOT, out or os.path.join("build", "signoff", f"{name}.sim.{bench}"), "spec", bench)
+    if at:
+        # signoff names the folder after the corner and its settings, so take the one run folder there
+        found = [name for name in os.listdir(folder) if name.startswith(corner + "_")] if os.path.isdir(folder) else []
+        if len(found) != 1:
+            sys.exit(f"no single run folder of {corner} with {' '.join(at)} in {folder}")
+        corner = found[0]
     if not os.path.isdir(os.path.join(folder, corner)):
         sys.exit(f"no run folder {folder}/{corner}")
     return folder if samples else os.path.join(folder, corner)

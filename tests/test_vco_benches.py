@@ -12,9 +12,12 @@ from measure.errors import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
+import vco_range  # noqa: E402
 from lo_mode import settled_after  # noqa: E402
 from vco_bench import fill  # noqa: E402
+from vco_records import room  # noqa: E402
 from vco_startup import envelope, frequency  # noqa: E402
 
 STEP = 0.25e-12
@@ -86,3 +89,67 @@ def test_recorded_tuning_lies_inside_the_vtune_range():
 def test_fill_refuses_a_placeholder_left_open():
     with pytest.raises(MeasureError):
         fill("vco_tune.sp", {"@header@": "h.spice"})
+
+
+# Frequency reading of the range bench
+def test_range_frequency_over_whole_periods():
+    time, tank = growing_tone(0.5e-9, stop=8e-9)
+    found, (first, last) = vco_range.frequency(time, tank, *vco_range.WINDOW)
+    print(f"frequency {found / 1e9:.6f} GHz from {first * 1e9:.4f} to {last * 1e9:.4f} ns")
+    assert abs(found - F0) < 0.05e6
+    assert vco_range.WINDOW[0] <= first < last <= vco_range.WINDOW[1]
+
+
+def test_range_frequency_refuses_a_flat_waveform():
+    time = np.arange(0, 8e-9, STEP)
+    with pytest.raises(MeasureError):
+        vco_range.frequency(time, np.full_like(time, 1e-3), *vco_range.WINDOW)
+
+
+# Room verdicts of the range record
+def band_edges(bottoms, tops):
+    figures = {}
+    for band, (low, high) in enumerate(zip(bottoms, tops)):
+        figures[f"band{band:02b}_low_ghz"] = low
+        figures[f"band{band:02b}_high_ghz"] = high
+    return figures
+
+
+def test_room_held_with_overlapping_bands():
+    verdicts, overlap = room(band_edges([10.30, 9.95, 9.63, 9.35], [10.82, 10.43, 10.07, 9.75]))
+    print(verdicts, f"least overlap {overlap * 1e3:.0f} MHz")
+    assert all(verdicts.values())
+    assert overlap == pytest.approx(0.12)
+
+
+def test_room_missed_at_the_top_and_in_a_gap():
+    verdicts, overlap = room(band_edges([10.30, 9.95, 9.63, 9.35], [10.68, 10.43, 9.94, 9.75]))
+    print(verdicts, f"least overlap {overlap * 1e3:.0f} MHz")
+    assert not verdicts["top"]
+    assert verdicts["bottom"]
+    assert not verdicts["overlap"]
+    assert overlap == pytest.approx(-0.01)
+
+
+# vtune search of the range bench on a curved band
+def test_range_tune_converges_on_a_curved_band(monkeypatch):
+    def band(vtune):
+        return 10.0e9 + 0.7e9 * math.tanh(3 * (vtune - 0.2))
+
+    errors = []
+
+    def simulate(values, folder, code, vtune, name):
+        errors.append((band(vtune) - vco_range.TARGET) / 1e6)
+        return {"freq": band(vtune)}
+
+    monkeypatch.setattr(vco_range, "simulate", simulate)
+    vtune, found = vco_range.tune(None, None, 0, [(0.2, band(0.2)), (0.88, band(0.88))], [])
+    print("errors in MHz: " + ", ".join(f"{error:.2f}" for error in errors))
+    assert abs(found["freq"] - vco_range.TARGET) < vco_range.TOLERANCE
+    assert len(errors) <= vco_range.SEARCH_RUNS
+
+
+def test_range_tune_refuses_a_band_that_stays_off(monkeypatch):
+    monkeypatch.setattr(vco_range, "simulate", lambda values, folder, code, vtune, name: {"freq": 10.0e9})
+    with pytest.raises(MeasureError):
+        vco_range.tune(None, None, 0, [(0.2, 10.0e9), (0.88, 10.7e9)], [])
