@@ -42,24 +42,24 @@ xmbypass tbias bypass tgate vss sg13_lv_nmos w=10u l=0.13u ng=5 ; about 150 ohm 
 
 * varactors, gate on the tank, well on vtune
 * The kit's quasi-static model gives them a Q over 1000 at 10.38 GHz, so the inductors set the tank loss.
-xvarp vtune tank_p vtune vtune sg13_lv_pmos w=18u l=0.5u ng=18 ; 5 % of tuning at 1.08 V, so a band overlaps the next by 1 %
-xvarn vtune tank_n vtune vtune sg13_lv_pmos w=18u l=0.5u ng=18
+xvarp vtune tank_p vtune vtune sg13_lv_pmos w=21u l=0.5u ng=21 ; a band spans 4.4 % or more, wider than the band step
+xvarn vtune tank_n vtune vtune sg13_lv_pmos w=21u l=0.5u ng=21
 
 * fixed tank capacitance
-xcfp tank_p vss cap_cmim w=11.33u l=11.33u                     ; 194 fF, band 00 reaches 10.82 GHz at ss, 85 C, 1.08 V
-xcfn tank_n vss cap_cmim w=11.33u l=11.33u
+xcfp tank_p vss cap_cmim w=10.84u l=10.84u                     ; 178 fF, band 00 reaches 10.80 GHz at ff with wcs passives
+xcfn tank_n vss cap_cmim w=10.84u l=10.84u
 
 * band bit 0
-xc0p tank_p b0p cap_cmim w=5u l=5u                             ; 38 fF, a band step near 3.3 %, under the varactor's range
-xc0n tank_n b0n cap_cmim w=5u l=5u
-xms0 b0p band0 b0n vss sg13_lv_nmos w=30u l=0.13u ng=15      ; Q near 30 in series with the unit
+xc0p tank_p b0p cap_cmim w=5.36u l=5.36u                       ; 44 fF, a band step of 3.5 to 4 %
+xc0n tank_n b0n cap_cmim w=5.36u l=5.36u
+xms0 b0p band0 b0n vss sg13_lv_nmos w=34u l=0.13u ng=17      ; Q near 30 in series with the unit
 xrb0p b0p vss vss rppd w=0.5u l=20u b=0                       ; dc for the switch, about 11 kohm
 xrb0n b0n vss vss rppd w=0.5u l=20u b=0
 
 * band bit 1
-xc1p tank_p b1p cap_cmim w=7.06u l=7.06u                       ; two units
-xc1n tank_n b1n cap_cmim w=7.06u l=7.06u
-xms1 b1p band1 b1n vss sg13_lv_nmos w=60u l=0.13u ng=30      ; twice bit 0, same Q
+xc1p tank_p b1p cap_cmim w=7.58u l=7.58u                       ; two units
+xc1n tank_n b1n cap_cmim w=7.58u l=7.58u
+xms1 b1p band1 b1n vss sg13_lv_nmos w=68u l=0.13u ng=34      ; twice bit 0, same Q
 xrb1p b1p vss vss rppd w=0.5u l=20u b=0
 xrb1n b1n vss vss rppd w=0.5u l=20u b=0
 
