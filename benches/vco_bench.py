@@ -74,7 +74,16 @@ def printed(log, name, keys):
 
 
 def recorded_point(bench, corner):
-    """Band code and vtune recorded for the corner, which must run at its recorded supply and temperature."""
+    """Band code and vtune recorded for the corner, which must run at its recorded supply and temperature.
+
+    A crossing has no record, and takes the point that vco_tune found there from VCO_TUNING ("band,vtune").
+    """
+    given = os.environ.get("VCO_TUNING")
+    if given and not is_recorded(corner):
+        match = re.fullmatch(rf"([01]{{2}}),({NUMBER})", given.strip())
+        if not match:
+            fail(bench, f"VCO_TUNING {given!r} is not a band of two bits and a vtune, such as 01,0.55")
+        return int(match.group(1), 2), float(match.group(2))
     with open(RECORDED, "rb") as handle:
         table = tomllib.load(handle)
     if corner not in table:

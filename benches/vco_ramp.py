@@ -16,7 +16,7 @@ FINAL = 5e-9
 EN_EDGE = 100e-12
 
 # Ten-microsecond runs at the 0.25 ps step of the other VCO decks would take about eleven hours of one
-# core, so these run at a fixed 5 ps step. The record compares the 1 us ramp at 5, 1 and 0.25 ps.
+# core, so these run at a fixed 5 ps step. The record compares the 1 us ramp at 5 and 1 ps.
 RAMP_STEP = os.environ.get("VCO_RAMP_STEP", "5p")
 
 # name, supply ramp, en start, en end

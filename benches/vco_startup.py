@@ -47,6 +47,9 @@ def least_amplitude(corner):
         fail(BENCH, f"{SENSITIVITY} does not exist; run make divider-sensitivity")
     with open(SENSITIVITY, "rb") as handle:
         table = tomllib.load(handle)
+
+    # a crossing runs under its corner's name with other conditions, and names itself in VCO_CROSSING
+    corner = os.environ.get("VCO_CROSSING", corner)
     try:
         return float(table[corner]["clock_amplitude"])
     except KeyError:

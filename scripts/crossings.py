@@ -31,6 +31,7 @@ BLOCKS = [
 ]
 BENCHES = [bench for _, benches in BLOCKS for bench in benches]
 MISMATCH_BENCHES = ["divider_iq"]
+AFTER_TUNING = ["vco_startup"]
 
 NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
 
@@ -48,7 +49,7 @@ def spec_rows(path):
     return rows
 
 
-def simulate(crossing, corner, at, benches, samples):
+def simulate(crossing, corner, at, benches, samples, environment=None):
     """Run benches at one crossing and return signoff's printed lines about them."""
     kind = f"{samples} mismatch samples" if samples else "nominal"
     print(f"running {' '.join(benches)} at {crossing}, {kind}", flush=True)
@@ -57,7 +58,7 @@ def simulate(crossing, corner, at, benches, samples):
                "--out", out, "-j", "2"]
     for setting in at:
         command += ["--at", setting]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, **(environment or {})))
     lines = [line for line in result.stdout.splitlines()
              if line.startswith("row ") or line.split(" ", 1)[0] in benches]
     print("\n".join(lines), flush=True)
@@ -99,7 +100,15 @@ def main():
     misses = []
 
     for crossing, corner, at, _ in CROSSINGS:
-        lines = simulate(crossing, corner, at, BENCHES, 0)
+        lines = simulate(crossing, corner, at, [bench for bench in BENCHES if bench not in AFTER_TUNING], 0)
+
+        # start the VCO at the band and vtune that vco_tune found at this crossing
+        tuned, _, _ = parse(lines, ["vco_tune"])
+        point = dict(tuned.get("vco_tune", []))
+        environment = {"VCO_CROSSING": crossing}
+        if "band" in point and "vtune" in point:
+            environment["VCO_TUNING"] = f"{int(float(point['band'])):02b},{point['vtune']}"
+        lines += simulate(crossing, corner, at, AFTER_TUNING, 0, environment)
         lines += simulate(crossing, corner, at, MISMATCH_BENCHES, SAMPLES)
         figures, failures, verdicts = parse(lines, BENCHES)
 

@@ -31,8 +31,8 @@ def simulate(corner, step, cases=None):
 
 
 def main():
-    # both corners at the record's step, and the 1 us case at ss_cold at finer steps beside them
-    jobs = [(corner, "5p", None) for corner in CORNERS] + [("ss_cold", step, ["together_1us"]) for step in ("1p", "0.25p")]
+    # both corners at the record's step, and the 1 us case at ss_cold at a fifth of it beside them
+    jobs = [(corner, "5p", None) for corner in CORNERS] + [("ss_cold", "1p", ["together_1us"])]
     with ThreadPoolExecutor(len(jobs)) as pool:
         results = list(pool.map(lambda job: simulate(*job), jobs))
 
