@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Divider input sensitivity at 10.38 GHz"""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -25,7 +26,6 @@ LO_FREQ = 10.38e9
 BENCH_AMPLITUDE = 0.35     # lo_amp of the divider_iq deck
 STEPS = 6                  # bisection steps below the bench amplitude, 5.5 mV apart at the source
 QUADRATURE = 3.0           # deg
-WORKERS = 3
 
 # name, corner of the configuration, --at settings, description
 CASES = [("tt", "tt", [], "tt, 1.2 V, 27 C, typical passives"),
@@ -35,7 +35,7 @@ CASES += [crossing for crossing in CROSSINGS if crossing[0] != "tt"]
 
 
 def simulate(case, amplitude):
-    """Run divider_iq at one case and source amplitude and return its run folder."""
+    """Run divider_iq at one case and source amplitude and return its run folder and command line."""
     name, corner, at, _ = case
     out = os.path.join(FOLDER, name, f"lo_{amplitude:.4f}")
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0", "-j", "1",
@@ -49,7 +49,7 @@ def simulate(case, amplitude):
     if len(folders) != 1 or not os.path.isfile(os.path.join(folders[0], f"{BENCH}.dat")):
         print(result.stdout + result.stderr, file=sys.stderr)
         raise MeasureError(f"{name} at {amplitude:.4f} V: signoff sim left no waveform under {out}")
-    return folders[0]
+    return folders[0], " ".join(command)
 
 
 def window():
@@ -113,10 +113,10 @@ def search(case):
     runs = []
 
     def run(amplitude):
-        folder = simulate(case, amplitude)
+        folder, command = simulate(case, amplitude)
         divides, note, gate = judge(folder)
         levels = dict(input_levels(folder), source=amplitude)
-        runs.append((name, amplitude, divides, levels, note))
+        runs.append((name, amplitude, divides, levels, note, command))
         print(f"{name}: {amplitude * 1e3:.1f} mV {'divides' if divides else 'does not divide'} ({note})",
               flush=True)
         return folder, divides, gate, levels
@@ -144,7 +144,10 @@ def search(case):
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=3, help="cases searched at a time, one ngspice run each (default 3)")
+    jobs = parser.parse_args().jobs
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         records = list(pool.map(search, CASES))
 
     # summary table
@@ -175,9 +178,11 @@ def main():
     lines += [f"  {record['name']:12s}{record['behaviour']}" for record in records]
     lines += ["", f"{'case':12s}{'source (V)':>11s}{'clk_p (V)':>11s}  result"]
     for record in records:
-        for name, amplitude, divides, levels, note in sorted(record["runs"], key=lambda run: run[1]):
+        for name, amplitude, divides, levels, note, _ in sorted(record["runs"], key=lambda run: run[1]):
             lines.append(f"{name:12s}{amplitude:11.4f}{levels['clock_p']:11.4f}  "
                          f"{'divides' if divides else 'fails'}, {note}")
+    lines += ["", "Commands, in the order of each case's search:"]
+    lines += [f"  {run[5]}" for record in records for run in record["runs"]]
     write_record("divider_sensitivity.txt", lines)
 
     # machine-readable table
