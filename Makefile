@@ -2,6 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/giebel_rx.toml
 CORNER ?= tt
+JOBS ?= 3
 EXTRACTED := build/extracted/lna_core.merged.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
@@ -65,7 +66,7 @@ divider-startup:
 
 # divider's least clock amplitude at 10.38 GHz, at the corners and crossings
 divider-sensitivity:
-	$(PYTHON) scripts/divider_sensitivity.py
+	$(PYTHON) scripts/divider_sensitivity.py --jobs $(JOBS)
 
 # vco frequency at the fixed step and at half of it, tuning range of every band
 vco-step:
@@ -98,12 +99,12 @@ model-cg-frequency: $(MODEL_PARAMS)
 model-if-fault: $(EXTRACTED)
 	$(PYTHON) scripts/model_if_fault.py
 
-# supply current with en low, and time from enable to a settled IF
+# supply current with en low, and time from enable to a settled IF, on the bench LO and the on-chip LO
 standby: $(EXTRACTED)
-	$(PYTHON) scripts/standby.py
+	$(PYTHON) scripts/standby.py --jobs $(JOBS)
 
 enable-settle: $(EXTRACTED)
-	$(PYTHON) scripts/enable_settle.py
+	$(PYTHON) scripts/enable_settle.py --jobs $(JOBS)
 
 # shortest bench of each block at the corner crossings, outside CI
 crossings: $(EXTRACTED)

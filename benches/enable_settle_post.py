@@ -94,7 +94,7 @@ def if_settling(time, signal, edge):
     return start - edge, final, spread, starts, amplitudes
 
 
-def bias_settling(time, nodes, edge):
+def bias_settling(time, nodes, edge, final_span=FINAL_SPAN):
     """Time from the edge until every node's mean stays within tolerance of its final value."""
     starts = window_starts(edge, time[-1], BIAS_SPAN, BIAS_STEP)
     ends = starts + BIAS_SPAN
@@ -106,11 +106,11 @@ def bias_settling(time, nodes, edge):
         settled[name] = settled_from(ends, means, final, BIAS_TOLERANCE) - edge
 
     # require the final values to hold still over the last span
-    final_drift = drift(time, nodes, time[-1] - FINAL_SPAN, time[-1], BIAS_FINAL_SPAN)
+    final_drift = drift(time, nodes, time[-1] - final_span, time[-1], BIAS_FINAL_SPAN)
     largest = max(value[2] for value in final_drift.values())
     if largest > BIAS_FINAL_DRIFT:
         raise MeasureError(f"a bias node drifts {largest * 1e3:.3f} mV over the last "
-                           f"{FINAL_SPAN * 1e9:.0f} ns, so the run is too short")
+                           f"{final_span * 1e9:.0f} ns, so the run is too short")
     return settled, largest
 
 

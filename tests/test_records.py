@@ -10,7 +10,9 @@ import numpy as np
 import pytest
 
 from benches import enable_settle_post as settle
+from benches import enable_settle_vco
 from benches import standby_post as standby
+from benches import standby_vco
 from measure.errors import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -264,3 +266,102 @@ def test_standby_post_refuses_garbled_record(tmp_path):
     code, _, log = run_post("standby_post.py", tmp_path)
     assert code != 0
     assert "columns" in log
+
+
+# Standby with the on-chip LO selected
+def standby_vco_record(time, supply_ua=1.0, tank_swing=0.0):
+    """Columns of standby_vco.txt: a kicked tank that dies away, a known supply current, quiet outputs."""
+    columns = {name: np.zeros_like(time) for name in standby_vco.SIGNALS}
+    columns["emf"] = 4e-3 * np.sin(2 * np.pi * 5.21e9 * time)
+    columns["supply_current"] = -supply_ua * 1e-6 - 20e-6 * np.sin(2 * np.pi * 5.21e9 * time)
+    columns["reference_current"] = np.full_like(time, -100e-6)
+    columns["tank"] = (5e-3 * np.exp(-time / 0.3e-9) + tank_swing / 2) * np.sin(2 * np.pi * 10.38e9 * time)
+    for name in ("ib_div", "m1_gate"):
+        columns[name] = np.full_like(time, 0.03)
+    return [columns[name] for name in standby_vco.SIGNALS]
+
+
+def test_standby_vco_quiet_tank():
+    time = uneven_time(standby_vco.STOP, 1e-12)
+    figures = standby_vco.standby_vco_figures(time, standby_vco_record(time))
+    print(f"kick {figures['tank_kick_mv']:.3f} mV, tank {figures['tank_swing_mv']:.3g} mV")
+    assert figures["tank_kick_mv"] > 5
+    assert figures["tank_swing_mv"] < 1e-6
+    assert abs(figures["standby_tran_ua"] - 1.0) < 1e-3
+    assert abs(figures["ibias_tran_ua"] - 100) < 1e-9
+    assert abs(figures["m1_gate_mv"] - 30) < 1e-9
+
+
+def test_standby_vco_running_tank_shows():
+    time = uneven_time(standby_vco.STOP, 1e-12)
+    figures = standby_vco.standby_vco_figures(time, standby_vco_record(time, tank_swing=0.8))
+    assert abs(figures["tank_swing_mv"] - 800) < 20
+
+
+def test_standby_vco_refuses_short_record():
+    time = uneven_time(20e-9, 1e-12)
+    with pytest.raises(MeasureError, match="stopped"):
+        standby_vco.standby_vco_figures(time, standby_vco_record(time))
+
+
+# Enable settling on the on-chip LO
+VCO_EN_START = 1e-9
+VCO_EDGE = VCO_EN_START + 50e-12
+F_LO = 10.381e9
+
+
+def rising(time, tau, edge=VCO_EDGE):
+    """1 - exp(-t / tau) from the edge, 0 before it."""
+    return 1 - np.exp(-np.clip(time - edge, 0, None) / tau)
+
+
+def settle_vco_record(time, if_tau=10e-9, lo_drift=0.0):
+    """Columns of enable_settle_vco.txt with a VCO starting from the edge and an IF tone rising behind it."""
+    f_rf = F_LO / 2 + F_IF
+    f_lo = F_LO + lo_drift * (time - time[-1])
+    tank = rising(time, 3e-9) * np.sin(2 * np.pi * np.cumsum(np.gradient(time) * f_lo))
+    amplitude = 0.1 * rising(time, if_tau)
+    nodes = [0.6 - 0.56 * (1 - rising(time, 2e-9)) for _ in enable_settle_vco.NODES]
+    columns = [4e-3 * np.sin(2 * np.pi * f_rf * time), enable_ramp(time, start=VCO_EN_START),
+               amplitude * np.cos(2 * np.pi * F_IF * time), amplitude * np.sin(2 * np.pi * F_IF * time), tank,
+               np.full_like(time, 0.536), np.full_like(time, -4e-3)] + nodes
+    return columns, f_rf
+
+
+def test_enable_settle_vco_known_answer():
+    time = np.arange(0, VCO_EN_START + enable_settle_vco.AFTER, 0.5e-12)
+    columns, f_rf = settle_vco_record(time)
+    figures, lines = enable_settle_vco.figures_of(time, columns, f_rf, 0.536)
+    for name in ("if_settle_db_ns", "if_settle_ns", "vco_start_ns", "lo_final_ghz", "cg_db"):
+        print(f"{name} = {figures[name]:.4f}")
+    within_db = 10 * math.log(1 / (1 - 10 ** (-1 / 20)))
+    assert within_db <= figures["if_settle_db_ns"] <= within_db + 2.5
+    assert abs(figures["vco_start_ns"] - 3 * math.log(10)) < 0.2
+    assert abs(figures["lo_final_ghz"] * 1e9 - F_LO) < 0.1e6
+    assert abs(figures["if_final_mhz"] - 20) < 0.1
+    assert abs(figures["if_final_mv"] - 100) < 0.1
+    assert abs(figures["cg_db"] - 20 * math.log10(0.1 / 2e-3)) < 0.02
+    assert abs(figures["tgate_tbias_mv"] + 4) < 1e-6
+    assert figures["pre_edge_drift_mv"] < 1e-9
+    assert sum("within 1 mV" in line for line in lines) == len(enable_settle_vco.NODES)
+
+    # a 50 ns mean of 1 - exp(-t / 10 ns) is within 1 % once it starts 29.9 ns after the edge
+    window = 1 / F_IF
+    answer = 10 * math.log(10 * (1 - math.exp(-window / 10e-9)) / (window * 1e9) * 100)
+    print(f"1 % window start {figures['if_settle_ns']:.2f} ns, expected {answer:.2f} ns")
+    assert answer <= figures["if_settle_ns"] <= answer + 2.5
+
+
+def test_enable_settle_vco_if_still_rising_refused():
+    time = np.arange(0, VCO_EN_START + enable_settle_vco.AFTER, 0.5e-12)
+    columns, f_rf = settle_vco_record(time, if_tau=60e-9)
+    with pytest.raises(MeasureError, match="too short"):
+        enable_settle_vco.figures_of(time, columns, f_rf, 0.536)
+
+
+def test_enable_settle_vco_refuses_a_dead_vco():
+    time = np.arange(0, VCO_EN_START + enable_settle_vco.AFTER, 0.5e-12)
+    columns, f_rf = settle_vco_record(time)
+    columns[4] = 1e-3 * np.sin(2 * np.pi * F_LO * time)
+    with pytest.raises(MeasureError, match="did not oscillate"):
+        enable_settle_vco.figures_of(time, columns, f_rf, 0.536)
