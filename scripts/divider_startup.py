@@ -31,8 +31,8 @@ def simulate(corner, samples, out):
     print(result.stdout, end="", flush=True)
     if result.returncode != 0:
         print(result.stderr, end="", file=sys.stderr)
-    return [line for line in result.stdout.splitlines()
-            if line.startswith(f"{BENCH} {corner}") or line.startswith("row ")]
+    return " ".join(command), [line for line in result.stdout.splitlines()
+                               if line.startswith(f"{BENCH} {corner}") or line.startswith("row ")]
 
 
 def onset(folder):
@@ -81,11 +81,14 @@ def run_folders(out, corner):
 def main():
     rows = []
     verdicts = []
+    commands = []
     misses = 0
     for corner in CORNERS:
         for samples in (0, SAMPLES):
             out = os.path.join(FOLDER, corner if samples else f"{corner}_nominal")
-            verdicts += simulate(corner, samples, out)
+            command, printed = simulate(corner, samples, out)
+            commands.append(command)
+            verdicts += printed
             folders = run_folders(out, corner)
             expected = samples or 1
             if len(folders) != expected:
@@ -111,6 +114,7 @@ def main():
     for corner, run, divided, start, error, note in rows:
         lines.append(f"{corner:10s}{run:12s}{divided:>8s}{start:>12s}{error:>19s}  {note}".rstrip())
     lines += ["", "signoff sim printed:"] + verdicts
+    lines += ["", "Commands:"] + [f"  {command}" for command in commands]
     write_record("divider_startup.txt", lines)
 
     if misses:
