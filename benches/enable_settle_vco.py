@@ -20,6 +20,8 @@ BENCH = "enable_settle_vco"
 EN_AT = 1e-9
 EN_EDGE = 100e-12
 AFTER = 150e-9
+
+# lo measured from LO_FROM and the rf tone moved at MEASURE, both after en crosses half the supply
 LO_FROM = 24e-9
 MEASURE = 28e-9
 PERIODS = 31
@@ -29,8 +31,8 @@ NODES = BIAS_NODES + ["vco_tbias"]
 SIGNALS = ["emf", "enable", "out_i", "out_q", "tank", "vtune", "filter"] + NODES
 
 # IF envelope: 2 ns means against 1 dB, and means over one IF period against 1 %
-# A DC offset at the IF outputs puts a ripple at the IF on |I + jQ| and the image one at twice the IF,
-# so the 1 % windows hold a whole IF period, which clears both.
+# A DC offset at the IF outputs puts a ripple at the IF on |I + jQ|, and the image puts one at twice
+# the IF, so the 1 % windows hold a whole IF period, which clears both.
 SMOOTH = 2e-9
 SMOOTH_STEP = 0.5e-9
 WITHIN_DB = 1.0
@@ -173,7 +175,8 @@ def main():
                    "@divider@": os.path.join(ROOT, "circuits", "divider.sp"),
                    "@giebel_rx@": os.path.join(ROOT, "circuits", "giebel_rx.sp"),
                    "@en_at@": f"{EN_AT:g}", "@en_done@": f"{EN_AT + EN_EDGE:g}",
-                   "@lo_from@": f"{EN_AT + LO_FROM:g}", "@measure@": f"{EN_AT + MEASURE:g}",
+                   "@lo_from@": f"{EN_AT + EN_EDGE / 2 + LO_FROM:g}",
+                   "@measure@": f"{EN_AT + EN_EDGE / 2 + MEASURE:g}",
                    "@periods@": str(PERIODS), "@stop@": f"{stop:g}"})
     print(f"{BENCH} at {corner}: dc state with en low and lo_sel high, band {band:02b}, vtune {vtune:.3f} V "
           f"through 10 kohm with 10 pF, en rising at {EN_AT * 1e9:g} ns in {EN_EDGE * 1e12:g} ps, lo measured "

@@ -148,10 +148,18 @@ def main():
               "28 ns it runs 20 MHz above half that LO. The run ends 150 ns after the edge, at a fixed 0.25 ps step with",
               "the trapezoidal rule. The IF is read as the envelope |I + jQ|, because the LO is only known to within its",
               "drift. The 1 dB time is the end of the first 2 ns mean after which every 2 ns mean (stepped by 0.5 ns)",
-              "stays within 1 dB of the mean over the last 50 ns. The 1 % time is the start of the first 25 ns window",
-              "(one period of the beat at twice the IF, stepped by 2.5 ns) after which every window stays within 1 %.",
-              "Bias nodes as above, with the final drift read over the last 50 ns.",
-              ""]
+              "stays within 1 dB of the mean over the last 50 ns. The 1 % time is the start of the first 50 ns window",
+              "(one IF period, stepped by 2.5 ns) after which every window stays within 1 % of that mean. A whole IF",
+              "period clears the ripple that a DC offset at the IF outputs puts on the envelope at the IF, and the",
+              "image's ripple at twice the IF. Bias nodes as above, with the final drift read over the last 50 ns."]
+    for corner in CORNERS:
+        vco = results["enable_settle_vco", corner][1]
+        if vco["if_settle_db_ns"] < 28:
+            before = 5210 - vco["lo_measured_ghz"] * 500
+            after = vco["rf_ghz"] * 1e3 - vco["lo_measured_ghz"] * 500
+            lines.append(f"At {corner} the IF is within 1 dB before the RF tone moves, and the move takes it from "
+                         f"{before:.1f} to {after:.1f} MHz.")
+    lines += [""]
     lines += tables("enable_settle_vco", VCO_ROWS, results, 5, 100)
     lines += ["", "Commands:"] + [f"  {results[run][0]}" for run in runs]
     write_record("enable_settle.txt", lines)
