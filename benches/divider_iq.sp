@@ -33,8 +33,8 @@ rlon lo_src_n lo2_n 50
 * on-chip lo input with the vco off: its buffer's tuned load and wiring
 xlvp vdd vco_p inductor l=2.2n q=10 f0=10.38g
 xlvn vdd vco_n inductor l=2.2n q=10 f0=10.38g
-xrvp vdd vco_p 0 rppd w=2u l=6u b=0
-xrvn vdd vco_n 0 rppd w=2u l=6u b=0
+xrvp vdd vco_p 0 rppd w=2u l=15u b=0
+xrvn vdd vco_n 0 rppd w=2u l=15u b=0
 xcvp vco_p 0 cparasitic c=35f
 xcvn vco_n 0 cparasitic c=35f
 

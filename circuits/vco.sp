@@ -90,7 +90,7 @@ xmstart tank_p tbias vss vss sg13_lv_nmos w=0.15u l=8u ng=1    ; about 0.3 uA, a
 * sets a pole under 10 GHz, so the load is tuned.
 xmbp out_n tank_p btail vss sg13_lv_nmos w=8u l=0.13u ng=4     ; small, so its gate-drain capacitance pulls the tank little
 xmbn out_p tank_n btail vss sg13_lv_nmos w=8u l=0.13u ng=4
-xmbt btail tgate vss vss sg13_lv_nmos w=110u l=1u ng=22         ; 1.1 mA, 6 dB over the divider's need at ss, 85 C, 1.08 V
+xmbt btail tgate vss vss sg13_lv_nmos w=130u l=1u ng=26         ; 1.3 mA, 6.4 dB over the divider's need at ss, 85 C, 1.08 V
 xlbp vdd out_p inductor l=2.2n q=10 f0=10.38g                    ; resonates with the clock input near 10.4 GHz
 xlbn vdd out_n inductor l=2.2n q=10 f0=10.38g
 xrqp vdd out_p vss rppd w=2u l=15u b=0                           ; 2 kohm de-Q, the inductor's own loss then sets most of it
