@@ -21,6 +21,7 @@ EDGE = 0.2
 TOLERANCE = 1e6
 SECANT_STEPS = 4
 SLOPE_STEP = 0.05
+NEAR = 0.1
 
 
 def simulate(values, folder, band, vtune, runs, name=None):
@@ -70,24 +71,36 @@ def secant(values, folder, vdd, band, start, runs):
 
 
 def search(values, folder, vdd, recorded):
-    """From the recorded band and vtune, or band 01 at mid-range, step bands until vtune lands inside its range."""
+    """From the recorded band and vtune, or band 01 at mid-range, to the band whose vtune lies furthest inside its range.
+
+    A band that misses the target or lands within NEAR of an end of vtune hands over to its neighbour, and
+    the converged point with the most room is kept.
+    """
     runs = []
     band, start = recorded if recorded else (1, vdd / 2)
-    tried = set()
-    while True:
-        tried.add(band)
+    tried = {}
+    while band not in tried:
         points = secant(values, folder, vdd, band, start, runs)
         vtune, freq = points[-1]
-        if vtune > vdd - EDGE and band > 0 and band - 1 not in tried:
-            band, start = band - 1, vdd / 2
-        elif vtune < EDGE and band < max(BANDS) and band + 1 not in tried:
-            band, start = band + 1, vdd / 2
-        else:
-            break
-    if abs(freq - TARGET) >= TOLERANCE:
-        raise MeasureError(f"band {band:02b}: {SECANT_STEPS} secant steps left {freq / 1e9:.5f} GHz "
-                           f"at vtune {vtune:.3f} V")
-    final = runs[-1][2]
+        tried[band] = (points, runs[-1][2])
+        converged = abs(freq - TARGET) < TOLERANCE
+        if (not converged and freq < TARGET) or (converged and vtune > vdd - EDGE - NEAR):
+            band = band - 1 if band > 0 else band
+        elif (not converged and freq > TARGET) or (converged and vtune < EDGE + NEAR):
+            band = band + 1 if band < max(BANDS) else band
+        start = vdd / 2
+
+    # keep the converged band with the most room
+    def room(code):
+        vtune, freq = tried[code][0][-1]
+        return min(vtune - EDGE, vdd - EDGE - vtune) if abs(freq - TARGET) < TOLERANCE else -math.inf
+    band = max(tried, key=room)
+    points, final = tried[band]
+    vtune, freq = points[-1]
+    if room(band) == -math.inf:
+        raise MeasureError(f"no band reaches {TARGET / 1e9:.2f} GHz: " + ", ".join(
+            f"band {code:02b} left {tried[code][0][-1][1] / 1e9:.5f} GHz at vtune {tried[code][0][-1][0]:.3f} V"
+            for code in sorted(tried)))
 
     # tuning slope from the secant point furthest away within 0.15 V, or from one more run
     others = [(v, f) for v, f in points[:-1] if 0.02 <= abs(v - vtune) <= 0.15]
