@@ -23,7 +23,10 @@ KICK = 0.04
 STOP = 8e-9
 WINDOW = (4e-9, 8e-9)
 EARLY = (2e-9, 4e-9)
-SETTLED = 0.5e6
+
+# The window reads within about half the early-to-window move of a 20 ns run's last 4 ns
+# (0.24 MHz for a 0.48 MHz move at ff_wcs, band 00, vtune 0.2 V).
+SETTLED = 1e6
 
 
 def crossings(time, signal):
