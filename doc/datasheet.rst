@@ -182,7 +182,7 @@ Set the sinker code for your part and temperature with a two-tone measurement, a
 Electrical characteristics
 --------------------------
 
-Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-24" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit 5cfb998 on 2026-12-24.
+Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-24" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit 1b31dd2 on 2026-12-24.
 
 The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise. At the chosen codes lna_trim gives 0.03 to 0.13 dB more LNA gain and 0.01 to 0.04 dB less NF than code 111 in the same run. The LNA intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, and lna_trim picks one sinker code per corner. The receiver intercept rows use the receiver's tones, 5.21 and 5.22 GHz, with the LO at 5.19 GHz, and read the IM3 at 10 and 40 MHz. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
 
@@ -297,47 +297,47 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - I/Q phase error at the mixer LO inputs, worst of 20 mismatch samples
      - max 3
      - deg
+     - 0.85
      - 0.68
-     - 0.49
-     - 0.78
+     - 0.98
      - schematic
      - divider_iq, sign-off 2026-12-24
    * - Mixer transconductor Vds above Vdsat at the LO crossing
      - min 0.1
      - V
-     - 0.30
-     - 0.15
-     - 0.45
+     - 0.34
+     - 0.19
+     - 0.48
      - schematic
      - mixer_vds, sign-off 2026-12-24
-   * - Mixer gain, differential IF over the transconductor gate voltage, bench LO of 0.15 V peak per side
+   * - Mixer gain, differential IF over the transconductor gate voltage, LO from the divider clocked by a 0.35 V bench LO
      - min 4
      - dB
-     - 6.91
-     - 8.57
-     - 5.00
+     - 9.12
+     - 8.86
+     - 8.59
      - schematic
      - mixer_ifamp, sign-off 2026-12-24
    * - IF amplifier gain, loaded by 10 kohm in parallel with 1 pF
      - min 10
      - dB
-     - 11.82
-     - 13.17
-     - 10.69
+     - 11.76
+     - 12.95
+     - 10.78
      - schematic
      - mixer_ifamp, sign-off 2026-12-24
    * - 20 MHz tone over its image in I + jQ, from power-up, a nominal function check without mismatch
      - min 20
      - dB
-     - 84.2
-     - 68.0
-     - 83.2
+     - 81.1
+     - 77.3
+     - 83.0
      - extracted
      - chain, sign-off 2026-12-24
    * - Weaker IF tone over its image in I + jQ, tones at 5.21 and 5.22 GHz, a nominal function check without mismatch
      - min 20 at tt
      - dB
-     - 81.0
+     - 83.7
      -
      -
      - extracted
@@ -345,7 +345,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Total power, bench reference current included
      - max 30 at tt
      - mW
-     - 18.5
+     - 18.6
      -
      -
      - extracted
@@ -353,41 +353,41 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Supply current with en low, DC, reference current aside
      -
      - uA
-     - 0.68
-     - 0.005
-     - 22.8
+     - 1.0
+     - 0.007
+     - 35
      - extracted
      - standby, ``make standby``
-   * - Time from en rising to an IF within 1 % of its final amplitude
+   * - Time from en rising to an IF within 1 % of its final amplitude, bench LO
      -
      - ns
-     - 35
-     - 45
-     - 35
+     - 30
+     - 40
+     - 15
      - extracted
      - enable_settle, ``make enable-settle``
    * - Largest bias drift across the chain window
      - max 1
      - mV
-     - 0.010
+     - 0.011
      - 0.012
-     - 0.010
+     - 0.011
      - extracted
      - chain, sign-off 2026-12-24
    * - Model conversion gain, 5.21 GHz to 20 MHz differential I output
      -
      - dB
-     - 33.99
-     - 34.58
-     - 32.16
+     - 34.02
+     - 34.61
+     - 32.18
      - model
      - model, sign-off 2026-12-24
    * - Transistor chain conversion gain at the trimmed code, as the model bench runs it
      -
      - dB
-     - 34.07
-     - 34.72
-     - 32.15
+     - 34.10
+     - 34.75
+     - 32.16
      - extracted
      - model, sign-off 2026-12-24
    * - Model conversion gain less transistor chain conversion gain, magnitude
@@ -401,31 +401,31 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Receiver IIP3, tones at 5.21 and 5.22 GHz, LO 5.19 GHz (stretch row, printed and not binding)
      - min -10
      - dBm
-     - -16.64
-     - -17.06
-     - -17.00
+     - -16.67
+     - -17.11
+     - -17.14
      - model
      - model, sign-off 2026-12-24
    * - Cascaded noise figure, double sideband, from frozen-LO .noise estimates carried through the model (stretch row, printed and not binding)
      - max 3.5
      - dB
      - 4.83
-     - 4.91
-     - 6.22
+     - 4.90
+     - 6.20
      - model
      - model, sign-off 2026-12-24
    * - Receiver IIP3, transistor chain at the recorded sinker code, -44 and -38 dBm per tone
      -
      - dBm
-     - -17.50
-     - -17.48
-     - -17.47
+     - -17.54
+     - -17.37
+     - -17.56
      - extracted
      - model, sign-off 2026-12-24
    * - Model receiver IIP3 less transistor chain receiver IIP3, magnitude
      - max 1.5 at tt
      - dB
-     - 0.86
+     - 0.87
      -
      -
      - model
@@ -433,7 +433,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Receiver IIP3, transistor two-tone at code 011, -44 and -38 dBm per tone
      -
      - dBm
-     - -17.51
+     - -17.59
      -
      -
      - extracted
@@ -443,7 +443,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - dBm
      - 7.07
      - -0.13
-     - 10.02
+     - 10.03
      - extracted
      - model, sign-off 2026-12-24
    * - Mixer and IF amplifier intercept at the mixer input, worse IM3 side
@@ -457,79 +457,79 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - VCO vtune for 10.38 GHz, margin inside 0.2 V to vdd - 0.2 V (project row)
      - min 0
      - V
-     - 0.336
-     - 0.245
-     - 0.364
+     - 0.298
+     - 0.265
+     - 0.248
      - schematic
      - vco_tune, sign-off 2026-12-24
    * - VCO frequency at the recorded band and vtune, off 10.38 GHz (project row)
      - max 5
      - MHz
-     - 0.12
-     - 0.55
-     - 0.12
+     - 0.18
+     - 0.53
+     - 0.01
      - schematic
      - vco_tune, sign-off 2026-12-24
    * - VCO tuning slope at the tuned point
      -
      - MHz/V
-     - 803
-     - 730
-     - 929
+     - 1101
+     - 567
+     - 1323
      - schematic
      - vco_tune, sign-off 2026-12-24
    * - VCO supply and reference current with its buffer, at 10.38 GHz (project row)
      - max 4 at tt
      - mA
-     - 3.26
-     - 2.69
-     - 3.53
+     - 3.68
+     - 3.29
+     - 3.92
      - schematic
      - vco_tune, sign-off 2026-12-24
-   * - VCO start-up from the supply ramp to 90 % of the tank amplitude (project row)
+   * - VCO start-up from en rising in 100 ps, DC state with en low, to 90 % of the tank amplitude (project row)
      - max 20
      - ns
-     - 12.6
-     - 18.0
-     - 12.2
+     - 14.2
+     - 14.7
+     - 14.5
      - schematic
      - vco_startup, sign-off 2026-12-24
    * - VCO swing at the divider's clock gates, peak per side
      -
      - V
-     - 0.218
-     - 0.188
-     - 0.208
+     - 0.364
+     - 0.360
+     - 0.348
      - schematic
      - vco_startup, sign-off 2026-12-24
    * - VCO swing over the divider's least clock amplitude (project row)
      - min 6
      - dB
-     - 13.1
-     - 7.9
-     - 15.6
+     - 16.4
+     - 11.5
+     - 19.4
      - schematic
      - vco_startup, sign-off 2026-12-24
    * - VCO phase noise at 1 MHz offset, estimate from the impulse sensitivity function (project row)
      - max -104
      - dBc/Hz
-     - -105.20
-     - -107.03
-     - -104.45
+     - -107.40
+     - -108.48
+     - -107.61
      - schematic
      - vco_phase_noise, sign-off 2026-12-24
    * - VCO figure of merit, from the estimate and the core's power
      -
      - dBc/Hz
-     - 180.9
-     - 183.6
-     - 179.6
+     - 183.1
+     - 185.1
+     - 182.7
      - schematic
      - vco_phase_noise, sign-off 2026-12-24
    * - Tail-current shaping benefit, phase noise without the tail capacitor less with it (project row)
      - min 3 at tt
      - dB
-     - 2.35 (missed)
+     - 2.27 (missed)
      -
      -
      - schematic
@@ -537,25 +537,25 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - IF tone over its image in I + jQ on the on-chip LO, RF 20 MHz above half the LO measured in the run (project row)
      - min 20
      - dB
-     - 49.1
-     - 44.3
-     - 59.4
+     - 54.5
+     - 47.8
+     - 60.2
      - extracted
      - chain_vco, sign-off 2026-12-24
    * - Conversion gain on the on-chip LO
      -
      - dB
-     - 33.9
-     - 34.1
-     - 32.0
+     - 34.2
+     - 34.9
+     - 32.2
      - extracted
      - chain_vco, sign-off 2026-12-24
    * - Total power on the on-chip LO, bench reference current included (project row)
      - max 30 at tt
      - mW
-     - 22.0
-     - 16.2
-     - 28.0
+     - 23.3
+     - 17.1
+     - 29.6
      - extracted
      - chain_vco, sign-off 2026-12-24
 
@@ -729,18 +729,20 @@ Every run starts from a supply ramp of 2 ns with no initial condition on any nod
 On-chip LO
 ----------
 
-A cross-coupled NMOS pair (16/0.13 um each) on a differential tank of two 0.6 nH inductors with Q 10 at 10.38 GHz oscillates at 10.38 GHz. Two PMOS varactors (16/0.5 um, gate on the tank, well on vtune) tune it finely, and a bank of two switched MIM units (24 and 48 fF per side) sets four coarse bands. A 200/1 um tail device carries 2 mA, and a 2.4 pF capacitor from the common-source node to vss takes the pair's current pulses and shunts the tail's noise at twice the oscillation frequency. The tail is mirrored with a ratio of 5 from a 400 uA output of the bias block, through a 2.4 Mohm filter whose capacitor is the tail gates themselves. A rising lo_sel or en bypasses that filter for about 20 ns, so the VCO starts with the bias block. A differential pair of 8/0.13 um at 1 mA with a 2.2 nH tuned load and an 800 ohm de-Q resistor buffers the tank into the divider's clock gates through 0.3 pF per side. The four inductors are lumped models outside the VCO's core. The VCO's kit MOS models run with the kit's default rfmode.
+A cross-coupled NMOS pair (16/0.13 um each) on a differential tank of two 0.6 nH inductors with Q 10 at 10.38 GHz oscillates at 10.38 GHz. Two PMOS varactors (21/0.5 um, gate on the tank, well on vtune) tune it finely, and a bank of two switched MIM units (44 and 88 fF per side) sets four coarse bands about 3.5 to 4 % apart. A 200/1 um tail device carries 2 mA, and a 2.4 pF capacitor from the common-source node to vss takes the pair's current pulses and shunts the tail's noise at twice the oscillation frequency. The tail is mirrored with a ratio of 5 from a 400 uA output of the bias block, through a 2.4 Mohm filter whose capacitor is the tail gates themselves. A differential pair of 8/0.13 um at 1.3 mA with a 2.2 nH tuned load and a 2 kohm de-Q resistor buffers the tank into the divider's clock gates through 0.3 pF per side. The four inductors are lumped models outside the VCO's core. The VCO's kit MOS models run with the kit's default rfmode.
+
+The VCO runs when en and lo_sel are both high. A NAND of the two turns the VCO's reference on, and when either falls it turns the reference off and empties the tail filter. A settle detector compares the tail gates with the bias diode and closes a transmission gate across the filter resistor while the gates sit more than about 15 mV below the diode, and the gate is held closed while the VCO is off. The VCO therefore starts with the bias block whatever the speed of the supply ramp or of en and lo_sel, and the filter has only the last few millivolts to settle. Gate leakage through the filter leaves the tail gates up to 3.5 mV under the diode when settled (ff_hot).
 
 With lo_sel high the VCO and its buffer run and drive the divider. Leave lo2_p and lo2_n open, or held through 10 kohm or more, because a source on them would load the clock gates through their own 0.3 pF. With lo_sel low the VCO, its buffer and its share of the bias are off, and the buffer's tuned load hangs on the clock gates through its coupling. The bench LO on lo2_p and lo2_n then drives the divider as before, and every row of the specification is measured in that mode. vtune takes 0.2 V to vdd - 0.2 V from the loop filter of a PLL outside the IP. band1 and band0 are CMOS levels, code 00 the highest band.
 
-Every deck that runs the VCO uses the trapezoidal rule at a fixed step of 0.25 ps. ``make vco-step`` reruns vco_startup at 0.125 ps, which moves the frequency by 0.18 MHz at most (doc/results/vco_step.txt). The VCO benches measure after 28 ns, when the filter's bypass has opened.
+Every deck that runs the VCO uses the trapezoidal rule at a fixed step of 0.25 ps, and ``make vco-step`` reruns vco_startup at 0.125 ps (doc/results/vco_step.txt). The slow-ramp records of ``make vco-ramp`` run at 5 ps, because ten microseconds at 0.25 ps would take about eleven hours of one core. Except for vco_startup, the VCO benches start from the operating point with everything on, so the tail filter is settled, and set tank_p 5 mV off balance, because a balanced tank at its operating point holds still. Each VCO bench takes the VCO's current from the bias block, drives vtune through 10 kohm with 10 pF at the pin (the loop filter assumed in `Application information`_) and prints tgate - tbias over its window.
 
 Tuning
-  vco_tune runs the VCO into the divider, fed by the bias block, and searches the band whose middle lies nearest 10.38 GHz, then vtune by the secant rule to within 1 MHz. The benches of the on-chip LO run at the band and vtune that benches/vco_tuning.toml records for each corner, and the row vco_recorded_tuning holds the frequency there to within 5 MHz of 10.38 GHz.
+  vco_tune runs the VCO into the divider loaded by both mixers, on the bias block, from the band and vtune that benches/vco_tuning.toml records for the corner, and finds vtune by the secant rule to within 1 MHz of 10.38 GHz. Where a band misses or lands within 0.1 V of an end of vtune, it moves to the neighbouring band and keeps the band with the most room. The other benches of the on-chip LO run at the recorded point, and the row vco_recorded_tuning holds the frequency there to within 5 MHz of 10.38 GHz. vco_tune also runs the VCO into the divider's clock-input stand-in of the phase-noise bench at the same point and prints how far it moves the frequency and the amplitude.
 
   .. list-table::
      :header-rows: 1
-     :widths: 14 10 14 16 16 18
+     :widths: 12 8 12 14 12 16 14 14
 
      * - Corner
        - Band
@@ -748,106 +750,112 @@ Tuning
        - Slope (MHz/V)
        - Current (mA)
        - Recorded point off 10.38 GHz (MHz)
+       - Stand-in offset (MHz)
+       - Stand-in amplitude (dB)
      * - tt
        - 01
-       - 0.536
-       - 803
-       - 3.26
-       - 0.12
+       - 0.498
+       - 1101
+       - 3.68
+       - 0.18
+       - -2.99
+       - +0.17
      * - ss_cold
-       - 00
-       - 0.445
-       - 730
-       - 2.69
-       - 0.55
+       - 01
+       - 0.615
+       - 567
+       - 3.29
+       - 0.53
+       - -4.55
+       - +0.24
      * - ff_hot
-       - 10
-       - 0.564
-       - 929
-       - 3.53
-       - 0.12
+       - 01
+       - 0.448
+       - 1323
+       - 3.92
+       - 0.01
+       - +0.11
+       - +0.13
 
-  The figures come from vco_tune, sign-off 2026-12-24. The current is the VCO block's supply and its 400 uA reference, buffer included.
+  The figures come from vco_tune in the clean-clone CI run of 1b31dd2. The current is the VCO block's supply and its 400 uA reference, buffer included.
 
-  ``make vco-range`` records the frequency at both ends of vtune in every band at the corners and at the passive crossings (doc/results/vco_range.txt).
-
-  The tuning range record was not rerun on the final VCO, so no band ranges are given here. At the middle of vtune the four bands lie about 2 % apart, and each spans about 5.5 % over vtune (vco_tune's band scan, sign-off 2026-12-24).
+  ``make vco-range`` records the frequency at both ends of vtune in every band at the corners and crossings (doc/results/vco_range.txt). The bands lie 3.5 to 4 % apart and each spans at least 4.4 % over vtune, so neighbouring bands overlap by 80 MHz or more. Band 00 reaches at least 3 % above 10.38 GHz where the VCO is slowest (ff with wcs passives) and band 11 at least 3 % below it where it is fastest (ss with bcs passives), which leaves room for the drawn core's wiring.
 
 Phase noise
-  ngspice has no periodic noise analysis, so the phase noise is an estimate from the impulse sensitivity function. One transient at the recorded tuning runs three copies of the VCO, each into a stand-in of the divider's clock input (0.3 pF into 100 fF and 2 kohm). The first is left alone, the second takes 32 charge impulses of 1 % of q_max into tank_p and the third takes a tenth of that charge into the common-source node, 1.5 ns apart on the step grid. Each impulse's permanent phase step against the first copy gives the ISF of the node at its phase. The noise densities of the pair devices, of the tail with its filter, diode and the bias block's output, and of the tank's losses are taken from .noise runs on frozen copies at 32 phases of the period (the tank's at its mean bias). Each is weighted by the ISF of the node where it enters: the tail at the common-source node, the pair devices by the difference of their drain's and the common-source node's ISF, and the tank at the tank nodes. Flicker noise enters through the mean of the effective ISF. The stand-in runs the VCO 10 MHz below the divider at the same tuning at tt.
+  ngspice has no periodic noise analysis, so the phase noise is an estimate from the impulse sensitivity function. One transient at the recorded tuning runs three copies of the VCO, each on its own bias block and into a stand-in of the divider's clock input (0.3 pF into 100 fF and 2 kohm), from the operating point. The first is left alone, the second takes 32 charge impulses of 1 % of q_max into tank_p and the third takes a tenth of that charge into the common-source node, 1.5 ns apart on the step grid. Each impulse's permanent phase step against the first copy gives the ISF of the node at its phase. The noise densities of the pair devices, of the tail with its filter, detector, diode and the bias block's output, and of the tank's losses are taken from .noise runs on frozen copies at 32 phases of the period (the tank's at its mean bias). Each is weighted by the ISF of the node where it enters: the tail at the common-source node, the pair devices by the difference of their drain's and the common-source node's ISF, and the tank at the tank nodes. Flicker noise enters through the mean of the effective ISF.
 
   .. list-table::
      :header-rows: 1
-     :widths: 14 18 14 16 16 22
+     :widths: 14 18 14 16 16
 
      * - Corner
        - L(1 MHz), estimate (dBc/Hz)
        - FoM (dBc/Hz)
        - Core current (mA)
        - Buffer current (mA)
-       - Tail path's share (%)
      * - tt
-       - -105.20
-       - 180.9
+       - -107.40
+       - 183.1
        - 2.40
-       - 1.01
-       - 70.1
+       - 1.28
      * - ss_cold
-       - -107.03
-       - 183.6
-       - 2.17
-       - 0.90
-       - 69.1
+       - -108.48
+       - 185.1
+       - 2.16
+       - 1.14
      * - ff_hot
-       - -104.45
-       - 179.6
-       - 2.47
-       - 1.05
-       - 64.6
+       - -107.61
+       - 182.7
+       - 2.55
+       - 1.37
 
-  The figures come from vco_phase_noise, sign-off 2026-12-24. The FoM counts the core's power (pair, tail and reference) at the supply voltage. At tt the VCO without its tail capacitor gives -102.85 dBc/Hz, so the shaping benefit is 2.35 dB. The pair devices give 19 % and the tank's loss 11 % at tt.
+  The figures come from vco_phase_noise in the clean-clone CI run of 1b31dd2. The FoM counts the core's power (pair, tail and reference) at the supply voltage. At tt the VCO without its tail capacitor gives -105.12 dBc/Hz, so the shaping benefit is 2.27 dB against the 3 dB that the project's row asks, in signoff/pending.
 
-  The estimate leaves out the divider's own noise, the buffer's, supply noise and the varactors' loss, which the kit's quasi-static model reads as a Q over 1000 at 10.38 GHz. The tank's loss is the inductors' Q of 10. The tail path still gives 70 % of the phase noise at tt, because the tail capacitor does not shunt its low-frequency noise, which moves the frequency through the tail current. That is also why the shaping benefit (the same VCO with its tail capacitor removed in a bench copy) stays at 2.35 dB against the 3 dB that the project's row asks, in signoff/pending.
+  The estimate leaves out the divider's own noise, the buffer's, supply noise and the varactors' loss, which the kit's quasi-static model reads as a Q over 1000 at 10.38 GHz. The tank's loss is the inductors' Q of 10. The tail path still gives most of the phase noise, because the tail capacitor does not shunt its low-frequency noise, which moves the frequency through the tail current.
 
 Start-up and drive
-  vco_startup runs the VCO and the divider from a 2 ns supply ramp with no initial condition, fed by the bias block, and reads the time to 90 % of the tank's amplitude over 25 to 30 ns. A long, narrow NMOS (0.15/8 um) sinks about 0.3 uA from one tank node, which tips the tank off its balance point at power-up. The divider's least clock amplitude at 10.38 GHz comes from ``make divider-sensitivity`` (doc/results/divider_sensitivity.txt), and the row vco_divider_drive holds the VCO's swing at the clock gates 6 dB above it.
+  vco_startup starts from the DC state with the supply, the reference and lo_sel up and en low, raises en in 100 ps at 1 ns, and reads the time from the edge to 90 % of the tank's amplitude over 26 to 31 ns, with the VCO on the bias block and the divider loaded by both mixers. The divider's least clock amplitude at 10.38 GHz comes from ``make divider-sensitivity`` (doc/results/divider_sensitivity.txt), and the row vco_divider_drive holds the VCO's swing at the clock gates 6 dB above it.
 
   .. list-table::
      :header-rows: 1
-     :widths: 14 18 22 22 24
+     :widths: 14 14 20 20 14 18
 
      * - Corner
        - Start-up (ns)
        - Clock swing, peak per side (V)
        - Divider's least clock amplitude (V)
        - Margin (dB)
+       - tgate - tbias at the reading (mV)
      * - tt
-       - 12.6
-       - 0.218
-       - 0.048
-       - 13.1
+       - 14.2
+       - 0.364
+       - 0.0551
+       - 16.4
+       - -1.6
      * - ss_cold
-       - 18.0
-       - 0.188
-       - 0.076
-       - 7.9
+       - 14.7
+       - 0.360
+       - 0.0955
+       - 11.5
+       - 1.7
      * - ff_hot
-       - 12.2
-       - 0.208
-       - 0.035
-       - 15.6
+       - 14.5
+       - 0.348
+       - 0.0372
+       - 19.4
+       - -1.9
 
-  The figures come from vco_startup, sign-off 2026-12-24. At ss, 85 C and 1.08 V the divider needs 0.135 V per side (doc/results/divider_sensitivity.txt), which no row judges. At ss_cold the tank reaches 0.91 V against about 1.0 V at the other corners, because the bias block is still settling when the filter's bypass opens.
+  The figures come from vco_startup in the clean-clone CI run of 1b31dd2. ``make vco-ramp`` starts the VCO from supply ramps of 1 us and 10 us with en and lo_sel ramped along, and from en rising 10 us after a 1 us ramp, at ss_cold and ff_hot (doc/results/vco_ramp.txt, 5 ps step). The tank reaches 90 % of its amplitude before the end of either ramp, and 14.5 and 15.0 ns after the late en edge. The 1 us ramp at ss_cold gives the same start within 0.4 ns at a 1 ps step.
 
 Mode change
-  ``make lo-mode`` runs the channel on the bench LO, raises lo_sel at 80 ns while the bench LO is disconnected, and lowers it again at 180 ns (doc/results/lo_mode.txt, tt). The IF tone returns within 1 dB of its final level 20 ns after lo_sel rises and never leaves that band when lo_sel falls, and on the VCO it lies 0.78 dB under its level on the bench LO.
+  ``make lo-mode`` runs the channel on the bench LO, raises lo_sel at 80 ns while the bench LO is disconnected, and lowers it again at 180 ns (doc/results/lo_mode.txt, tt). The IF tone returns within 1 dB of its final level 11 ns after lo_sel rises and 8.5 ns after it falls, and on the VCO it lies 0.21 dB above its level on the bench LO.
 
 Enable and standby
 ------------------
 
-With en low the bias block takes the reference current into its own switch and pulls every mirror gate to its rail, so every block is off. The supply current from vdd is then 0.68 uA at tt, 0.005 uA at ss_cold and 22.8 uA at ff_hot, where it is the off-state leakage of the wide tail devices (``make standby``, doc/results/standby.txt, extracted core). The 100 uA into ibias still flows unless you switch the reference off. Nothing oscillates with the LO running while en is low.
+With en low the bias block takes the reference current into its own switch and pulls every mirror gate to its rail, so every block is off, and the VCO is off whatever lo_sel is. The supply current from vdd is then 1.0 uA at tt, 0.007 uA at ss_cold and 35 uA at ff_hot, where it is the off-state leakage of the wide tail devices, in both LO modes. The 100 uA into ibias still flows unless you switch the reference off. With lo_sel high and en low nothing oscillates: after a 5 mV kick the VCO's tank decays to under 1e-8 mV within 20 ns. With the bench LO running on lo2_p and lo2_n while en is low, the divider's floating clock bias is pumped by the LO and the supply current rises to 111 uA at tt and 457 uA at ff_hot, so stop the bench LO as well when you need the lowest standby current (``make standby``, doc/results/standby.txt, extracted core).
 
-When en rises, the IF I output is within 1 % (0.09 dB) of its final amplitude 35 ns later at tt, 45 ns at ss_cold and 35 ns at ff_hot. Every bias node is within 1 mV of its final value after 49, 68 and 40 ns, and M1's gate, behind its 12 kohm bias resistor, is the last (``make enable-settle``, doc/results/enable_settle.txt, extracted core). Both runs start from the DC state with en low. After a supply ramp with en low the bias outputs float and take microseconds to drain, so keep the supply up for several microseconds before you rely on these times.
+When en rises on the bench LO, the IF I output is within 1 % of its final amplitude 30 ns later at tt, 40 ns at ss_cold and 15 ns at ff_hot. On the VCO, with lo_sel high, the tank reaches 90 % of its amplitude 13.8, 14.6 and 13.7 ns after en, and the IF is within 1 % after 32.5, 45 and 20 ns. Every bias node is within 1 mV of its final value after 42, 62 and 27 ns, and M1's gate, behind its 12 kohm bias resistor, is the last (``make enable-settle``, doc/results/enable_settle.txt, extracted core). Both runs start from the DC state with en low. After a supply ramp with en low the bias outputs float and take microseconds to drain, so keep the supply up for several microseconds before you rely on these times.
 
 Corner crossings
 ----------------
@@ -968,7 +976,7 @@ model/ holds a timed real-number SystemVerilog model of the chain, which runs in
 
 The model bench (benches/model.py) takes every coefficient from block simulations at the corner it runs in, runs the model, and compares its conversion gain and its receiver intercept with a two-tone run of the transistor chain at that corner. The gains must agree within 1 dB at every corner and the intercepts within 1.5 dB at tt. The cascaded noise figure comes from the model only. The block runs are the following.
 
-* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs at that code and at code 000, at the receiver's tones (5.21 and 5.22 GHz, 10 MHz apart) and at -36 and -30 dBm per tone, with the channel's bias block, give their intercepts by lna_trim's slope rule. The LNA's intercept at this spacing is 0.7 dB higher at tt than at lna_trim's 100 MHz spacing. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
+* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs at that code, at the receiver's tones (5.21 and 5.22 GHz, 10 MHz apart) and at -36 and -30 dBm per tone, with the channel's bias block, give its intercept by lna_trim's slope rule. The runs at code 000 that the model's sinker-off records need are made only by ``make model-im3`` (MODEL_SINKER_OFF=1). The bench runs two ngspice processes at a time. The LNA's intercept at this spacing is 0.7 dB higher at tt than at lna_trim's 100 MHz spacing. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
 * Mixer and IF amplifier. Two transient runs drive both mixers from the divider at transistor level (10.38 GHz bench LO) with the bias block, the IF amplifiers and their loads. Two tones at 5.21 and 5.22 GHz, 10 and 20 mV each, reach the mixer input from a 150 ohm stand-in for the LNA output. They give the mixer and IF amplifier gains at 20 MHz, the I/Q phase error at the switch gates and the pair's intercept, which the model carries as c3 at the mixer input. An .ac run with the I mixer's LO held at its peak gives both poles. Sixteen .noise runs with the I mixer's switch gates frozen at the LO's values at evenly spaced phases of one period, taken from the transient, give the output noise at 20 MHz as the mean of their noise powers. Near the crossings both switches conduct and their noise reaches the IF, which a run held at the peak leaves out (at tt the phases give 29.3 to 34.5 nV/rtHz, the mean 31.7 nV/rtHz and the peak 30.4 nV/rtHz). The transconductor's gate is grounded for AC in these runs, because in the channel the LO moves its gate network's IF noise to 5.19 GHz. The output noise is referred to the mixer input as en, divided by the square root of 2 because white noise there folds from both sidebands. This is an estimate, because ngspice has no periodic noise analysis, and it still counts the transconductor's flicker noise at 20 MHz, which the LO moves away in the channel.
 * Chain. Two runs of the transistor chain at the recorded code, with tones at 5.21 and 5.22 GHz at -44 and -38 dBm each, give the conversion gain (at -44 dBm) and the receiver intercept that the model is compared with. The model runs its own two-tone at the same levels.
 
@@ -1219,7 +1227,7 @@ The project judges every figure with the ``signoff`` command, and only its verdi
      - Best figure
    * - shaping_benefit
      - missed, pending
-     - 2.35 dB at tt against 3 dB, in four recorded attempts (design notes). The tail path's low-frequency noise, which the tail capacitor does not shunt, sets most of the phase noise.
+     - 2.27 dB at tt against 3 dB after five recorded attempts (signoff/pending, design notes). The tail path's low-frequency noise, which the tail capacitor does not shunt, sets most of the phase noise.
    * - sinker_benefit_mismatch
      - missed, pending
      - Worst of 10 samples 4.58 dB (sample 8, code 001), and 5.44 dB in sample 5 (code 111), on the extracted core with the eight-finger replica and the widened bias turn (4.23 and 5.50 dB before it). Three recorded attempts after the replica change gave worst 5.26, 3.78 and 5.42 dB (design notes). The optimum code follows M1's current, and a later stage moves M1's bias further from its g3 zero.

@@ -282,7 +282,7 @@ Impulse phases drifted with the earlier steps
   Reading each impulse's phase against the unperturbed copy alone gave an ISF offset that grew with the charge (-0.027 at +1 % of q_max, -0.056 at +2 %), because the perturbed copy runs ahead by the sum of the earlier steps. Each phase is now read against the unperturbed crossings moved by the shift measured just before that impulse. On the ideal tank the fit is then cos 1.0000, sin -0.0121 and offset 0.0000 for every charge, and L(f) lands 0.03 dB under k T / (R C^2 V0^2 (2 pi f)^2) at 100 kHz, 1 MHz and 10 MHz (tests/test_phase_noise.py).
 
 VCO benches pushed CI past 30 minutes
-  The first clean-clone CI with the VCO benches was stopped after 19 minutes with chain_vco, vco_tune and vco_startup not yet started, so it would have ended well past 30 minutes. vco_tune ran its band search and secant with the divider, nine runs of about a minute at each corner. It now chooses the band on the VCO alone into the phase-noise bench's stand-in (about 10 MHz from the VCO into the divider at tt) and starts the secant with the divider at the recorded vtune, which needs two runs with the divider when the record holds (3.8 minutes at ss_cold). The clean-clone CI of commit 5cfb998 still took 34.5 minutes (195 CPU-minutes), with two design runs beside it for part of the time. The three chain_vco runs, about 10 minutes each at the fixed 0.25 ps step, started only 25 minutes in, behind the model bench and the lna_trim samples. This is not fixed.
+  The first clean-clone CI with the VCO benches was stopped after 19 minutes with chain_vco, vco_tune and vco_startup not yet started, so it would have ended well past 30 minutes. vco_tune ran its band search and secant with the divider, nine runs of about a minute at each corner. It now chooses the band on the VCO alone into the phase-noise bench's stand-in (about 10 MHz from the VCO into the divider at tt) and starts the secant with the divider at the recorded vtune, which needs two runs with the divider when the record holds (3.8 minutes at ss_cold). The clean-clone CI of commit 5cfb998 still took 34.5 minutes (195 CPU-minutes), with two design runs beside it for part of the time. The three chain_vco runs, about 10 minutes each at the fixed 0.25 ps step, started only 25 minutes in, behind the model bench and the lna_trim samples. The sign-off command starts runs in the order of the rows, so the configuration now lists the phase noise, the channel on the VCO and the sinker's mismatch samples first. The VCO benches start from the operating point with the tail filter settled and the tank kicked, so the tuning runs read from 6 ns instead of 28 ns and the channel on the VCO stops at 70 ns instead of 90 ns. vco_tune starts from the recorded band and vtune, the phase-noise bench runs its two estimates side by side at tt, and the model bench runs two ngspice processes at a time and leaves its code 000 runs to the model records. The clean-clone CI of commit 1b31dd2 took 21.7 minutes and 157 CPU-minutes.
 
 Gear's error on the oscillator's frequency
   With second-order gear at a fixed 0.25 ps, halving the step moved the VCO's frequency by 0.68 MHz, against 0.18 MHz with the trapezoidal rule (hand runs at tt, VCO with the divider stand-in). Every deck that runs the VCO uses the trapezoidal rule.
@@ -310,6 +310,15 @@ Detector preset low started the VCO late at ss_cold
 
 Bypass charge left the tail gates low
   The wide bypass, switched off by 0.13 um inverters, put its channel charge onto the tail gates and left them about 30 mV low, just above the detector's threshold, where it reacts slowly. The start took 23.3 ns at ff_hot (vco_startup from en). Long-channel drivers now turn the bypass off over tens of nanoseconds, so the charge drains into the diode, and the gates sit within 2.2 mV of the diode at the reading at every corner (vco_startup from en: 14.2, 14.0 and 14.8 ns at tt, ss_cold and ff_hot).
+
+Band bank used at both ends at the crossings
+  With 24 and 48 fF band units and 16 um varactors, the VCO tuned in band 00 at ss, 85 C and 1.08 V and in band 11 at ff, 85 C and 1.08 V, so nothing was left for the drawn core's wiring. A first resize (38 fF unit, 18 um varactors) left band 11 at 10.111 GHz at vtune 0.2 V at ss with bcs passives, 42 MHz short of 3 % under 10.38 GHz (make vco-range). The unit is now 44 fF with 21 um varactors and a 178 fF fixed capacitor, and band 00 reaches 3 % above and band 11 3 % below 10.38 GHz at every corner and crossing (doc/results/vco_range.txt).
+
+Buffer short of 6 dB at ss, 85 C and 1.08 V
+  The 1 mA buffer with an 800 ohm de-Q resistor gave 0.188 V per side at the clock gates at ss_cold, under 6 dB over the 0.135 V that the divider needs at the hot slow crossing. At 1.1 mA into a 2 kohm de-Q resistor it gave 0.290 V there, 5.2 dB over the divider's 0.159 V once the divider's bench took its currents from the bias block (vco_startup at ss_cold with temp=85 at that crossing's tuning). At 1.3 mA it gives 0.331 V, and the VCO's current at tt is 3.68 mA (vco_tune). The larger swing on the buffer's tuned load raises its drain above vdd, which the stage that brings the VCO inside the kit's voltage limits takes up.
+
+Divider drawn on by the bench LO with en low
+  With en low the divider's clock bias floats, and a bench LO on lo2_p and lo2_n pumps it to about 0.15 V through the 2 kohm bias resistors, so the clocked tails conduct at the clock peaks: the supply current with the bench LO running and en low is 111 uA at tt and 457 uA at ff_hot, against 1.0 and 35 uA at DC (make standby). Nothing oscillates. The divider has no en input to hold its clock bias at vss, so this is not fixed, and the datasheet gives both figures.
 
 A measure named with "error" failed the run
   The tuning deck's average of tgate - tbias was first called filter_error, and the batch runner, which voids a run whose log contains "error", failed every tuning run. It is now filter_offset.
@@ -346,3 +355,9 @@ Model quadrature turned the other way
 
 IF amplifier fault missed ss_cold
   The planted fault that halves the IF amplifier's load resistors was first written as failing the ifamp_gain row at every corner. Its run gave 8.50, 10.13 and 7.07 dB at tt, ss_cold and ff_hot, so ss_cold still met 10 dB, where the gain without the fault has 3.8 dB of margin. The fault fails the row at tt and ff_hot, which is enough to catch it, and its description says so. The rebuilt IF amplifier has less margin, and its half-length loads give 9.28 dB at ss_cold, so that fault fails the row at every corner (7.28 dB at ff_hot, signoff sim of mixer_ifamp on a patched copy).
+
+Chain intercept at ss_cold moved with its window
+  Sliding the model bench's 100 ns chain window from a start of 95 to 200 ns in a 300 ns run at ss_cold moved the chain's intercept between -17.40 and -18.02 dBm, with the upper IM3 slope at 2.7 to 2.9 and no trend, while tt and ff_hot settled within 0.01 dB from 65 and 40 ns. The window stays at 100 ns, and the ss_cold figure carries about 0.3 dB. No row reads it, because rx_iip3_agreement holds at tt only.
+
+Frozen-LO noise followed the placement of its phases
+  Moving the 16 frozen LO phases of the mixer noise run by a fraction of their spacing changed the mixer's output noise by up to 0.11 dB at tt and 0.22 dB at ff_hot (exploration runs of the model's mixer decks), so the 16-phase average carries that much of the cascaded noise figure's uncertainty. The mixer window was therefore not shortened, which would have moved the phases.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The built specification was read as a whole (H1 to H8, with J1 to J5 from the plan's new sections), and the sinker rework after it (K1 to K5). H3, H5, H7, H8, J1 and K5 were then worked in the receiver intercept and noise stage, and H6, J4 and J5 in the on-chip LO stage. Cases that a later stage closes name that stage and the run planned for them. The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
+The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The built specification was read as a whole (H1 to H8, with J1 to J5 from the plan's new sections), and the sinker rework after it (K1 to K5). H3, H5, H7, H8, J1 and K5 were then worked in the receiver intercept and noise stage, and H6, J4 and J5 in the on-chip LO stage. The landed on-chip LO was then reviewed (L1 to L7). L1, L2, L3, L5 and L7 were worked in the LO robustness stage, and L4 and L6 stay open for the stage that brings the VCO inside the kit's voltage limits. Cases that a later stage closes name that stage and the run planned for them. The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,38 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - moderate
      - The candidate mixer was judged with lna_trim at the three corners before it was kept: its benefit fell to 0.71 dB at tt, so it was not kept, and the first-cut mixer stays. The IF amplifier is not part of the LNA's load, so the codes did not move.
      - signoff sim of lna_trim with the candidate (design notes, "Rebuilt mixer broke the sinker"); sinker_benefit, lna_iip3, sinker_code and sinker_benefit_mismatch unchanged in the clean-clone CI run of e2ae8c1.
+   * - L1
+     - The filter's fast start was an edge kick (two 0.1 pF capacitors from en and lo_sel into 180 kohm), so a supply ramp slower than about 60 ns never closed the bypass, and on a 1 us ramp at ss_cold the tank had not started 3 us later.
+     - serious
+     - A settle detector compares the tail gates with the bias diode and holds a transmission-gate bypass closed while the gates sit more than about 15 mV low, and the bypass is held closed while the VCO is off, so the start depends on levels only. Long-channel drivers turn the bypass off slowly, so its channel charge drains into the diode (design notes).
+     - vco_startup from the DC state with en low and en rising in 100 ps, at every corner, printing tgate - tbias, in the clean-clone CI run of 1b31dd2. ``make vco-ramp`` records 1 us and 10 us supply ramps and en rising 10 us after a 1 us ramp at ss_cold and ff_hot (doc/results/vco_ramp.txt).
+   * - L2
+     - en low left the VCO running with lo_sel high, because the select inverter took lo_sel alone.
+     - serious
+     - The select gate is a NAND of en and lo_sel, and the tail filter empties through the closed bypass when either falls.
+     - ``make standby`` runs the channel with en low and lo_sel high at every corner, and ``make enable-settle`` starts it from en with lo_sel high (doc/results/standby.txt, doc/results/enable_settle.txt).
+   * - L3
+     - The VCO benches fed the VCO from an ideal 400 uA source into a stand-in of the clock input and read it 25 to 32 ns after power-up, while the tail filter settles over about 10 us.
+     - serious
+     - Every VCO deck takes the VCO's current from the bias block, starts from the operating point with the tail filter settled and the tank kicked 5 mV off balance, and prints tgate - tbias in its window. vco_tune and chain_vco run into the divider loaded by both mixers. The phase-noise decks keep the clock-input stand-in, which vco_tune checks against the divider at every corner (stand_in_offset_mhz, stand_in_amplitude_db).
+     - vco_tune, vco_phase_noise and chain_vco in the clean-clone CI run of 1b31dd2.
+   * - L5
+     - The VCO was never run at the crossings, its tuning range was not recorded, and at ss, 85 C and 1.08 V and at ff, 85 C and 1.08 V the tuning used the two end bands. The VCO's swing at the clock gates kept under 6 dB over the divider's need at the hot slow crossing.
+     - serious
+     - A band bank with a step of 3.5 to 4 % and wider varactors reaches 3 % above 10.38 GHz in band 00 where the VCO is slowest and 3 % below it in band 11 where it is fastest. The buffer runs at 1.3 mA into a 2.2 nH load with a 2 kohm de-Q resistor.
+     - ``make vco-range`` (doc/results/vco_range.txt) and ``make crossings`` with vco_tune and vco_startup (doc/results/crossings.txt).
+   * - L7
+     - divider_iq, mixer_ifamp and mixer_vds took ideal 100 uA references, the mixer benches drove the LO at 0.15 V per side where the divider gives 0.34 to 0.53 V, and the VCO benches loaded the divider with 75 fF stand-ins and drove vtune with no source impedance.
+     - serious
+     - Those benches take their currents from the bias block, the mixer benches take their LO from the divider clocked by the bench LO, the VCO benches load the divider with both mixers, and vtune comes through the 10 kohm and 10 pF that the datasheet assumes for the loop filter.
+     - iq_phase_error, mixer_gain, ifamp_gain, mixer_headroom, vco_startup, vco_divider_drive and the tuning rows in the clean-clone CI run of 1b31dd2.
+   * - L4
+     - The plan's phase-noise targets (-110 dBc/Hz at tt and a figure of merit of 185) have no row, the estimate leaves out the varactors' loss, and the tail current's low-frequency noise turns into frequency.
+     - serious
+     - Open for the next stage: rows at tt, the varactors' loss with a stated Q, and varactors AC-coupled where their capacitance changes least with amplitude.
+     - Planned: vco_phase_noise_tt and vco_fom rows, ``make vco-pushing``.
+   * - L6
+     - The tank is centred on vdd, so at ff_hot each tank node swings to about 1.80 V against bulks at vss, over the kit's 1.6 V. The buffer's tuned load does the same: its output reaches about 1.74 V at ff_hot with the bench LO exciting it while the VCO is off (``make standby``).
+     - serious
+     - Open for the next stage: a tank whose nodes stay inside the supply, for example a complementary pair.
+     - Planned: a bench of every VCO device's largest terminal voltages and a vco_terminal_voltage row.

@@ -22,7 +22,7 @@ giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GH
 
 ## Results
 
-The figures come from the signoff run of both configurations that `.ci/run` (`make test`) made on a clean clone of main at commit 5cfb998 on 2026-12-24, at the specification's three corners tt, ss_cold and ff_hot, with the extracted LNA core in every bench. The table gives the worst corner of each row. The datasheet's electrical characteristics (doc/datasheet.rst) give every figure at every corner, once, with its source and run.
+The figures come from the signoff run of both configurations that `.ci/run` (`make test`) made on a clean clone of main at commit 1b31dd2 on 2026-12-24, at the specification's three corners tt, ss_cold and ff_hot, with the extracted LNA core in every bench. The table gives the worst corner of each row. The datasheet's electrical characteristics (doc/datasheet.rst) give every figure at every corner, once, with its source and run.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -31,28 +31,28 @@ The figures come from the signoff run of both configurations that `.ci/run` (`ma
 | LNA NF (dB) | <= 4.5 | 3.09 at ff_hot | met |
 | LNA IIP3 after trim (dBm) | >= -8 | 0.09 at ss_cold | met |
 | Sinker benefit at tt (dB) | >= 6 | 8.01 | met |
-| I/Q phase error, 20 mismatch samples (deg) | <= 3 | 0.78 at ff_hot | met |
-| Total power at tt, bench LO (mW) | <= 30 | 18.5 | met |
-| IF tone over its image, nominal function checks (dB) | >= 20 | 68.0 at ss_cold | met |
+| I/Q phase error, 20 mismatch samples (deg) | <= 3 | 0.98 at ff_hot | met |
+| Total power at tt, bench LO (mW) | <= 30 | 18.6 | met |
+| IF tone over its image, nominal function checks (dB) | >= 20 | 77.3 at ss_cold | met |
 | LNA stability mu | >= 1 | 1.22 at ss_cold | met |
-| Model against transistor conversion gain (dB) | <= 1 | 0.15 at ss_cold | met |
-| Model against transistor receiver IIP3 at tt (dB), project row | <= 1.5 | 0.86 | met |
-| VCO vtune margin inside 0.2 V to vdd - 0.2 V (V), project row | >= 0 | 0.245 at ss_cold | met |
-| VCO at its recorded tuning, off 10.38 GHz (MHz), project row | <= 5 | 0.55 at ss_cold | met |
-| VCO current at tt (mA), project row | <= 4 | 3.26 | met |
-| VCO start-up from the supply ramp (ns), project row | <= 20 | 18.0 at ss_cold | met |
-| VCO swing over the divider's least clock amplitude (dB), project row | >= 6 | 7.9 at ss_cold | met |
-| VCO phase noise at 1 MHz, ISF estimate (dBc/Hz), project row | <= -104 | -104.45 at ff_hot | met |
-| Tail-current shaping benefit at tt (dB), project row | >= 3 | 2.35 | missed, pending |
-| IF tone over its image on the on-chip LO (dB), project row | >= 20 | 44.3 at ss_cold | met |
-| Total power on the on-chip LO at tt (mW), project row | <= 30 | 22.0 | met |
-| Receiver IIP3 from the model (dBm), stretch | >= -10 | -17.06 at ss_cold | missed, gates nothing |
-| Cascaded NF from the model, double sideband (dB), stretch | <= 3.5 | 6.22 at ff_hot (4.83 at tt) | missed, gates nothing |
+| Model against transistor conversion gain (dB) | <= 1 | 0.14 at ss_cold | met |
+| Model against transistor receiver IIP3 at tt (dB), project row | <= 1.5 | 0.87 | met |
+| VCO vtune margin inside 0.2 V to vdd - 0.2 V (V), project row | >= 0 | 0.248 at ff_hot | met |
+| VCO at its recorded tuning, off 10.38 GHz (MHz), project row | <= 5 | 0.53 at ss_cold | met |
+| VCO current at tt (mA), project row | <= 4 | 3.68 | met |
+| VCO start-up from en, DC state with en low (ns), project row | <= 20 | 14.7 at ss_cold | met |
+| VCO swing over the divider's least clock amplitude (dB), project row | >= 6 | 11.5 at ss_cold | met |
+| VCO phase noise at 1 MHz, ISF estimate (dBc/Hz), project row | <= -104 | -107.40 at tt | met |
+| Tail-current shaping benefit at tt (dB), project row | >= 3 | 2.27 | missed, pending |
+| IF tone over its image on the on-chip LO (dB), project row | >= 20 | 47.8 at ss_cold | met |
+| Total power on the on-chip LO at tt (mW), project row | <= 30 | 23.3 | met |
+| Receiver IIP3 from the model (dBm), stretch | >= -10 | -17.14 at ff_hot | missed, gates nothing |
+| Cascaded NF from the model, double sideband (dB), stretch | <= 3.5 | 6.20 at ff_hot (4.83 at tt) | missed, gates nothing |
 | Sinker benefit over 10 mismatch samples (dB), project row | >= 6 | 4.58 | missed, pending |
 | M1 drain-source voltage (V), project row | >= 0.45 | 0.379 at ss_cold | missed, pending |
 | Mixer headroom, bias drift, sinker code and phase, mixer and IF gains, project rows | | | met |
 
-The verdicts of that run are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose three failing rows stand in signoff/pending. Both planted circuit faults were caught. The run took 34.5 minutes on 8 cores (make test 2065 s, 195 CPU-minutes), over the 30 minutes that CI aims at. Two design runs outside CI (``make lo-mode`` and ``make phase-noise-plot``) ran beside it for about 25 minutes of it. chain_vco takes about 10 minutes a corner at its fixed 0.25 ps step, lna_trim 4 to 5 minutes a run and the model bench 10 to 12 minutes a corner.
+The verdicts of that run are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose three failing rows stand in signoff/pending. Both planted circuit faults were caught. The whole `.ci/run` took 21.7 minutes on 8 cores (make test 1297 s, 157 CPU-minutes), with the crossing records of `make crossings` running at the lowest priority beside it for most of the time. Runs start in the order of the rows, so the configuration lists the rows of the longest benches (the phase noise, the channel on the VCO and the sinker's mismatch samples) first, and the VCO benches start from the settled tail filter, which shortened the tuning runs from 31.5 to 9.5 ns and the channel on the VCO from 90 to 70 ns.
 
 The receiver misses both stretch goals. The IF amplifier sets about three quarters of the receiver's IM3 and the mixer's noise sets most of the noise figure behind the LNA's gain. The IF amplifier was rebuilt with degeneration, which raised the receiver IIP3 by 1.0 to 3.2 dB, and a lower-noise mixer was tried and not kept, because its input stopped the sinker from working (datasheet, "Receiver intercept and noise budget"; design notes, "Mixer and IF amplifier").
 
@@ -68,14 +68,16 @@ Design runs outside CI are recorded under doc/results/, each file naming its gen
 | doc/results/crossings.txt | `make crossings` | the shortest bench of each block at ss 85 C 1.08 V, ff 85 C 1.08 V, ss with bcs passives and ff with wcs passives |
 | doc/results/im3_contributors.txt | `make im3-contributors` | each device's share of the LNA's IM3, with runs that hold one part linear at a time (schematic core with an earlier sinker DAC, first-cut 80 fF load) |
 | doc/results/g3_sweep.txt | `make g3` | M1's g3 at its bias, positive at the three corners |
-| doc/results/standby.txt | `make standby` | supply current with en low at the three corners, the reference current aside |
-| doc/results/enable_settle.txt | `make enable-settle` | time from en rising to a settled IF and to settled bias nodes |
+| doc/results/standby.txt | `make standby` | supply current with en low at the three corners, the reference current aside, on the bench LO and with lo_sel high |
+| doc/results/enable_settle.txt | `make enable-settle` | time from en rising to a settled IF and to settled bias nodes, on the bench LO and on the VCO |
 | doc/results/model_im3_tt.txt | `make model-im3` | receiver IM3 against level from the model, sinker trimmed and off |
 | doc/results/model_if_fault_tt.txt | `make model-if-fault` | the model bench at tt on the tracked sources and on a copy with the IF amplifier fault applied, a0 and the model's conversion gain side by side |
 | doc/results/model_cg_frequency_tt.txt | `make model-cg-frequency` | conversion gain against RF frequency from the model, 5.10 to 5.30 GHz |
 | doc/results/mixer_vds.txt | `make mixer-vds` | the mixer transconductor's Vds less Vdsat at the LO crossing |
 | doc/results/divider_sensitivity.txt | `make divider-sensitivity` | the divider's least clock amplitude at 10.38 GHz at the corners and crossings, by bisection of the bench LO |
 | doc/results/vco_step.txt | `make vco-step` | the VCO's frequency at the 0.25 ps step and at half of it, at the recorded tuning |
+| doc/results/vco_range.txt | `make vco-range` | the VCO's frequency at both ends of vtune in every band at the corners and crossings, the room left at both ends of the bank, and the drive into the divider |
+| doc/results/vco_ramp.txt | `make vco-ramp` | the VCO's start from 1 us and 10 us supply ramps and from en rising 10 us after the supply, at ss_cold and ff_hot |
 | doc/results/lo_mode.txt | `make lo-mode` | the IF tone through a change from the bench LO to the VCO and back, with the channel running |
 
 The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), the LNA's IM3 against level with the sinker off and trimmed (`make iip3-sweep`), the layout of the core (`make layout-plot`), and, from the model with coefficients of the extracted core at tt, the conversion gain against RF frequency (`make model-cg-frequency`) and the receiver's IM3 against level with the sinker trimmed and off (`make model-im3`), and the VCO's phase noise estimate against offset with and without its tail capacitor and its tail current over one period (`make phase-noise-plot`). The first three come from transistor runs at tt on the extracted core. doc/datasheet.rst is the datasheet, with every figure's source and run.
@@ -98,7 +100,9 @@ The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum 
 
 ## Open items
 
-The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. Every part of the specification is built. Three rows of the project's own are open. shaping_benefit is missed at 2.35 dB against 3 dB, because the VCO's tail path still sets most of its phase noise through low-frequency noise that the tail capacitor does not shunt (design notes, "Reference chain set the phase noise"). sinker_benefit_mismatch is missed in two of its ten samples, worst 4.58 dB against 6 dB, because the sinker's optimum code follows M1's current and the spread of that current reaches both ends of the DAC (design notes, "Device shares leave most of the spread unexplained"). lna_headroom is missed at ss_cold, where M1 keeps 0.379 V of Vds against 0.45 V, because a wider cascode device that raises node x stops the sinker from cancelling. These two rows carry three recorded attempts, and a later stage of the sinker work takes them up. The model records under doc/results/ (model_im3_tt, model_cg_frequency_tt, model_if_fault_tt), doc/results/crossings.txt, doc/results/standby.txt and doc/results/enable_settle.txt come from the design before the on-chip LO stage changed the divider and the bias turn, and were not rerun. ``make vco-range`` has not been run on the final VCO. The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing. The design notes record what was tried on the mixer and IF amplifier and which block sets each figure.
+The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. Every part of the specification is built. Three rows of the project's own are open. shaping_benefit is missed against 3 dB, because the VCO's tail path still sets most of its phase noise through low-frequency noise that the tail capacitor does not shunt (design notes, "Reference chain set the phase noise"). sinker_benefit_mismatch is missed in two of its ten samples, worst 4.58 dB against 6 dB, because the sinker's optimum code follows M1's current and the spread of that current reaches both ends of the DAC (design notes, "Device shares leave most of the spread unexplained"). lna_headroom is missed at ss_cold, where M1 keeps 0.379 V of Vds against 0.45 V, because a wider cascode device that raises node x stops the sinker from cancelling. These rows carry three or more recorded attempts, and later stages of the sinker and VCO work take them up. The VCO core is not drawn, so the locked row vco_reach of its configuration is pending too.
+
+The VCO's tank is centred on vdd, so at ff_hot its nodes and the buffer's tuned output swing above the kit's 1.6 V limit against the bulks at vss (about 1.80 V and 1.73 V), and no bench checks the terminal voltages yet. The phase noise at tt is short of the plan's -110 dBc/Hz. Both belong to the next stage of the VCO. With the bench LO running and en low, the divider's floating clock bias lets it draw 111 uA at tt (design notes, "Divider drawn on by the bench LO with en low"). The model records under doc/results/ (model_im3_tt, model_cg_frequency_tt, model_if_fault_tt) and the phase-noise plots under doc/plots/ come from designs before this stage and were not rerun. The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing. The design notes record what was tried on the mixer and IF amplifier and which block sets each figure.
 
 ## Getting started
 
@@ -118,7 +122,7 @@ Run the measurement tests, the layout and extraction, and both sign-off configur
 make test
 ```
 
-`make channel CORNER=ss_cold` runs another corner. `make s11`, `make if-tone`, `make iip3-sweep` and `make layout-plot` write the plots under `doc/plots/`. `make sinker-mismatch`, `make sinker-sensitivity`, `make trim-convergence`, `make divider-startup`, `make crossings`, `make im3-contributors`, `make g3`, `make mixer-vds`, `make standby`, `make enable-settle`, `make model-im3`, `make model-cg-frequency`, `make model-if-fault`, `make divider-sensitivity`, `make vco-step`, `make vco-range` and `make lo-mode` repeat the recorded design runs under `doc/results/`, and `make phase-noise-plot` redraws the VCO's plots. The model records run the model bench at tt for the model's coefficients (about 12 minutes) and then sweep the model. `make sinker-sensitivity` takes about 100 CPU-minutes on three ngspice runs at a time, and `python3 scripts/sinker_sensitivity.py --workers N` runs N at a time.
+`make channel CORNER=ss_cold` runs another corner. `make s11`, `make if-tone`, `make iip3-sweep` and `make layout-plot` write the plots under `doc/plots/`. `make sinker-mismatch`, `make sinker-sensitivity`, `make trim-convergence`, `make divider-startup`, `make crossings`, `make im3-contributors`, `make g3`, `make mixer-vds`, `make standby`, `make enable-settle`, `make model-im3`, `make model-cg-frequency`, `make model-if-fault`, `make divider-sensitivity`, `make vco-step`, `make vco-range`, `make vco-ramp` and `make lo-mode` repeat the recorded design runs under `doc/results/`, and `make phase-noise-plot` redraws the VCO's plots. The model records run the model bench at tt for the model's coefficients (about 12 minutes) and then sweep the model. `make sinker-sensitivity` takes about 100 CPU-minutes on three ngspice runs at a time, and `python3 scripts/sinker_sensitivity.py --workers N` runs N at a time.
 
 ## Ports
 
