@@ -860,7 +860,7 @@ When en rises on the bench LO, the IF I output is within 1 % of its final amplit
 Corner crossings
 ----------------
 
-Outside CI, ``make crossings`` ran the shortest bench of each block at the crossings that the specification's ranges allow, with tt as the reference. The LNA core was its merged extraction and every other block was schematic. divider_iq ran its nominal case and 5 fixed-seed mismatch samples at each crossing.
+Outside CI, ``make crossings`` ran the shortest bench of each block at the crossings that the specification's ranges allow, with tt as the reference (doc/results/crossings.txt). The VCO's vco_tune finds band and vtune at each crossing, and vco_startup then starts the VCO there from en. The LNA core was its merged extraction and every other block was schematic. divider_iq ran its nominal case and 5 fixed-seed mismatch samples at each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -905,14 +905,29 @@ No row was missed. The worst figure of each row over the four crossings is given
      - lna_noise
    * - I/Q phase error, worst of 5 samples (deg)
      - max 3
-     - 0.71
-     - ff_wcs
+     - 0.66
+     - ff_hot_low
      - divider_iq
    * - Mixer transconductor Vds above Vdsat (V)
      - min 0.1
-     - 0.170
-     - ss_bcs
+     - 0.202
+     - ss_hot_low
      - mixer_vds
+   * - VCO vtune margin inside 0.2 V to vdd - 0.2 V (V)
+     - min 0
+     - 0.168
+     - ss_hot_low
+     - vco_tune
+   * - VCO start-up from en (ns)
+     - max 20
+     - 18.4
+     - ss_hot_low
+     - vco_startup
+   * - VCO swing over the divider's least clock amplitude (dB)
+     - min 6
+     - 6.21
+     - ss_hot_low
+     - vco_startup
    * - LNA gain (dB)
      -
      - 14.2
@@ -920,7 +935,7 @@ No row was missed. The worst figure of each row over the four crossings is given
      - lna_ac
    * - Mixer and IF amplifier gain, IF output over the transconductor gate voltage at 20 MHz (dB)
      -
-     - 15.4
+     - 17.7
      - ff_hot_low
      - mixer_ifamp
    * - Bias output current, 100 uA outputs (uA)
