@@ -248,7 +248,7 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - Open for the next stage: rows at tt, the varactors' loss with a stated Q, and varactors AC-coupled where their capacitance changes least with amplitude.
      - Planned: vco_phase_noise_tt and vco_fom rows, ``make vco-pushing``.
    * - L6
-     - The tank is centred on vdd, so at ff_hot each tank node swings to about 1.80 V against bulks at vss, over the kit's 1.6 V. The buffer's tuned load does the same: its output reaches about 1.74 V at ff_hot with the bench LO exciting it while the VCO is off (``make standby``).
+     - The tank is centred on vdd, so at ff_hot each tank node swings to about 1.80 V against bulks at vss, over the kit's 1.6 V. The buffer's tuned load does the same: its output reaches 1.79 V at ff_hot in the tuning-range runs (``make vco-range``) and about 1.74 V with the bench LO exciting it while the VCO is off (``make standby``).
      - serious
      - Open for the next stage: a tank whose nodes stay inside the supply, for example a complementary pair.
      - Planned: a bench of every VCO device's largest terminal voltages and a vco_terminal_voltage row.

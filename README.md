@@ -102,7 +102,7 @@ The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum 
 
 The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. Every part of the specification is built. Three rows of the project's own are open. shaping_benefit is missed against 3 dB, because the VCO's tail path still sets most of its phase noise through low-frequency noise that the tail capacitor does not shunt (design notes, "Reference chain set the phase noise"). sinker_benefit_mismatch is missed in two of its ten samples, worst 4.58 dB against 6 dB, because the sinker's optimum code follows M1's current and the spread of that current reaches both ends of the DAC (design notes, "Device shares leave most of the spread unexplained"). lna_headroom is missed at ss_cold, where M1 keeps 0.379 V of Vds against 0.45 V, because a wider cascode device that raises node x stops the sinker from cancelling. These rows carry three or more recorded attempts, and later stages of the sinker and VCO work take them up. The VCO core is not drawn, so the locked row vco_reach of its configuration is pending too.
 
-The VCO's tank is centred on vdd, so at ff_hot its nodes and the buffer's tuned output swing above the kit's 1.6 V limit against the bulks at vss (about 1.80 V and 1.73 V), and no bench checks the terminal voltages yet. The phase noise at tt is short of the plan's -110 dBc/Hz. Both belong to the next stage of the VCO. With the bench LO running and en low, the divider's floating clock bias lets it draw 111 uA at tt (design notes, "Divider drawn on by the bench LO with en low"). The model records under doc/results/ (model_im3_tt, model_cg_frequency_tt, model_if_fault_tt) and the phase-noise plots under doc/plots/ come from designs before this stage and were not rerun. The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing. The design notes record what was tried on the mixer and IF amplifier and which block sets each figure.
+The VCO's tank is centred on vdd, so at ff_hot its nodes and the buffer's tuned output swing above the kit's 1.6 V limit against the bulks at vss (about 1.80 V and 1.79 V), and no bench checks the terminal voltages yet. The phase noise at tt is short of the plan's -110 dBc/Hz. Both belong to the next stage of the VCO. With the bench LO running and en low, the divider's floating clock bias lets it draw 111 uA at tt (design notes, "Divider drawn on by the bench LO with en low"). The model records under doc/results/ (model_im3_tt, model_cg_frequency_tt, model_if_fault_tt) and the phase-noise plots under doc/plots/ come from designs before this stage and were not rerun. The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing. The design notes record what was tried on the mixer and IF amplifier and which block sets each figure.
 
 ## Getting started
 
