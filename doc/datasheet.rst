@@ -358,7 +358,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 35
      - extracted
      - standby, ``make standby``
-   * - Time from en rising to an IF within 1 % of its final amplitude, bench LO
+   * - Time from en rising to the first 50 ns window from which every window's mean IF amplitude is within 1 % of its final value, bench LO
      -
      - ns
      - 30
@@ -559,7 +559,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - extracted
      - chain_vco, sign-off 2026-12-24
 
-The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. On the on-chip LO the sideband figure is read 8 ns after the RF tone starts, and at ss_cold the LO had moved 4.7 MHz between its measurement and the window, which put the IF at 22.7 MHz. With mismatch, an I/Q phase error of 0.87 degrees alone limits the image rejection to about 42 dB. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is double sideband and is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model, and the mixer's estimate averages .noise runs with the LO frozen at 16 phases of its period, which counts the switching pair near the crossings. The model's agreement with the transistors on the receiver intercept is judged at tt only, and the figures at the other corners are printed for information. The two transistor intercepts at tt come from separate runs of the same chain (the model bench's own and two_tone) and differ by 0.05 dB.
+The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. On the on-chip LO the sideband figure is read 8 ns after the RF tone starts, and at ss_cold the LO had moved 4.7 MHz between its measurement and the window, which put the IF at 22.7 MHz. With mismatch, an I/Q phase error of 0.87 degrees at the mixers' LO alone limits the image rejection to about 42 dB. The mixers and IF amplifiers add gain and phase mismatch of their own, which this figure leaves out, so the channel's image rejection with mismatch is lower and is not specified here. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is double sideband and is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model, and the mixer's estimate averages .noise runs with the LO frozen at 16 phases of its period, which counts the switching pair near the crossings. The model's agreement with the transistors on the receiver intercept is judged at tt only, and the figures at the other corners are printed for information. The two transistor intercepts at tt come from separate runs of the same chain (the model bench's own and two_tone) and differ by 0.05 dB.
 
 Sinker trim
 -----------
@@ -855,7 +855,7 @@ Enable and standby
 
 With en low the bias block takes the reference current into its own switch and pulls every mirror gate to its rail, so every block is off, and the VCO is off whatever lo_sel is. The supply current from vdd is then 1.0 uA at tt, 0.007 uA at ss_cold and 35 uA at ff_hot, where it is the off-state leakage of the wide tail devices, in both LO modes. The 100 uA into ibias still flows unless you switch the reference off. With lo_sel high and en low nothing oscillates: after a 5 mV kick the VCO's tank decays to under 1e-8 mV within 20 ns. With the bench LO running on lo2_p and lo2_n while en is low, the divider's floating clock bias is pumped by the LO and the supply current rises to 111 uA at tt and 457 uA at ff_hot, so stop the bench LO as well when you need the lowest standby current (``make standby``, doc/results/standby.txt, extracted core).
 
-When en rises on the bench LO, the IF I output is within 1 % of its final amplitude 30 ns later at tt, 40 ns at ss_cold and 15 ns at ff_hot. On the VCO, with lo_sel high, the tank reaches 90 % of its amplitude 13.8, 14.6 and 13.7 ns after en, and the IF is within 1 % after 32.5, 45 and 20 ns. Every bias node is within 1 mV of its final value after 42, 62 and 27 ns, and M1's gate, behind its 12 kohm bias resistor, is the last (``make enable-settle``, doc/results/enable_settle.txt, extracted core). Both runs start from the DC state with en low. After a supply ramp with en low the bias outputs float and take microseconds to drain, so keep the supply up for several microseconds before you rely on these times.
+When en rises on the bench LO, the IF I amplitude, averaged over one IF period (50 ns), is within 1 % of its final value in every window that starts 30 ns or more after en at tt (40 ns at ss_cold, 15 ns at ff_hot). These are window starts: the IF itself is not yet within 1 % at that time, and at ss_cold the window that starts at 35 ns is still 2.97 % low. On the VCO, with lo_sel high, the tank reaches 90 % of its amplitude 13.8, 14.6 and 13.7 ns after en, and the IF envelope, averaged the same way, is within 1 % in every window that starts 32.5, 45 and 20 ns or more after en. Every bias node is within 1 mV of its final value after 42, 62 and 27 ns, M1's gate, behind its 12 kohm bias resistor, last, so allow that long after en before you rely on the IF (``make enable-settle``, doc/results/enable_settle.txt, extracted core). Both runs start from the DC state with en low. After a supply ramp with en low the bias outputs float and take microseconds to drain, so keep the supply up for several microseconds before you rely on these times.
 
 Corner crossings
 ----------------
