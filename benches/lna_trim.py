@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -13,8 +14,8 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
 from measure.errors import MeasureError, SlopeError  # noqa: E402
-from measure.intercept import (candidate_codes, choose_code, iip3_one_level, iip3_two_levels,  # noqa: E402
-                               rank_codes)
+from measure.intercept import (candidate_codes, choose_code, climb_codes, iip3_one_level,  # noqa: E402
+                               iip3_two_levels, rank_codes)
 from measure.ngspice import run_batch  # noqa: E402
 from measure.noise import nf_db  # noqa: E402
 from measure.spectrum import phasor, read_wrdata  # noqa: E402
@@ -24,7 +25,9 @@ LEVELS_DBM = (-36.0, -30.0)
 TONES = (5.15e9, 5.25e9)
 IM3 = (5.05e9, 5.35e9)
 EMPTY = (5.10e9, 5.30e9)
-WINDOW = (10e-9, 30e-9)
+# whole periods of both tones and of the 5.19 GHz LO
+WINDOW = (10e-9, 110e-9)
+JOBS = 4
 CENTRE = 5.2e9
 RECORDED = os.path.join(ROOT, "benches", "sinker_codes.toml")
 
@@ -46,24 +49,29 @@ def environment():
             fail(f"{path} does not exist")
 
     with open(netlist) as handle:
-        cells = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.IGNORECASE | re.MULTILINE))
-    if "lna_core" not in {cell.lower() for cell in cells}:
+        cells = {cell.lower() for cell in re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(),
+                                                      re.IGNORECASE | re.MULTILINE)}
+    # the schematic core only where asked for, so that a netlist without the drawn core fails
+    schematic_core = "--schematic-core" in sys.argv[1:]
+    if schematic_core and "lna_core" in cells:
+        fail(f"{netlist} holds lna_core, but the schematic core was asked for")
+    if not schematic_core and "lna_core" not in cells:
         fail(f"{netlist} holds no lna_core")
+
     # schematics of the cells around the core that the netlist lacks
     around = "\n".join(".include " + os.path.join(ROOT, "circuits", cell + ".sp")
-                       for cell in ("inductor", "mixer", "bias") if cell not in {name.lower() for name in cells})
+                       for cell in ("lna_core", "inductor", "bias", "cml_latch", "mixer", "ifamp", "vco")
+                       if cell not in cells)
 
-    # IM3 sits 60 to 80 dB under the tones, so the default tolerance is too loose
-    reltol = os.environ.get("LNA_TRIM_RELTOL", "1e-5")
+    # tolerance and step cap, changed by the convergence record
+    reltol = os.environ.get("LNA_TRIM_RELTOL", "1e-4")
     try:
         float(reltol)
     except ValueError:
         fail(f"LNA_TRIM_RELTOL {reltol!r} is not a number")
-
-    # the fixed step, halved by the convergence record
-    step = os.environ.get("LNA_TRIM_STEP", "1p")
+    step = os.environ.get("LNA_TRIM_STEP", "10p")
     if not re.fullmatch(r"\d+(\.\d+)?p", step):
-        fail(f"LNA_TRIM_STEP {step!r} is not a step in ps such as 1p")
+        fail(f"LNA_TRIM_STEP {step!r} is not a step in ps such as 10p")
 
     return {
         "@reltol@": reltol,
@@ -72,20 +80,26 @@ def environment():
         "@netlist@": netlist,
         "@around@": around,
         "@lna@": os.path.join(ROOT, "circuits", "lna.sp"),
+        "@divider@": os.path.join(ROOT, "circuits", "divider.sp"),
+        "@giebel_rx@": os.path.join(ROOT, "circuits", "giebel_rx.sp"),
+        "@save_from@": f"{WINDOW[0] - 0.05e-9:g}",
         "@tone1@": f"{TONES[0]:g}",
         "@tone2@": f"{TONES[1]:g}",
         "@stop@": f"{WINDOW[1] + 0.05e-9:g}",
     }, folder
 
 
-def recorded_code(corner):
-    """The sinker code that the design records for a corner."""
+def recorded_code(corner, fallback=None):
+    """The sinker code that the design records for a corner, or for the fallback corner."""
     try:
         with open(RECORDED, "rb") as handle:
             table = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         fail(f"{RECORDED}: {error}")
     codes = table.get("code")
+    if fallback and isinstance(codes, dict) and corner not in codes:
+        print(f"lna_trim: no code recorded for {corner}, starting from the one for {fallback}")
+        corner = fallback
     text = codes.get(corner) if isinstance(codes, dict) else None
     if not isinstance(text, str) or not re.fullmatch(r"[01]{3}", text):
         fail(f"{RECORDED} records no three-bit code for corner {corner!r}")
@@ -114,7 +128,7 @@ def run_deck(template, name, values, folder):
 
 def tone_levels(folder, name):
     """Output amplitudes at the IM3 and tone frequencies, and at two bins that hold no product."""
-    time, (output,) = read_wrdata(os.path.join(folder, name + ".txt"))
+    time, (output, _) = read_wrdata(os.path.join(folder, name + ".txt"))
     return {freq: abs(phasor(time, output, freq, *WINDOW)) for freq in IM3 + TONES + EMPTY}
 
 
@@ -190,48 +204,60 @@ def two_tone(values, folder, code, pin):
         fail(f"{name}: {error}")
 
 
-def intercepts(values, folder, codes):
-    """Two-level intercepts of the given codes, each with its text."""
-    lower_pin, upper_pin = LEVELS_DBM
-    found = {}
-    for code in codes:
-        levels = [(pin, two_tone(values, folder, code, pin)) for pin in (lower_pin, upper_pin)]
-        found[code] = code_intercept(code, levels)
-        print(f"code {code:03b}: IIP3 {found[code][1]}", flush=True)
-    return found
+def two_tones(values, folder, runs):
+    """Two-tone runs of (code, pin) side by side, as {(code, pin): amplitudes}."""
+    runs = sorted(set(runs))
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return dict(zip(runs, pool.map(lambda run: two_tone(values, folder, *run), runs)))
+
+
+def upper_intercept(spectrum, code, pin):
+    """Single-level intercept of the worse side, printed with both sides."""
+    try:
+        sides = level_intercepts(spectrum, pin)
+    except MeasureError as error:
+        fail(f"code {code:03b} at {pin:+.0f} dBm: {error}")
+    print(f"code {code:03b} at {pin:+.0f} dBm: IIP3 {min(sides):6.2f} dBm "
+          f"(lower {sides[0]:.2f} dBm, upper {sides[1]:.2f} dBm)", flush=True)
+    return min(sides)
 
 
 def wrapped(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
-def trim(values, folder):
+def trim(values, folder, start):
     """Sinker code search, and the phase, gain and noise run at the chosen code."""
     lower_pin, upper_pin = LEVELS_DBM
 
-    # rank every code by its worse IM3 side at the upper level
-    upper, spectra = {}, {}
-    for code in CODES:
-        spectra[code] = two_tone(values, folder, code, upper_pin)
+    # climb at the upper level from the start code, with code 000 at both levels beside it
+    every = os.environ.get("LNA_TRIM_SEARCH") == "every"
+    first = [(code, upper_pin) for code in (CODES if every else (0, start - 1, start, start + 1)) if code in CODES]
+    spectra = two_tones(values, folder, first + [(0, lower_pin)])
+    upper = {code: upper_intercept(spectra[code, pin], code, pin) for code, pin in sorted(spectra) if pin == upper_pin}
+    while True:
         try:
-            sides = level_intercepts(spectra[code], upper_pin)
+            more = climb_codes(upper, CODES)
         except MeasureError as error:
-            fail(f"code {code:03b} at {upper_pin:+.0f} dBm: {error}")
-        upper[code] = min(sides)
-        print(f"code {code:03b} at {upper_pin:+.0f} dBm: IIP3 {upper[code]:6.2f} dBm "
-              f"(lower {sides[0]:.2f} dBm, upper {sides[1]:.2f} dBm)", flush=True)
+            fail(str(error))
+        if not more:
+            break
+        found = two_tones(values, folder, [(code, upper_pin) for code in more])
+        spectra.update(found)
+        upper.update({code: upper_intercept(found[code, pin], code, pin) for code, pin in sorted(found)})
     try:
-        ranking = rank_codes(upper, CODES)
-        candidates = candidate_codes(ranking)
+        ranking = rank_codes(upper, sorted(upper))
+        candidates = candidate_codes(ranking, count=3 if every else 2)
     except MeasureError as error:
         fail(str(error))
     print(f"ranking at {upper_pin:+.0f} dBm: {' '.join(f'{code:03b}' for code in ranking)}; "
           f"two-level candidates {' '.join(f'{code:03b}' for code in sorted(candidates))}", flush=True)
 
     # two-level intercepts of the candidates, the upper level reused
+    spectra.update(two_tones(values, folder, [(code, lower_pin) for code in candidates]))
     results = {}
     for code in sorted(candidates):
-        levels = [(lower_pin, two_tone(values, folder, code, lower_pin)), (upper_pin, spectra[code])]
+        levels = [(lower_pin, spectra[code, lower_pin]), (upper_pin, spectra[code, upper_pin])]
         results[code], text = code_intercept(code, levels)
         print(f"code {code:03b}: IIP3 {text}", flush=True)
 
@@ -243,12 +269,12 @@ def trim(values, folder):
 
     with open(os.path.join(folder, "iip3_vs_code.txt"), "w") as handle:
         handle.write(f"# code upper_iip3_dbm iip3_dbm\n"
-                     f"# upper_iip3_dbm: intercept at {upper_pin:g} dBm alone, worse IM3 side, at every code\n"
+                     f"# upper_iip3_dbm: intercept at {upper_pin:g} dBm alone, worse IM3 side, at every code run\n"
                      f"# iip3_dbm: two-level intercept ({lower_pin:g} and {upper_pin:g} dBm) at codes "
                      f"{' '.join(f'{code:03b}' for code in sorted(candidates))}, nan where the IM3 slope was refused\n"
-                     f"# codes {' '.join(f'{code:03b}' for code in CODES if code not in results)} ran at "
+                     f"# codes {' '.join(f'{code:03b}' for code in sorted(upper) if code not in results)} ran at "
                      f"{upper_pin:g} dBm only and have '-' for iip3_dbm\n")
-        for code in CODES:
+        for code in sorted(upper):
             if code not in results:
                 two_level = "-"
             else:
@@ -295,12 +321,33 @@ def trim(values, folder):
     }
 
 
+def sample(values, folder, code):
+    """Benefit of the recorded code over code 000 in a mismatch sample, at the upper level alone."""
+    pin = LEVELS_DBM[1]
+    spectra = two_tones(values, folder, [(code, pin), (0, pin)])
+    iip3 = upper_intercept(spectra[code, pin], code, pin)
+    off = upper_intercept(spectra[0, pin], 0, pin)
+    print(f"iip3_dbm = {iip3:.2f}")
+    print(f"code = {code}")
+    print(f"benefit_db = {iip3 - off:.2f}")
+
+
 def main():
     values, folder = environment()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"lna_trim at {corner}: codes 0 to 7 at {LEVELS_DBM[1]:g} dBm per tone, then {LEVELS_DBM[0]:g} dBm "
-          f"at code 000 and the three best")
-    found = trim(values, folder)
+
+    # a mismatch sample keeps the recorded code
+    if os.environ.get("SIGNOFF_SEED"):
+        code = recorded_code(corner)
+        print(f"lna_trim at {corner}, mismatch sample {os.environ['SIGNOFF_SEED']}: recorded code {code:03b} "
+              f"against code 000 at {LEVELS_DBM[1]:g} dBm per tone")
+        sample(values, folder, code)
+        return
+
+    start = recorded_code(corner, fallback="tt")
+    print(f"lna_trim at {corner}: from code {start:03b} to the best code at {LEVELS_DBM[1]:g} dBm per tone, "
+          f"then {LEVELS_DBM[0]:g} dBm at code 000 and the two best")
+    found = trim(values, folder, start)
     chosen, results = found["code"], found["iip3"]
 
     print(f"iip3_dbm = {results[chosen]:.2f}")
@@ -310,14 +357,8 @@ def main():
     print(f"nf_db = {nf_db(found['inoise']):.2f}")
     print(f"sinker_phase_deg = {found['sinker_phase_deg']:.2f}")
     print(f"m1_vds = {found['m1_vds']:.3f}")
-
-    # the code against the one recorded for the corner, in the nominal run only
-    if os.environ.get("SIGNOFF_SEED"):
-        print(f"lna_trim: mismatch sample {os.environ['SIGNOFF_SEED']}, its code is not compared with the recorded one")
-    else:
-        recorded = recorded_code(corner)
-        print(f"recorded code at {corner}: {recorded:03b}")
-        print(f"code_offset = {chosen - recorded}")
+    print(f"recorded code at {corner}: {start:03b}")
+    print(f"code_offset = {chosen - start}")
 
 
 if __name__ == "__main__":

@@ -110,7 +110,7 @@ def lna_two_tone(folder, code):
     runs = []
     for pin in lna_trim.LEVELS_DBM:
         name = f"lna_rx_code{code}_{abs(int(pin))}dbm"
-        time, (output,) = data(folder, name + ".txt", 1)
+        time, (output, _) = data(folder, name + ".txt", 2)
         runs.append((pin, time, output))
 
     # refer each IM3 side to the input against its neighbouring tone, as lna_trim does

@@ -8,7 +8,6 @@ vdd vdd 0 pwl(0 0 2n {vdd})
 vss vss 0 0
 iref vdd ibias pwl(0 0 2n 100u)
 ven en_pin 0 pwl(0 0 2n {vdd})
-vsink1 sink1 vss pwl(0 0 2n {vdd})
 vsink0 sink0 vss pwl(0 0 2n {vdd})
 
 * rf port: 50 ohm, two tones of 2 mV incident (-44 dBm), then 4 mV (-38 dBm)
@@ -23,8 +22,8 @@ rlop lo2_src_p lo2_p 50
 rlon lo2_src_n lo2_n 50
 .param lo_bias=0.6 lo_amp=0.35
 
-* channel at the sinker code recorded for tt (011)
-xdut rf_in lo2_p lo2_n if_i_p if_i_n if_q_p if_q_n ibias en_pin vss sink1 sink0 vss vss vss vss vdd vss giebel_rx
+* channel at the sinker code recorded for tt (001)
+xdut rf_in lo2_p lo2_n if_i_p if_i_n if_q_p if_q_n ibias en_pin vss vss sink0 vss vss vss vss vdd vss giebel_rx
 
 * if loads: 10 kohm in parallel with 1 pF across each pair
 rli if_i_p if_i_n 10k

@@ -90,3 +90,17 @@ def choose_code(results, candidates, reference=0):
     if checked[reference] is None:
         raise MeasureError(f"code {reference:03b} gave no valid intercept, so the benefit has no reference")
     return best_code(checked)
+
+
+def climb_codes(results, codes):
+    """Codes next to the best single-level intercept that have no result yet, in order.
+
+    An empty list means that the best code has both neighbours measured, or
+    sits at an end of the range with its one neighbour measured.
+    """
+    codes = sorted(codes)
+    if any(code not in codes for code in results):
+        raise MeasureError(f"intercepts for codes outside {codes}")
+    checked = _checked(results, list(results), refused_allowed=False)
+    best = best_code(checked)
+    return [code for code in (best - 1, best + 1) if code in codes and code not in checked]

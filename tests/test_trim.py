@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from measure.errors import MeasureError
-from measure.intercept import candidate_codes, choose_code, rank_codes
+from measure.intercept import candidate_codes, choose_code, climb_codes, rank_codes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -183,3 +183,32 @@ def test_two_tone_bench_runs_at_the_recorded_tt_code():
     code = "".join(levels.get(pin, "?") for pin in pins)
     print(f"two_tone sinker pins {pins}, code {code}")
     assert code == format(lna_trim.recorded_code("tt"), "03b")
+
+
+# Climb from the recorded code
+def test_climb_asks_for_the_missing_neighbours_of_the_best():
+    measured = {code: UPPER[code] for code in (0, 2, 3)}
+    assert climb_codes(measured, CODES) == [4]
+    assert climb_codes(shuffled(measured), reversed(CODES)) == [4]
+    measured[4] = UPPER[4]
+    assert climb_codes(measured, CODES) == [5]
+    measured[5] = UPPER[5]
+    assert climb_codes(measured, CODES) == []
+
+
+def test_climb_stops_at_the_end_of_the_range():
+    falling = {0: 7.0, 1: 5.0, 3: 2.0}
+    assert climb_codes(falling, CODES) == []
+    rising = {0: -1.0, 6: 4.0, 7: 5.0}
+    assert climb_codes(rising, CODES) == []
+    assert climb_codes({0: -1.0, 5: 4.0, 6: 5.0}, CODES) == [7]
+
+
+def test_climb_goes_both_ways_from_a_lone_code():
+    assert climb_codes({3: 1.0}, CODES) == [2, 4]
+
+
+@pytest.mark.parametrize("results", [{}, {3: None}, {3: float("nan")}, {8: 1.0}, {3: "1.0"}])
+def test_climb_refuses_missing_or_garbled_input(results):
+    with pytest.raises(MeasureError):
+        climb_codes(results, CODES)
