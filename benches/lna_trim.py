@@ -89,14 +89,14 @@ def environment():
     }, folder
 
 
-def recorded_code(corner, fallback=None):
+def recorded_code(corner, fallback=None, table_name="code"):
     """The sinker code that the design records for a corner, or for the fallback corner."""
     try:
         with open(RECORDED, "rb") as handle:
             table = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         fail(f"{RECORDED}: {error}")
-    codes = table.get("code")
+    codes = table.get(table_name)
     if fallback and isinstance(codes, dict) and corner not in codes:
         print(f"lna_trim: no code recorded for {corner}, starting from the one for {fallback}")
         corner = fallback
@@ -344,7 +344,8 @@ def main():
         sample(values, folder, code)
         return
 
-    start = recorded_code(corner, fallback="tt")
+    schematic = "--schematic-core" in sys.argv[1:]
+    start = recorded_code(corner, fallback="tt", table_name="schematic" if schematic else "code")
     print(f"lna_trim at {corner}: from code {start:03b} to the best code at {LEVELS_DBM[1]:g} dBm per tone, "
           f"then {LEVELS_DBM[0]:g} dBm at code 000 and the two best")
     found = trim(values, folder, start)

@@ -100,8 +100,8 @@ def lna(folder, code):
 
 def run_lna_two_tone(values, folder, code, pin):
     deck = {"@tone1@": f"{RF:g}", "@tone2@": f"{RF2:g}", "@stop@": f"{LNA_RX_WINDOW[1] + 0.05e-9:g}",
-            "@pin@": f"{pin:g}"}
-    lna_trim.run_deck("lna_two_tone.sp", f"lna_rx_code{code}_{abs(int(pin))}dbm",
+            "@pin@": f"{pin:g}", "@step@": "1p", "@reltol@": "1e-5"}
+    lna_trim.run_deck("model_lna_two_tone.sp", f"lna_rx_code{code}_{abs(int(pin))}dbm",
                       dict(values, **lna_trim.bits(code), **deck), folder)
 
 
@@ -110,7 +110,7 @@ def lna_two_tone(folder, code):
     runs = []
     for pin in lna_trim.LEVELS_DBM:
         name = f"lna_rx_code{code}_{abs(int(pin))}dbm"
-        time, (output, _) = data(folder, name + ".txt", 2)
+        time, (output,) = data(folder, name + ".txt", 1)
         runs.append((pin, time, output))
 
     # refer each IM3 side to the input against its neighbouring tone, as lna_trim does

@@ -177,14 +177,14 @@ Drive ibias with 100 uA sourced into the pin. The channel takes it whatever the 
 
 With lo_sel high the on-chip VCO drives the divider, and lo2_p and lo2_n must be left open. Close a PLL around vtune and choose the band in which it settles near the middle of its range (`On-chip LO`_). The loop filter is assumed to present about 10 kohm at DC with 10 pF from vtune to vss, which is what the benches drive vtune through. en and lo_sel need no order and no edge speed: the VCO runs whenever both are high and the supply is up, and stops with either.
 
-Set the sinker code for your part and temperature with a two-tone measurement, as the trim search of lna_trim does: take the code with the highest intercept, and keep code 000 where no code helps. The codes recorded in `Sinker trim`_ are those of the three corners. The gain, S11 and noise figures below are taken at code 111, the largest sinker current.
+Set the sinker code for your part and temperature with a two-tone measurement while the channel receives, with the LO running, as the trim search of lna_trim does: take the code with the highest intercept, and keep code 000 where no code helps. The codes recorded in `Sinker trim`_ are those of the three corners. The gain, S11 and noise figures below are taken at code 111, the largest sinker current.
 
 Electrical characteristics
 --------------------------
 
 Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-24" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit 1b31dd2 on 2026-12-24.
 
-The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise. At the chosen codes lna_trim gives 0.03 to 0.13 dB more LNA gain and 0.01 to 0.04 dB less NF than code 111 in the same run. The LNA intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, and lna_trim picks one sinker code per corner. The receiver intercept rows use the receiver's tones, 5.21 and 5.22 GHz, with the LO at 5.19 GHz, and read the IM3 at 10 and 40 MHz. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
+The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise. At the chosen codes lna_trim gives 0.03 to 0.13 dB more LNA gain and 0.01 to 0.04 dB less NF than code 111 in the same run. The LNA intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, read at lna_out in the whole channel with both mixers switching on the divider, which the bench LO clocks, and lna_trim picks one sinker code per corner. The receiver intercept rows use the receiver's tones, 5.21 and 5.22 GHz, with the LO at 5.19 GHz, and read the IM3 at 10 and 40 MHz. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
 
 .. list-table::
    :header-rows: 1
@@ -559,7 +559,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - extracted
      - chain_vco, sign-off 2026-12-24
 
-The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. On the on-chip LO the sideband figure is read 8 ns after the RF tone starts, and at ss_cold the LO had moved 4.7 MHz between its measurement and the window, which put the IF at 22.7 MHz. With mismatch, an I/Q phase error of 0.87 degrees at the mixers' LO alone limits the image rejection to about 42 dB. The mixers and IF amplifiers add gain and phase mismatch of their own, which this figure leaves out, so the channel's image rejection with mismatch is lower and is not specified here. The specification names the schematic for the sinker benefit, and the extracted core that is judged here is stricter. The cascaded noise figure is double sideband and is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model, and the mixer's estimate averages .noise runs with the LO frozen at 16 phases of its period, which counts the switching pair near the crossings. The model's agreement with the transistors on the receiver intercept is judged at tt only, and the figures at the other corners are printed for information. The two transistor intercepts at tt come from separate runs of the same chain (the model bench's own and two_tone) and differ by 0.05 dB.
+The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. On the on-chip LO the sideband figure is read 8 ns after the RF tone starts, and at ss_cold the LO had moved 4.7 MHz between its measurement and the window, which put the IF at 22.7 MHz. With mismatch, an I/Q phase error of 0.87 degrees at the mixers' LO alone limits the image rejection to about 42 dB. The mixers and IF amplifiers add gain and phase mismatch of their own, which this figure leaves out, so the channel's image rejection with mismatch is lower and is not specified here. The specification names the schematic for the sinker benefit, and the project's row sinker_benefit_schematic judges it there, beside the locked row on the extracted core. The cascaded noise figure is double sideband and is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model, and the mixer's estimate averages .noise runs with the LO frozen at 16 phases of its period, which counts the switching pair near the crossings. The model's agreement with the transistors on the receiver intercept is judged at tt only, and the figures at the other corners are printed for information. The two transistor intercepts at tt come from separate runs of the same chain (the model bench's own and two_tone) and differ by 0.05 dB.
 
 Sinker trim
 -----------
@@ -991,7 +991,7 @@ model/ holds a timed real-number SystemVerilog model of the chain, which runs in
 
 The model bench (benches/model.py) takes every coefficient from block simulations at the corner it runs in, runs the model, and compares its conversion gain and its receiver intercept with a two-tone run of the transistor chain at that corner. The gains must agree within 1 dB at every corner and the intercepts within 1.5 dB at tt. The cascaded noise figure comes from the model only. The block runs are the following.
 
-* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs at that code, at the receiver's tones (5.21 and 5.22 GHz, 10 MHz apart) and at -36 and -30 dBm per tone, with the channel's bias block, give its intercept by lna_trim's slope rule. The runs at code 000 that the model's sinker-off records need are made only by ``make model-im3`` (MODEL_SINKER_OFF=1). The bench runs two ngspice processes at a time. The LNA's intercept at this spacing is 0.7 dB higher at tt than at lna_trim's 100 MHz spacing. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
+* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs at that code on lna_trim's bench, the whole channel with both mixers switching on the divider, at the receiver's tones (5.21 and 5.22 GHz, 10 MHz apart) and at -36 and -30 dBm per tone, give its intercept at lna_out by lna_trim's slope rule, so the LNA's cubic term carries the IM3 that the switching mixers put on lna_out. The runs at code 000 that the model's sinker-off records need are made only by ``make model-im3`` (MODEL_SINKER_OFF=1). The bench runs two ngspice processes at a time. The LNA's intercept at this spacing is 0.7 dB higher at tt than at lna_trim's 100 MHz spacing. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
 * Mixer and IF amplifier. Two transient runs drive both mixers from the divider at transistor level (10.38 GHz bench LO) with the bias block, the IF amplifiers and their loads. Two tones at 5.21 and 5.22 GHz, 10 and 20 mV each, reach the mixer input from a 150 ohm stand-in for the LNA output. They give the mixer and IF amplifier gains at 20 MHz, the I/Q phase error at the switch gates and the pair's intercept, which the model carries as c3 at the mixer input. An .ac run with the I mixer's LO held at its peak gives both poles. Sixteen .noise runs with the I mixer's switch gates frozen at the LO's values at evenly spaced phases of one period, taken from the transient, give the output noise at 20 MHz as the mean of their noise powers. Near the crossings both switches conduct and their noise reaches the IF, which a run held at the peak leaves out (at tt the phases give 29.3 to 34.5 nV/rtHz, the mean 31.7 nV/rtHz and the peak 30.4 nV/rtHz). The transconductor's gate is grounded for AC in these runs, because in the channel the LO moves its gate network's IF noise to 5.19 GHz. The output noise is referred to the mixer input as en, divided by the square root of 2 because white noise there folds from both sidebands. This is an estimate, because ngspice has no periodic noise analysis, and it still counts the transconductor's flicker noise at 20 MHz, which the LO moves away in the channel.
 * Chain. Two runs of the transistor chain at the recorded code, with tones at 5.21 and 5.22 GHz at -44 and -38 dBm each, give the conversion gain (at -44 dBm) and the receiver intercept that the model is compared with. The model runs its own two-tone at the same levels.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The built specification was read as a whole (H1 to H8, with J1 to J5 from the plan's new sections), and the sinker rework after it (K1 to K5). H3, H5, H7, H8, J1 and K5 were then worked in the receiver intercept and noise stage, and H6, J4 and J5 in the on-chip LO stage. The landed on-chip LO was then reviewed (L1 to L7). L1, L2, L3, L5 and L7 were worked in the LO robustness stage, and L4 and L6 stay open for the stage that brings the VCO inside the kit's voltage limits. A reading of the datasheet against its records found D1. Cases that a later stage closes name that stage and the run planned for them. The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
+The plan of giebel-rx was reviewed before design work began, by reading it against the specification and the locked limits. A second reading of the plan found two more cases in the LNA's sinker (S1 and S2). The first cut of the channel was then reviewed by reading its netlists and rerunning its benches at tt (F1 to F6), and the work on corners, mismatch, layout, model and faults was read against the built first cut (G1 to G5). The built specification was read as a whole (H1 to H8, with J1 to J5 from the plan's new sections), and the sinker rework after it (K1 to K5). H3, H5, H7, H8, J1 and K5 were then worked in the receiver intercept and noise stage, and H6, J4 and J5 in the on-chip LO stage. The landed on-chip LO was then reviewed (L1 to L7). L1, L2, L3, L5 and L7 were worked in the LO robustness stage, and L4 and L6 stay open for the stage that brings the VCO inside the kit's voltage limits. A reading of the datasheet against its records found D1, and a run of the whole channel found K6. Cases that a later stage closes name that stage and the run planned for them. The table keeps every failing case that held, with its severity, the fix that the design carries, and the test or run that covers it. Figures in the failing-case column are the review's own estimates, made by reading the plan, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,11 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
      - serious
      - Open for the next stage: a tank whose nodes stay inside the supply, for example a complementary pair.
      - Planned: a bench of every VCO device's largest terminal voltages and a vco_terminal_voltage row.
+   * - K6
+     - lna_trim held the mixers' LO still, so it trimmed against mixers that never switch.
+     - serious
+     - lna_trim runs the whole channel on the bench LO, with a schematic-core row. Benefit 2.93 dB, open.
+     - sinker_benefit, sinker_benefit_schematic
    * - D1
      - Settling times were window starts, and the LO's 42 dB image limit read as the channel's.
      - moderate
