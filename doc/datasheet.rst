@@ -11,7 +11,7 @@ The figures below are from the sign-off run of 2026-12-24 at the three corners, 
 * Conversion gain of 32.1 to 34.7 dB, against the 20 dB that the specification requires.
 * S11 at 5.2 GHz of -12.6 dB or better.
 * LNA noise figure of 3.09 dB or less (.noise estimate).
-* LNA IIP3 after trim of +0.09 dBm or better, with 8.01 dB of sinker benefit at tt.
+* LNA IIP3 after trim of +0.87 dBm or better with the mixers switching, and a sinker benefit at tt of 2.93 dB, short of the 6 dB asked.
 * I/Q phase error under 0.9 degrees, worst of 20 mismatch samples at each corner.
 * 18.5 mW at tt on the bench LO and 22.0 mW on the on-chip LO, bench reference current included.
 * On-chip 10.38 GHz VCO in four bands, phase noise estimate of -104.45 dBc/Hz or better at 1 MHz (estimate), start-up within 18.0 ns.
@@ -241,51 +241,59 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - LNA IIP3 after trim
      - min -8
      - dBm
-     - 6.39
-     - 0.09
-     - 7.57
+     - 1.64
+     - 1.82
+     - 0.87
      - extracted
-     - lna_trim, sign-off 2026-12-24
+     - lna_trim, sign-off 2026-12-24b
    * - Chosen sinker code
      -
      -
-     - 011
+     - 001
      - 000
      - 001
      - extracted
-     - lna_trim, sign-off 2026-12-24
+     - lna_trim, sign-off 2026-12-24b
    * - LNA IIP3 with the sinker off (code 000)
      -
      - dBm
-     - -1.63
-     - 0.09
-     - 0.91
+     - -1.29
+     - 1.82
+     - 0.54
      - extracted
-     - lna_trim, sign-off 2026-12-24
+     - lna_trim, sign-off 2026-12-24b
    * - Sinker benefit, IIP3 at the chosen code less IIP3 at code 000
      - min 6 at tt
      - dB
-     - 8.01
+     - 2.93 (missed)
      - 0.00
-     - 6.65
+     - 0.33
      - extracted
-     - lna_trim, sign-off 2026-12-24
-   * - Sinker benefit, worst of 10 mismatch samples
+     - lna_trim, sign-off 2026-12-24b
+   * - Sinker benefit on the schematic LNA core
      - min 6 at tt
      - dB
-     - 4.58 (missed)
+     - 3.64 (missed)
+     -
+     -
+     - schematic
+     - lna_trim_schematic, sign-off 2026-12-24b
+   * - Sinker benefit at the code recorded for tt, worst of 10 mismatch samples, -30 dBm per tone
+     - min 6 at tt
+     - dB
+     - 0.87 (missed)
      -
      -
      - extracted
-     - lna_trim, sign-off 2026-12-24
+     - lna_trim, sign-off 2026-12-24b
    * - Sinker source phase error against the inverted M1 gate-source voltage, 5.05 to 5.35 GHz
      - max 14.5
      - deg
-     - 7.16
+     - 7.23
      - 7.42
      - 7.52
      - extracted
-     - lna_trim, sign-off 2026-12-24
+     - lna_trim, sign-off 2026-12-24b
    * - M1 drain-source voltage at the chosen sinker code
      - min 0.45
      - V
@@ -293,7 +301,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 0.379 (missed)
      - 0.712
      - extracted
-     - lna_trim, sign-off 2026-12-24
+     - lna_trim, sign-off 2026-12-24b
    * - I/Q phase error at the mixer LO inputs, worst of 20 mismatch samples
      - max 3
      - deg
@@ -566,7 +574,7 @@ Sinker trim
 
 The sinker M3 is a narrow PMOS common-gate device in weak inversion, AC-coupled to the cascode node through Cc. Its third-order current cancels part of M1's before it reaches the cascode device. The code on sink[2:0] sets only the magnitude of that current. Code 000 pulls the sinker gate reference to vdd and turns M3 off. Any other code switches in eight offset units and then 1, 2 and 4 units for sink0, sink1 and sink2, which gives 9 to 15 units of nominally 2.5 uA into the gate reference. M3 then carries 3.9 to 6.5 uA at tt. The steps are 1.11 at most, over a span of 1.67, centred on the tt optimum.
 
-The chosen codes of the sign-off run are the following (extracted, lna_trim, sign-off 2026-12-24). They are also the codes that benches/sinker_codes.toml records for each corner, which the model bench runs at, and the project's own row sinker_code holds the search to them.
+lna_trim judges the sinker as the channel runs while it receives. Its two-tone runs take the whole channel with the on-chip LO off and the divider clocked by the bench LO (10.38 GHz, 0.35 V peak per side from 50 ohm), so that both mixers switch, and the IF amplifiers drive their 10 kohm and 1 pF loads. The IM3 at lna_out is read over 100 ns from 10 ns after the operating point, whole periods of both tones and of the 5.19 GHz LO. The chosen codes of the sign-off run are the following (lna_trim and lna_trim_schematic, sign-off 2026-12-24b). The extracted codes are also the codes that benches/sinker_codes.toml records for each corner, which the model bench runs at and the search starts from, and the project's own row sinker_code holds the search to them.
 
 .. list-table::
    :header-rows: 1
@@ -579,27 +587,33 @@ The chosen codes of the sign-off run are the following (extracted, lna_trim, sig
      - Benefit (dB)
      - M1 Vds (V)
    * - tt
-     - 011
-     - 6.39
-     - -1.63
-     - 8.01
+     - 001
+     - 1.64
+     - -1.29
+     - 2.93
      - 0.546
    * - ss_cold
      - 000
-     - 0.09
-     - 0.09
+     - 1.82
+     - 1.82
      - 0.00
      - 0.379
    * - ff_hot
      - 001
-     - 7.57
-     - 0.91
-     - 6.66
+     - 0.87
+     - 0.54
+     - 0.33
      - 0.712
+   * - tt, schematic core
+     - 011
+     - 2.30
+     - -1.34
+     - 3.64
+     - 0.546
 
-At ss_cold every code lowers the intercept, so the trim keeps code 000. There M1 runs at a Vds of about 0.38 V, where its own IM3 turns by about 140 degrees and the cascode device M2 carries the largest share, and the sinker's IM3 then adds instead of cancelling (design review, cases F3 and H2). At ff_hot the trim chooses the lowest code, 001, so the sinker current that the hot corner wants lies at or below the DAC's least current (case K3). The DAC covers tt and its mismatch spread, because the sinker current needed moves about 3.6 times from -40 to 85 C, which seven codes cannot span together with mismatch.
+The sinker gains 2.93 dB at tt on the extracted core and 3.64 dB on the schematic core, against the 6 dB that the specification asks, so the sinker_benefit row and the project's row sinker_benefit_schematic are open. The switching mixers put third-order products onto lna_out about as large as the LNA's own with the sinker off, and the sinker, which acts at the cascode node, cannot cancel them. On the earlier trim bench, with the mixers' LO held at a DC level, the same core reached 8.01 dB (sign-off 2026-12-24). The upper IM3 side follows the code, while the lower side stays between about +1 and +2 dBm at every code. Three changes to the mixer input did not reach 6 dB (design notes, "Mixer input attempts against the switching mixers"). At ss_cold every code lowers the intercept, so the trim keeps code 000. There M1 runs at a Vds of about 0.38 V, where its own IM3 turns by about 140 degrees and the cascode device M2 carries the largest share (design review, cases F3 and H2). At ff_hot code 001 gains 0.33 dB. The intercept stays far above the -8 dBm limit at every corner.
 
-The intercept at -30 dBm per tone, on the worse IM3 side, at every code at tt is given below (extracted core, ``make trim-convergence``). This is the figure by which the trim ranks the codes. Tightening reltol from 1e-5 to 1e-6 moves no figure of the search by more than 0.30 dB, halving the 1 ps step moves none by more than 0.07 dB, and neither changes the chosen code.
+The intercept at -30 dBm per tone, on the worse IM3 side, of each code run at tt on the extracted core is given below. These come from a run of lna_trim at the sign-off settings started from code 011 (``signoff sim`` at tt, 2026-12-24), because the sign-off run, started from code 001, runs codes 000 to 010 only, with the same figures for them. Codes 101 to 111 were not run.
 
 .. list-table::
    :header-rows: 1
@@ -608,87 +622,70 @@ The intercept at -30 dBm per tone, on the worse IM3 side, at every code at tt is
    * - Code
      - IIP3 at -30 dBm (dBm)
    * - 000
-     - -1.63
+     - -1.29
    * - 001
-     - 4.42
+     - 1.64
    * - 010
-     - 5.27
+     - 1.23
    * - 011
-     - 6.39
+     - 0.82
    * - 100
-     - 6.17
-   * - 101
-     - 5.19
-   * - 110
-     - 4.56
-   * - 111
-     - 4.01
+     - 0.60
 
-To choose a code, run the two tones (5.15 and 5.25 GHz) at every code at -30 dBm per tone and read the IM3 at 5.05 and 5.35 GHz. Take the three codes with the highest intercept on the worse side, and run them and code 000 again 6 dB lower. A code counts only where the IM3 slope between the levels is 3 +/- 0.5 on both sides. Take the lower of the intercepts from the two sides and the two levels, and keep the code with the highest intercept. This is the rule that lna_trim applies. The lower extrapolation is kept because near the cancellation null a fifth-order term can fake a high intercept at one level. The sinker benefit is the intercept at the chosen code less the intercept at code 000. The gain, S11 and noise figure are specified at code 111, the largest sinker current, so they hold at whichever code you choose.
+To choose a code, run the two tones (5.15 and 5.25 GHz) at -30 dBm per tone with the LO running and read the IM3 at 5.05 and 5.35 GHz. Start from the recorded code and its two neighbours, and move to the next code while the best one has an untried neighbour. Run the two best codes and code 000 again 6 dB lower. A code counts only where the IM3 slope between the levels is 3 +/- 0.5 on both sides. Take the lower of the intercepts from the two sides and the two levels, and keep the code with the highest intercept. This is the rule that lna_trim applies. The lower extrapolation is kept because near the cancellation null a fifth-order term can fake a high intercept at one level. The sinker benefit is the intercept at the chosen code less the intercept at code 000. The gain, S11 and noise figure are specified at code 111, the largest sinker current, so they hold at whichever code you choose.
 
-Mismatch moves the optimum code. Over 10 fixed-seed mismatch samples at tt on the extracted core (``make sinker-mismatch``, which gives the same figures as the sinker_benefit_mismatch row of the sign-off run), 2 of the 10 samples miss the 6 dB benefit, and the project's row on it is open. Six of the ten chosen codes sit at an end of the DAC. The optimum follows M1's current, which the kit's 2 nm length draw spreads by about 4 % at one sigma, and at both ends of that spread the trim cannot move the IM3 floor (design review, cases H1 and K2). The intercept itself stays far above the -8 dBm limit in every sample.
+Over 10 fixed-seed mismatch samples at tt on the extracted core, the sinker_benefit_mismatch row runs each sample at the code recorded for tt (001) against code 000 at -30 dBm per tone, without a search of its own, so its figure can only fall short of a trim. Every sample misses 6 dB, as the nominal benefit does (lna_trim, sign-off 2026-12-24b).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 18 18 40
+   :widths: 14 24 24 38
 
    * - Sample
-     - Code
-     - IIP3 (dBm)
+     - IIP3 at code 001 (dBm)
      - Benefit (dB)
      - Result
    * - 1
-     - 001
-     - 6.02
-     - 6.89
-     - met
+     - 1.64
+     - 3.45
+     - missed
    * - 2
-     - 011
-     - 6.26
-     - 7.58
-     - met
+     - 2.02
+     - 4.39
+     - missed
    * - 3
-     - 011
-     - 6.59
-     - 8.08
-     - met, code 101 refused for its slope
+     - 1.80
+     - 3.66
+     - missed
    * - 4
-     - 011
-     - 5.65
-     - 7.32
-     - met, code 100 refused for its slope
+     - 2.24
+     - 4.31
+     - missed
    * - 5
-     - 001
-     - 4.08
-     - 4.23
+     - 1.23
+     - 3.87
      - missed
    * - 6
-     - 001
-     - 5.88
-     - 6.64
-     - met
+     - 0.79
+     - 2.44
+     - missed
    * - 7
-     - 001
-     - 6.10
-     - 7.22
-     - met
+     - 2.17
+     - 4.13
+     - missed
    * - 8
-     - 111
-     - 2.19
-     - 5.50
+     - 0.07
+     - 0.87
      - missed
    * - 9
-     - 101
-     - 4.24
-     - 6.72
-     - met
+     - 1.84
+     - 3.00
+     - missed
    * - 10
-     - 001
-     - 6.54
-     - 7.06
-     - met
+     - 0.20
+     - 1.40
+     - missed
 
-``make sinker-sensitivity`` gives each device's share of the spread (doc/results/sinker_sensitivity.txt). The largest shares at code 011 are the bias block's reference mirror, both mixers, M1 and its replica, between 0.56 and 0.80 dB each, against a spread of 3.36 dB over the ten samples. Moving the bias mirror, M1 and the replica together by their drawn values reproduces both misses within 0.8 dB, and all three act through M1's current.
+doc/results/sinker_mismatch.txt and doc/results/sinker_sensitivity.txt were made on the earlier trim bench, with the mixers' LO held at a DC level, and were not rerun. On that bench the worst of the ten trimmed samples gave 4.58 dB (sign-off 2026-12-24), and M1's current, through the bias mirror, M1 and its replica, moved the optimum code.
 
 LO and I/Q
 ----------
@@ -991,7 +988,7 @@ model/ holds a timed real-number SystemVerilog model of the chain, which runs in
 
 The model bench (benches/model.py) takes every coefficient from block simulations at the corner it runs in, runs the model, and compares its conversion gain and its receiver intercept with a two-tone run of the transistor chain at that corner. The gains must agree within 1 dB at every corner and the intercepts within 1.5 dB at tt. The cascaded noise figure comes from the model only. The block runs are the following.
 
-* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs at that code on lna_trim's bench, the whole channel with both mixers switching on the divider, at the receiver's tones (5.21 and 5.22 GHz, 10 MHz apart) and at -36 and -30 dBm per tone, give its intercept at lna_out by lna_trim's slope rule, so the LNA's cubic term carries the IM3 that the switching mixers put on lna_out. The runs at code 000 that the model's sinker-off records need are made only by ``make model-im3`` (MODEL_SINKER_OFF=1). The bench runs two ngspice processes at a time. The LNA's intercept at this spacing is 0.7 dB higher at tt than at lna_trim's 100 MHz spacing. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
+* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs of the LNA block at that code, with the channel's bias block and both mixers as load with their LO held at the divider's balanced level, at the receiver's tones (5.21 and 5.22 GHz, 10 MHz apart) and at -36 and -30 dBm per tone, give its intercept by lna_trim's slope rule. The block run holds the LO because with the mixers switching the second-order IF products that they return to lna_out fall on the 5.20 GHz IM3 bin of these tones, and the IM3 that the switching mixers add stays in the transistor chain that the model is compared with. The runs at code 000 that the model's sinker-off records need are made only by ``make model-im3`` (MODEL_SINKER_OFF=1). The bench runs two ngspice processes at a time. The LNA's intercept at this spacing is 0.7 dB higher at tt than at lna_trim's 100 MHz spacing. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
 * Mixer and IF amplifier. Two transient runs drive both mixers from the divider at transistor level (10.38 GHz bench LO) with the bias block, the IF amplifiers and their loads. Two tones at 5.21 and 5.22 GHz, 10 and 20 mV each, reach the mixer input from a 150 ohm stand-in for the LNA output. They give the mixer and IF amplifier gains at 20 MHz, the I/Q phase error at the switch gates and the pair's intercept, which the model carries as c3 at the mixer input. An .ac run with the I mixer's LO held at its peak gives both poles. Sixteen .noise runs with the I mixer's switch gates frozen at the LO's values at evenly spaced phases of one period, taken from the transient, give the output noise at 20 MHz as the mean of their noise powers. Near the crossings both switches conduct and their noise reaches the IF, which a run held at the peak leaves out (at tt the phases give 29.3 to 34.5 nV/rtHz, the mean 31.7 nV/rtHz and the peak 30.4 nV/rtHz). The transconductor's gate is grounded for AC in these runs, because in the channel the LO moves its gate network's IF noise to 5.19 GHz. The output noise is referred to the mixer input as en, divided by the square root of 2 because white noise there folds from both sidebands. This is an estimate, because ngspice has no periodic noise analysis, and it still counts the transconductor's flicker noise at 20 MHz, which the LO moves away in the channel.
 * Chain. Two runs of the transistor chain at the recorded code, with tones at 5.21 and 5.22 GHz at -44 and -38 dBm each, give the conversion gain (at -44 dBm) and the receiver intercept that the model is compared with. The model runs its own two-tone at the same levels.
 

@@ -376,3 +376,6 @@ Chain intercept at ss_cold moved with its window
 
 Frozen-LO noise followed the placement of its phases
   Moving the 16 frozen LO phases of the mixer noise run by a fraction of their spacing changed the mixer's output noise by up to 0.11 dB at tt and 0.22 dB at ff_hot (exploration runs of the model's mixer decks), so the 16-phase average carries that much of the cascaded noise figure's uncertainty. The mixer window was therefore not shortened, which would have moved the phases.
+
+Model's LNA intercept refused with the mixers switching
+  When the model bench took its LNA two-tone from the new trim bench, with both mixers switching, the sign-off run failed at ss_cold: at the receiver's tones (5.21 and 5.22 GHz, IF 20 and 30 MHz) the lower IM3 side at 5.20 GHz had a slope of 2.36. The 10 MHz difference product at the IF returns through the switches to lna_out at the LO plus 10 MHz, which is that IM3 bin, so a second-order term sat in it. The model's LNA block run keeps the mixers' LO held at the divider's balanced level, and the IM3 that the switching mixers add stays in the transistor chain that the model is compared with.

@@ -29,8 +29,8 @@ The figures come from the signoff run of both configurations that `.ci/run` (`ma
 | Conversion gain (dB) | >= 20 | 32.1 at ff_hot | met |
 | S11 at 5.2 GHz (dB) | <= -8 | -12.6 at ss_cold | met |
 | LNA NF (dB) | <= 4.5 | 3.09 at ff_hot | met |
-| LNA IIP3 after trim (dBm) | >= -8 | 0.09 at ss_cold | met |
-| Sinker benefit at tt (dB) | >= 6 | 8.01 | met |
+| LNA IIP3 after trim, mixers switching (dBm) | >= -8 | 0.87 at ff_hot | met |
+| Sinker benefit at tt, mixers switching (dB) | >= 6 | 2.93 | missed, pending |
 | I/Q phase error, 20 mismatch samples (deg) | <= 3 | 0.98 at ff_hot | met |
 | Total power at tt, bench LO (mW) | <= 30 | 18.6 | met |
 | IF tone over its image, nominal function checks (dB) | >= 20 | 77.3 at ss_cold | met |
@@ -48,7 +48,8 @@ The figures come from the signoff run of both configurations that `.ci/run` (`ma
 | Total power on the on-chip LO at tt (mW), project row | <= 30 | 23.3 | met |
 | Receiver IIP3 from the model (dBm), stretch | >= -10 | -17.14 at ff_hot | missed, gates nothing |
 | Cascaded NF from the model, double sideband (dB), stretch | <= 3.5 | 6.20 at ff_hot (4.83 at tt) | missed, gates nothing |
-| Sinker benefit over 10 mismatch samples (dB), project row | >= 6 | 4.58 | missed, pending |
+| Sinker benefit on the schematic core at tt (dB), project row | >= 6 | 3.64 | missed, pending |
+| Sinker benefit at the recorded code over 10 mismatch samples (dB), project row | >= 6 | 0.87 | missed, pending |
 | M1 drain-source voltage (V), project row | >= 0.45 | 0.379 at ss_cold | missed, pending |
 | Mixer headroom, bias drift, sinker code and phase, mixer and IF gains, project rows | | | met |
 
@@ -100,9 +101,9 @@ The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum 
 
 ## Open items
 
-The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. Every part of the specification is built. Three rows of the project's own are open. shaping_benefit is missed against 3 dB, because the VCO's tail path still sets most of its phase noise through low-frequency noise that the tail capacitor does not shunt (design notes, "Reference chain set the phase noise"). sinker_benefit_mismatch is missed in two of its ten samples, worst 4.58 dB against 6 dB, because the sinker's optimum code follows M1's current and the spread of that current reaches both ends of the DAC (design notes, "Device shares leave most of the spread unexplained"). lna_headroom is missed at ss_cold, where M1 keeps 0.379 V of Vds against 0.45 V, because a wider cascode device that raises node x stops the sinker from cancelling. These rows carry three or more recorded attempts, and later stages of the sinker and VCO work take them up. The VCO core is not drawn, so the locked row vco_reach of its configuration is pending too.
+The file `signoff/pending` lists every row and part that is not met or not built, and `make test` prints it before the sign-off runs. Every part of the specification is built. The specification's row sinker_benefit is open. lna_trim runs the whole channel with both mixers switching on the divider, as they do while the channel receives, and there the sinker gains 2.93 dB at tt on the extracted core and 3.64 dB on the schematic core (the project's row sinker_benefit_schematic) against 6 dB. The switching mixers put IM3 onto lna_out that the sinker, which acts at the cascode node, cannot cancel, and three recorded changes to the mixer input missed 6 dB (design notes, "Mixer input attempts against the switching mixers"). sinker_benefit_mismatch runs each of its ten samples at the recorded code against code 000 and misses with the nominal row. shaping_benefit is missed against 3 dB, because the VCO's tail path still sets most of its phase noise through low-frequency noise that the tail capacitor does not shunt (design notes, "Reference chain set the phase noise"). lna_headroom is missed at ss_cold, where M1 keeps 0.379 V of Vds against 0.45 V, because a wider cascode device that raises node x stops the sinker from cancelling. These rows carry three or more recorded attempts. The VCO core is not drawn, so the locked row vco_reach of its configuration is pending too.
 
-The VCO's tank is centred on vdd, so at ff_hot its nodes and the buffer's tuned output swing above the kit's 1.6 V limit against the bulks at vss (about 1.80 V and 1.79 V), and no bench checks the terminal voltages yet. The phase noise at tt is short of the plan's -110 dBc/Hz. Both belong to the next stage of the VCO. With the bench LO running and en low, the divider's floating clock bias lets it draw 111 uA at tt (design notes, "Divider drawn on by the bench LO with en low"). The model records under doc/results/ (model_im3_tt, model_cg_frequency_tt, model_if_fault_tt) and the phase-noise plots under doc/plots/ come from designs before this stage and were not rerun. The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing. The design notes record what was tried on the mixer and IF amplifier and which block sets each figure.
+The VCO's tank is centred on vdd, so at ff_hot its nodes and the buffer's tuned output swing above the kit's 1.6 V limit against the bulks at vss (about 1.80 V and 1.79 V), and no bench checks the terminal voltages yet. The phase noise at tt is short of the plan's -110 dBc/Hz. Both belong to the next stage of the VCO. With the bench LO running and en low, the divider's floating clock bias lets it draw 111 uA at tt (design notes, "Divider drawn on by the bench LO with en low"). The model records under doc/results/ (model_im3_tt, model_cg_frequency_tt, model_if_fault_tt) and the phase-noise plots under doc/plots/ come from designs before this stage and were not rerun. The sinker records (sinker_mismatch, sinker_sensitivity, trim_convergence_tt, iip3_sweep_tt and its plot, im3_contributors) were made on the earlier trim bench, with the mixers' LO held at a DC level, and were not rerun. `make sinker-mismatch` and `make sinker-sensitivity` do not run on the new bench yet: the first reads a search that mismatch samples no longer make, and the second fills the earlier bench's template. The stretch rows rx_iip3 and cascaded_nf miss their goals and gate nothing. The design notes record what was tried on the mixer and IF amplifier and which block sets each figure.
 
 ## Getting started
 
