@@ -182,7 +182,7 @@ Set the sinker code for your part and temperature with a two-tone measurement wh
 Electrical characteristics
 --------------------------
 
-Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-24" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit 1b31dd2 on 2026-12-24.
+Each figure gives its source and the run that made it. In the source column, extracted means that the LNA core is its extraction (the drawn layout, extracted by Magic, with its fingers merged back into multi-finger devices) and every other block is schematic with estimated wire loads. Schematic means that the bench runs schematic blocks without the LNA core, and model means the behavioural model. The run "sign-off 2026-12-24" is the signoff run of both configurations that ``.ci/run`` (``make test``) made on a clean clone of main at commit 1b31dd2 on 2026-12-24. The run "sign-off 2026-12-24b" is the same on a clean clone at commit 9a962a4, after the trim bench began to run the whole channel with the mixers switching. It gives the figures of lna_trim, lna_trim_schematic, two_tone and the model bench. The circuits did not change between the two runs, so the other figures still stand as the first run gave them.
 
 The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The gain, S11 and NF benches run at sinker code 111, the largest sinker current, which costs the most gain and adds the most noise. At the chosen codes lna_trim gives 0.03 to 0.13 dB more LNA gain and 0.01 to 0.04 dB less NF than code 111 in the same run. The LNA intercept rows use two tones 100 MHz apart (5.15 and 5.25 GHz) at -36 and -30 dBm available power per tone, read at lna_out in the whole channel with both mixers switching on the divider, which the bench LO clocks, and lna_trim picks one sinker code per corner. The receiver intercept rows use the receiver's tones, 5.21 and 5.22 GHz, with the LO at 5.19 GHz, and read the IM3 at 10 and 40 MHz. An empty cell is a corner at which the row is not judged, and whose figure is not given here.
 
@@ -345,11 +345,11 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Weaker IF tone over its image in I + jQ, tones at 5.21 and 5.22 GHz, a nominal function check without mismatch
      - min 20 at tt
      - dB
-     - 83.7
+     - 83.5
      -
      -
      - extracted
-     - two_tone, sign-off 2026-12-24
+     - two_tone, sign-off 2026-12-24b
    * - Total power, bench reference current included
      - max 30 at tt
      - mW
@@ -385,19 +385,19 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
    * - Model conversion gain, 5.21 GHz to 20 MHz differential I output
      -
      - dB
-     - 34.02
+     - 34.03
      - 34.61
      - 32.18
      - model
-     - model, sign-off 2026-12-24
+     - model, sign-off 2026-12-24b
    * - Transistor chain conversion gain at the trimmed code, as the model bench runs it
      -
      - dB
-     - 34.10
+     - 34.11
      - 34.75
      - 32.16
      - extracted
-     - model, sign-off 2026-12-24
+     - model, sign-off 2026-12-24b
    * - Model conversion gain less transistor chain conversion gain, magnitude
      - max 1
      - dB
@@ -405,23 +405,23 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - 0.15
      - 0.01
      - model
-     - model, sign-off 2026-12-24
+     - model, sign-off 2026-12-24b
    * - Receiver IIP3, tones at 5.21 and 5.22 GHz, LO 5.19 GHz (stretch row, printed and not binding)
      - min -10
      - dBm
-     - -16.67
+     - -16.68
      - -17.11
      - -17.14
      - model
-     - model, sign-off 2026-12-24
+     - model, sign-off 2026-12-24b
    * - Cascaded noise figure, double sideband, from frozen-LO .noise estimates carried through the model (stretch row, printed and not binding)
      - max 3.5
      - dB
-     - 4.83
+     - 4.82
      - 4.90
      - 6.20
      - model
-     - model, sign-off 2026-12-24
+     - model, sign-off 2026-12-24b
    * - Receiver IIP3, transistor chain at the recorded sinker code, -44 and -38 dBm per tone
      -
      - dBm
@@ -429,39 +429,39 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - -17.37
      - -17.56
      - extracted
-     - model, sign-off 2026-12-24
+     - model, sign-off 2026-12-24b
    * - Model receiver IIP3 less transistor chain receiver IIP3, magnitude
      - max 1.5 at tt
      - dB
-     - 0.87
+     - 0.86
      -
      -
      - model
-     - model, sign-off 2026-12-24
-   * - Receiver IIP3, transistor two-tone at code 011, -44 and -38 dBm per tone
+     - model, sign-off 2026-12-24b
+   * - Receiver IIP3, transistor two-tone at code 001, -44 and -38 dBm per tone
      -
      - dBm
-     - -17.59
+     - -17.60
      -
      -
      - extracted
-     - two_tone, sign-off 2026-12-24
+     - two_tone, sign-off 2026-12-24b
    * - LNA IIP3 at the receiver's tones, 5.21 and 5.22 GHz, at the recorded sinker code
      -
      - dBm
-     - 7.07
+     - 5.25
      - -0.13
      - 10.03
      - extracted
-     - model, sign-off 2026-12-24
+     - model, sign-off 2026-12-24b
    * - Mixer and IF amplifier intercept at the mixer input, worse IM3 side
      -
      - dBV
-     - -10.78
-     - -11.95
-     - -11.37
+     - -11.02
+     - -11.92
+     - -11.66
      - schematic
-     - model, sign-off 2026-12-24
+     - model, sign-off 2026-12-24b
    * - VCO vtune for 10.38 GHz, margin inside 0.2 V to vdd - 0.2 V (project row)
      - min 0
      - V
@@ -567,7 +567,7 @@ The corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) 
      - extracted
      - chain_vco, sign-off 2026-12-24
 
-The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. On the on-chip LO the sideband figure is read 8 ns after the RF tone starts, and at ss_cold the LO had moved 4.7 MHz between its measurement and the window, which put the IF at 22.7 MHz. With mismatch, an I/Q phase error of 0.87 degrees at the mixers' LO alone limits the image rejection to about 42 dB. The mixers and IF amplifiers add gain and phase mismatch of their own, which this figure leaves out, so the channel's image rejection with mismatch is lower and is not specified here. The specification names the schematic for the sinker benefit, and the project's row sinker_benefit_schematic judges it there, beside the locked row on the extracted core. The cascaded noise figure is double sideband and is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model, and the mixer's estimate averages .noise runs with the LO frozen at 16 phases of its period, which counts the switching pair near the crossings. The model's agreement with the transistors on the receiver intercept is judged at tt only, and the figures at the other corners are printed for information. The two transistor intercepts at tt come from separate runs of the same chain (the model bench's own and two_tone) and differ by 0.05 dB.
+The sinker benefit is judged at tt only, so the figures at ss_cold and ff_hot are printed for information. The two sideband figures come from runs without mismatch and show only that the channel converts. On the on-chip LO the sideband figure is read 8 ns after the RF tone starts, and at ss_cold the LO had moved 4.7 MHz between its measurement and the window, which put the IF at 22.7 MHz. With mismatch, an I/Q phase error of 0.87 degrees at the mixers' LO alone limits the image rejection to about 42 dB. The mixers and IF amplifiers add gain and phase mismatch of their own, which this figure leaves out, so the channel's image rejection with mismatch is lower and is not specified here. The specification names the schematic for the sinker benefit, and the project's row sinker_benefit_schematic judges it there, beside the locked row on the extracted core. The cascaded noise figure is double sideband and is not a periodic noise result, because ngspice has no periodic noise analysis. It carries the .noise estimates of the blocks through the model, and the mixer's estimate averages .noise runs with the LO frozen at 16 phases of its period, which counts the switching pair near the crossings. The model's agreement with the transistors on the receiver intercept is judged at tt only, and the figures at the other corners are printed for information. The two transistor intercepts at tt come from separate runs of the same chain (the model bench's own and two_tone) and differ by 0.06 dB.
 
 Sinker trim
 -----------
@@ -988,11 +988,11 @@ model/ holds a timed real-number SystemVerilog model of the chain, which runs in
 
 The model bench (benches/model.py) takes every coefficient from block simulations at the corner it runs in, runs the model, and compares its conversion gain and its receiver intercept with a two-tone run of the transistor chain at that corner. The gains must agree within 1 dB at every corner and the intercepts within 1.5 dB at tt. The cascaded noise figure comes from the model only. The block runs are the following.
 
-* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs of the LNA block at that code, with the channel's bias block and both mixers as load with their LO held at the divider's balanced level, at the receiver's tones (5.21 and 5.22 GHz, 10 MHz apart) and at -36 and -30 dBm per tone, give its intercept by lna_trim's slope rule. The block run holds the LO because with the mixers switching the second-order IF products that they return to lna_out fall on the 5.20 GHz IM3 bin of these tones, and the IM3 that the switching mixers add stays in the transistor chain that the model is compared with. The runs at code 000 that the model's sinker-off records need are made only by ``make model-im3`` (MODEL_SINKER_OFF=1). The bench runs two ngspice processes at a time. The LNA's intercept at this spacing is 0.7 dB higher at tt than at lna_trim's 100 MHz spacing. An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
+* LNA. The LNA runs at the sinker code that benches/sinker_codes.toml records for the corner, and the sinker_code row fails when lna_trim's search no longer lands on it. Two-tone runs of the LNA block at that code, with the channel's bias block and both mixers as load with their LO held at the divider's balanced level, at the receiver's tones (5.21 and 5.22 GHz, 10 MHz apart) and at -36 and -30 dBm per tone, give its intercept by lna_trim's slope rule. The block run holds the LO because with the mixers switching the second-order IF products that they return to lna_out fall on the 5.20 GHz IM3 bin of these tones, and the IM3 that the switching mixers add stays in the transistor chain that the model is compared with. The runs at code 000 that the model's sinker-off records need are made only by ``make model-im3`` (MODEL_SINKER_OFF=1). The bench runs two ngspice processes at a time. At tt the LNA block gives 5.25 dBm at these tones with the LO held, against the 1.64 dBm that lna_trim reads at 100 MHz spacing with the mixers switching (sign-off 2026-12-24b). An .ac run at that code, with the channel's bias block and both mixers as load (LO held at its balanced level), gives a1 at 5.21 GHz and the load resonance from a fit of the gain magnitude over 4.7 to 5.7 GHz. A .noise run gives en, the input noise at the source emf halved to the incident voltage. a3 follows from the IIP3 at the recorded code on its weaker side, scaled by the resonance's gain at the tone over its gain at the IM3 frequency, with the sign of the measured IM3 phasor.
 * Mixer and IF amplifier. Two transient runs drive both mixers from the divider at transistor level (10.38 GHz bench LO) with the bias block, the IF amplifiers and their loads. Two tones at 5.21 and 5.22 GHz, 10 and 20 mV each, reach the mixer input from a 150 ohm stand-in for the LNA output. They give the mixer and IF amplifier gains at 20 MHz, the I/Q phase error at the switch gates and the pair's intercept, which the model carries as c3 at the mixer input. An .ac run with the I mixer's LO held at its peak gives both poles. Sixteen .noise runs with the I mixer's switch gates frozen at the LO's values at evenly spaced phases of one period, taken from the transient, give the output noise at 20 MHz as the mean of their noise powers. Near the crossings both switches conduct and their noise reaches the IF, which a run held at the peak leaves out (at tt the phases give 29.3 to 34.5 nV/rtHz, the mean 31.7 nV/rtHz and the peak 30.4 nV/rtHz). The transconductor's gate is grounded for AC in these runs, because in the channel the LO moves its gate network's IF noise to 5.19 GHz. The output noise is referred to the mixer input as en, divided by the square root of 2 because white noise there folds from both sidebands. This is an estimate, because ngspice has no periodic noise analysis, and it still counts the transconductor's flicker noise at 20 MHz, which the LO moves away in the channel.
 * Chain. Two runs of the transistor chain at the recorded code, with tones at 5.21 and 5.22 GHz at -44 and -38 dBm each, give the conversion gain (at -44 dBm) and the receiver intercept that the model is compared with. The model runs its own two-tone at the same levels.
 
-The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds. At tt the mixer and IF amplifier's intercept is -10.8 dBV at the mixer input, which the LNA's gain of 15.5 dB at 5.21 GHz brings to -16.4 dBm at the RF port, far below the LNA's own intercept. The receiver IIP3 therefore hardly moves with the sinker trimmed or off (doc/results/model_im3_tt.txt), and it misses the -10 dBm stretch goal. The budget below gives each block's share.
+The model samples at 2 ps (10 ps for noise) and takes its noise from fixed seeds. At tt the mixer and IF amplifier's intercept is -11.0 dBV at the mixer input on the worse side (sign-off 2026-12-24b), which the LNA's gain of 15.5 dB at 5.21 GHz brings to about -16.5 dBm at the RF port, far below the LNA's own intercept. The receiver IIP3 therefore hardly moves with the sinker trimmed or off (doc/results/model_im3_tt.txt), and it misses the -10 dBm stretch goal. The budget below gives each block's share.
 
 .. list-table::
    :header-rows: 1
@@ -1228,7 +1228,7 @@ The project judges every figure with the ``signoff`` command, and only its verdi
 
    make test
 
-``make test``, which ``.ci/run`` calls, runs the tests of the measurement, model and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-24 (commit 5cfb998, 34.5 minutes on 8 cores, over the 30 minutes that CI aims at), signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN, so the channel is not signed off. Its three failing rows stand in signoff/pending. Both planted circuit faults were caught in that run: IF amplifier load resistors at half their length fail ifamp_gain, and Ls entered as 7 nH fails s11. The planted layout fault of signoff/lna_core.toml fails LVS.
+``make test``, which ``.ci/run`` calls, runs the tests of the measurement, model and netlist code, prints signoff/pending, builds and extracts the LNA core, and runs ``signoff run`` whole on signoff/lna_core.toml and signoff/giebel_rx.toml. In the sign-off run of 2026-12-24b (commit 9a962a4, 52.1 minutes on 8 cores and 355 CPU-minutes, far over the 30 minutes that CI aims at, because every trim run is now a run of the whole channel), signoff/lna_core.toml gave SIGNOFF PASS and signoff/giebel_rx.toml gave SIGNOFF OPEN, so the channel is not signed off. Its five failing rows stand in signoff/pending. Both planted circuit faults were caught in that run: IF amplifier load resistors at half their length fail ifamp_gain, and Ls entered as 7 nH fails s11. The planted layout fault of signoff/lna_core.toml fails LVS.
 
 .. list-table::
    :header-rows: 1
@@ -1240,14 +1240,20 @@ The project judges every figure with the ``signoff`` command, and only its verdi
    * - shaping_benefit
      - missed, pending
      - 2.27 dB at tt against 3 dB after five recorded attempts (signoff/pending, design notes). The tail path's low-frequency noise, which the tail capacitor does not shunt, sets most of the phase noise.
+   * - sinker_benefit
+     - missed, pending
+     - 2.93 dB at tt on the extracted core with the mixers switching (code 001 at +1.64 dBm against -1.29 dBm at code 000). Three recorded changes to the mixer input gave 4.2, 0.1 and 3.7 dB in exploration runs (design notes). The switching mixers put IM3 onto lna_out that the sinker cannot cancel.
+   * - sinker_benefit_schematic
+     - missed, pending
+     - 3.64 dB at tt on the schematic core (code 011 at +2.30 dBm against -1.34 dBm), for the same cause.
    * - sinker_benefit_mismatch
      - missed, pending
-     - Worst of 10 samples 4.58 dB (sample 8, code 001), and 5.44 dB in sample 5 (code 111), on the extracted core with the eight-finger replica and the widened bias turn (4.23 and 5.50 dB before it). Three recorded attempts after the replica change gave worst 5.26, 3.78 and 5.42 dB (design notes). The optimum code follows M1's current, and a later stage moves M1's bias further from its g3 zero.
+     - Worst of 10 samples 0.87 dB (sample 8), each at the code recorded for tt against code 000 at -30 dBm. No sample can reach 6 dB while the nominal benefit misses.
    * - lna_headroom
      - missed, pending
      - M1 Vds 0.379 V at ss_cold against 0.45 V. Three recorded attempts with a wider cascode device reached 0.453 V but cut the tt sinker benefit to 1.0 to 2.4 dB.
    * - rx_iip3, cascaded_nf (stretch rows)
      - missed, printed and not binding
-     - -17.14 dBm at ss_cold against -10 dBm, and 6.48 dB at ff_hot against 3.5 dB (4.86 dB at tt), from the model. The IF amplifier and the mixer set both (budget above).
+     - -17.14 dBm at ff_hot against -10 dBm, and 6.20 dB at ff_hot against 3.5 dB (4.82 dB at tt), from the model (sign-off 2026-12-24b). The IF amplifier and the mixer set both (budget above).
 
 Design runs that are too long for CI are recorded under doc/results/, each file naming its generator and make target. This datasheet quotes ``make sinker-mismatch``, ``make sinker-sensitivity``, ``make trim-convergence``, ``make iip3-sweep``, ``make divider-startup``, ``make crossings``, ``make g3``, ``make standby``, ``make enable-settle``, ``make model-im3``, ``make model-cg-frequency`` and ``make model-if-fault``.

@@ -79,7 +79,7 @@ Sinker trimmed against mixers that did not switch
   lna_trim loaded the LNA with both mixers whose LO pins sat on one DC node at the divider's balanced level, so the switching pairs never commutated, which the chip never does while it receives. With the divider clocked by the bench LO, as in the channel, the mixers put third-order products onto lna_out about as large as the LNA's own with the sinker off, and the sinker, which acts at the cascode node, cannot cancel them. At tt on the extracted core the best code fell from +6.38 dBm (code 011, LO held) to +1.39 dBm (code 001), against -1.33 dBm at code 000, on the worse IM3 side at -30 dBm per tone (exploration runs of the whole channel, gear at a 1 ps cap, reltol 1e-5, window 30 to 130 ns). The trim bench now runs the whole channel with the on-chip LO off, the divider clocked by the bench LO, both IF amplifiers and their 10 kohm and 1 pF loads, and reads the IM3 over 100 ns, whole periods of both tones and of the 5.19 GHz LO.
 
 Channel trim runs too long for CI
-  One two-tone run of the whole channel took 430 s at the old settings (gear, reltol 1e-5, a 1 ps cap, 130 ns), against about 15 s for the LNA and the held mixers over 30 ns, so the thirteen trims of twelve runs each would have needed about 19 CPU-hours. At reltol 1e-5 the truncation control held the step near 1 ps whatever the cap (1, 2 and 4 ps caps ran in 374, 326 and 345 s and read within 0.03 dB). At reltol 1e-4 the step sits at its cap. With the on-chip VCO replaced by a passive stand-in of its off buffer, the trapezoidal rule with an 8 ps cap read both IM3 sides at code 000 within 0.05 dB of the old settings in 148 s, and with trtol 30 and a 10 ps cap within 0.16 dB in 99 s. With the VCO itself in the deck, off, the run took 1.4 times as long at the same settings (152 against 106 s at code 011), and at trtol 30 with a 10 ps cap it took 90 s, so the deck keeps the VCO and runs at trtol 30 with a 10 ps cap. Against a 1 ps gear step at reltol 1e-5 in the same deck (564 s), that setting reads code 011 at tt 0.24 dB high on the lower side and 0.28 dB high on the upper. Windows that start 10, 15, 20 and 30 ns after the operating point read within 0.06 dB of each other at code 001, so the run now stops at 110 ns. The trim climbs from the recorded code instead of running every code, runs four ngspice processes at a time, and a mismatch sample runs only the recorded code and code 000 at -30 dBm.
+  One two-tone run of the whole channel took 430 s at the old settings (gear, reltol 1e-5, a 1 ps cap, 130 ns), against about 15 s for the LNA and the held mixers over 30 ns, so the thirteen trims of twelve runs each would have needed about 19 CPU-hours. At reltol 1e-5 the truncation control held the step near 1 ps whatever the cap (1, 2 and 4 ps caps ran in 374, 326 and 345 s and read within 0.03 dB). At reltol 1e-4 the step sits at its cap. With the on-chip VCO replaced by a passive stand-in of its off buffer, the trapezoidal rule with an 8 ps cap read both IM3 sides at code 000 within 0.05 dB of the old settings in 148 s, and with trtol 30 and a 10 ps cap within 0.16 dB in 99 s. With the VCO itself in the deck, off, the run took 1.4 times as long at the same settings (152 against 106 s at code 011), and at trtol 30 with a 10 ps cap it took 90 s, so the deck keeps the VCO and runs at trtol 30 with a 10 ps cap. Against a 1 ps gear step at reltol 1e-5 in the same deck (564 s), that setting reads code 011 at tt 0.24 dB high on the lower side and 0.28 dB high on the upper. Windows that start 10, 15, 20 and 30 ns after the operating point read within 0.06 dB of each other at code 001, so the run now stops at 110 ns. The trim climbs from the recorded code instead of running every code, runs four ngspice processes at a time, and a mismatch sample runs only the recorded code and code 000 at -30 dBm. Even so, the clean-clone CI run of 9a962a4 took 52.1 minutes and 355 CPU-minutes against 21.7 and 157 before, because about 50 channel runs (three corners, the schematic core and ten samples) join the model and VCO benches, and the samples and the schematic trim start only after the locked rows' runs. CI stays over its 30-minute aim until the trim's runs get cheaper.
 
 Mixer input attempts against the switching mixers
   Three changes to the mixer input were tried at tt on the extracted core, each in exploration runs of the whole channel at -30 dBm per tone, worse IM3 side, with gear at a 2 ps cap and reltol 1e-4 (the third with the trapezoidal rule at an 8 ps cap). In all three the lower IM3 side (5.05 GHz) stayed between about +1 and +3 dBm at the best codes, and none reached 6 dB of benefit.

@@ -22,7 +22,7 @@ giebel-rx is a 5.2 GHz direct-conversion receive channel for the radio of a 5 GH
 
 ## Results
 
-The figures come from the signoff run of both configurations that `.ci/run` (`make test`) made on a clean clone of main at commit 1b31dd2 on 2026-12-24, at the specification's three corners tt, ss_cold and ff_hot, with the extracted LNA core in every bench. The table gives the worst corner of each row. The datasheet's electrical characteristics (doc/datasheet.rst) give every figure at every corner, once, with its source and run.
+The figures come from the signoff runs of both configurations that `.ci/run` (`make test`) made on clean clones of main on 2026-12-24, at the specification's three corners tt, ss_cold and ff_hot, with the extracted LNA core in every bench. The sinker, LNA intercept, receiver two-tone and model rows come from the run at commit 9a962a4, whose trim bench runs the whole channel with the mixers switching, and the other rows from the run at commit 1b31dd2, which had the same circuits. The table gives the worst corner of each row. The datasheet's electrical characteristics (doc/datasheet.rst) give every figure at every corner, once, with its source and run.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -36,7 +36,7 @@ The figures come from the signoff run of both configurations that `.ci/run` (`ma
 | IF tone over its image, nominal function checks (dB) | >= 20 | 77.3 at ss_cold | met |
 | LNA stability mu | >= 1 | 1.22 at ss_cold | met |
 | Model against transistor conversion gain (dB) | <= 1 | 0.14 at ss_cold | met |
-| Model against transistor receiver IIP3 at tt (dB), project row | <= 1.5 | 0.87 | met |
+| Model against transistor receiver IIP3 at tt (dB), project row | <= 1.5 | 0.86 | met |
 | VCO vtune margin inside 0.2 V to vdd - 0.2 V (V), project row | >= 0 | 0.248 at ff_hot | met |
 | VCO at its recorded tuning, off 10.38 GHz (MHz), project row | <= 5 | 0.53 at ss_cold | met |
 | VCO current at tt (mA), project row | <= 4 | 3.68 | met |
@@ -47,13 +47,13 @@ The figures come from the signoff run of both configurations that `.ci/run` (`ma
 | IF tone over its image on the on-chip LO (dB), project row | >= 20 | 47.8 at ss_cold | met |
 | Total power on the on-chip LO at tt (mW), project row | <= 30 | 23.3 | met |
 | Receiver IIP3 from the model (dBm), stretch | >= -10 | -17.14 at ff_hot | missed, gates nothing |
-| Cascaded NF from the model, double sideband (dB), stretch | <= 3.5 | 6.20 at ff_hot (4.83 at tt) | missed, gates nothing |
+| Cascaded NF from the model, double sideband (dB), stretch | <= 3.5 | 6.20 at ff_hot (4.82 at tt) | missed, gates nothing |
 | Sinker benefit on the schematic core at tt (dB), project row | >= 6 | 3.64 | missed, pending |
 | Sinker benefit at the recorded code over 10 mismatch samples (dB), project row | >= 6 | 0.87 | missed, pending |
 | M1 drain-source voltage (V), project row | >= 0.45 | 0.379 at ss_cold | missed, pending |
 | Mixer headroom, bias drift, sinker code and phase, mixer and IF gains, project rows | | | met |
 
-The verdicts of that run are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose three failing rows stand in signoff/pending. Both planted circuit faults were caught. The whole `.ci/run` took 21.7 minutes on 8 cores (make test 1297 s, 157 CPU-minutes), with the crossing records of `make crossings` running at the lowest priority beside it for most of the time. Runs start in the order of the rows, so the configuration lists the rows of the longest benches (the phase noise, the channel on the VCO and the sinker's mismatch samples) first, and the VCO benches start from the settled tail filter, which shortened the tuning runs from 31.5 to 9.5 ns and the channel on the VCO from 90 to 70 ns.
+The verdicts of the run at 9a962a4 are SIGNOFF PASS for signoff/lna_core.toml and SIGNOFF OPEN for signoff/giebel_rx.toml, whose five failing rows stand in signoff/pending. Both planted circuit faults were caught. The whole `.ci/run` took 52.1 minutes on 8 cores (make test 3121 s, 355 CPU-minutes), far over the 30 minutes that CI aims at. Every two-tone run of the trim is now a run of the whole channel over 110 ns (about 1.5 CPU-minutes alone, against seconds for the LNA with held mixers), and the three corners, the schematic core and the ten mismatch samples take about 50 of them. The run at 1b31dd2, before that change, took 21.7 minutes (157 CPU-minutes).
 
 The receiver misses both stretch goals. The IF amplifier sets about three quarters of the receiver's IM3 and the mixer's noise sets most of the noise figure behind the LNA's gain. The IF amplifier was rebuilt with degeneration, which raised the receiver IIP3 by 1.0 to 3.2 dB, and a lower-noise mixer was tried and not kept, because its input stopped the sinker from working (datasheet, "Receiver intercept and noise budget"; design notes, "Mixer and IF amplifier").
 
