@@ -965,7 +965,7 @@ Typical performance curves
 
 .. figure:: plots/iip3_sweep.png
 
-   LNA tone and IM3 against level at tt, codes 000 and 100, extracted LNA core (lna_trim, ``make iip3-sweep``).
+   LNA tone and IM3 against level at tt, codes 000 and 100, extracted LNA core, on the earlier trim bench with the mixers' LO held at a DC level (lna_trim, ``make iip3-sweep``, not rerun since).
 
 .. figure:: plots/if_tone.png
 

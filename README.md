@@ -81,7 +81,7 @@ Design runs outside CI are recorded under doc/results/, each file naming its gen
 | doc/results/vco_ramp.txt | `make vco-ramp` | the VCO's start from 1 us and 10 us supply ramps and from en rising 10 us after the supply, at ss_cold and ff_hot |
 | doc/results/lo_mode.txt | `make lo-mode` | the IF tone through a change from the bench LO to the VCO and back, with the channel running |
 
-The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), the LNA's IM3 against level with the sinker off and trimmed (`make iip3-sweep`), the layout of the core (`make layout-plot`), and, from the model with coefficients of the extracted core at tt, the conversion gain against RF frequency (`make model-cg-frequency`) and the receiver's IM3 against level with the sinker trimmed and off (`make model-im3`), and the VCO's phase noise estimate against offset with and without its tail capacitor and its tail current over one period (`make phase-noise-plot`). The first three come from transistor runs at tt on the extracted core. doc/datasheet.rst is the datasheet, with every figure's source and run.
+The plots under doc/plots/ are the S11 curve (`make s11`), the IF tone spectrum of the chain (`make if-tone`), the LNA's IM3 against level with the sinker off and trimmed (`make iip3-sweep`, made with the mixers' LO held and not rerun), the layout of the core (`make layout-plot`), and, from the model with coefficients of the extracted core at tt, the conversion gain against RF frequency (`make model-cg-frequency`) and the receiver's IM3 against level with the sinker trimmed and off (`make model-im3`), and the VCO's phase noise estimate against offset with and without its tail capacitor and its tail current over one period (`make phase-noise-plot`). The first three come from transistor runs at tt on the extracted core. doc/datasheet.rst is the datasheet, with every figure's source and run.
 
 ![S11](doc/plots/s11.png)
 
