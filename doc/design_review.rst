@@ -255,7 +255,7 @@ The plan of giebel-rx was reviewed before design work began, by reading it again
    * - K6
      - lna_trim held the mixers' LO still, so it trimmed against mixers that never switch.
      - serious
-     - lna_trim runs the whole channel on the bench LO, with a schematic-core row. Still open.
+     - lna_trim runs the whole channel on the bench LO, plus a schematic-core row. Open.
      - sinker_benefit 2.93 dB, sinker_benefit_schematic 3.64 dB, CI run of 9a962a4
    * - D1
      - Settling times were window starts, and the LO's 42 dB image limit read as the channel's.
